@@ -1,11 +1,13 @@
 * detector: swing, monotonicity, settling, ripple and current at 2.44 GHz
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include ../build/xschem/detector.spice
-
+* stand-alone set-up
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .param vdd=1.2
+.include ../build/xschem/detector.spice
+* end of stand-alone set-up
+
 * amp is the peak level at in, and the source is raised by the 50 ohm / 1 kohm divider
 .param amp=0 delay=0
 

@@ -1,12 +1,15 @@
 Naptune sampler and comparator offsets
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* stand-alone set-up
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.param vdd=1.2
+.include sg13g2_stdcell.spice
 .include ../build/xschem/sampler.spice
 .include ../build/xschem/comparator.spice
+* end of stand-alone set-up
 
-.param vdd=1.2
 * det sits this far below vdd, between the no-signal level and the peak
 .param det_drop=0.3
 .option method=gear reltol=1e-4

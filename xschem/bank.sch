@@ -80,40 +80,32 @@ C {lab_pin.sym} 580 300 0 0 {name=l43 lab=code3}
 C {lab_pin.sym} 620 270 0 1 {name=l44 lab=n3}
 C {lab_pin.sym} 620 330 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 620 300 0 1 {name=l46 lab=vss}
-T {off drains held at vdd, 50k each} 0 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 600 0 0 {name=RH0 w=0.5e-6 l=15e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 570 0 0 {name=l47 lab=vdd}
-C {lab_pin.sym} 0 630 0 0 {name=l48 lab=n0}
-C {sg13g2_pr/rhigh.sym} 200 600 0 0 {name=RH1 w=0.5e-6 l=15e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 570 0 0 {name=l49 lab=vdd}
-C {lab_pin.sym} 200 630 0 0 {name=l50 lab=n1}
-C {sg13g2_pr/rhigh.sym} 400 600 0 0 {name=RH2 w=0.5e-6 l=15e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 570 0 0 {name=l51 lab=vdd}
-C {lab_pin.sym} 400 630 0 0 {name=l52 lab=n2}
-C {sg13g2_pr/rhigh.sym} 600 600 0 0 {name=RH3 w=0.5e-6 l=15e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 570 0 0 {name=l53 lab=vdd}
-C {lab_pin.sym} 600 630 0 0 {name=l54 lab=n3}
-T {fixed tank C, code 0 near 2.75 GHz} 900 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 300 0 0 {name=Cf model=cap_cmim w=37.9e-6 l=37.9e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 270 0 0 {name=l55 lab=out}
-C {lab_pin.sym} 1000 330 0 0 {name=l56 lab=vss}
+T {off drains pulled to vdd by the code bit, 2 kohm for bit 3} 0 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MP0 l=0.26u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -20 600 0 0 {name=l47 lab=code0}
+C {lab_pin.sym} 20 570 0 1 {name=l48 lab=vdd}
+C {lab_pin.sym} 20 630 0 1 {name=l49 lab=n0}
+C {lab_pin.sym} 20 600 0 1 {name=l50 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=MP1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 180 600 0 0 {name=l51 lab=code1}
+C {lab_pin.sym} 220 570 0 1 {name=l52 lab=vdd}
+C {lab_pin.sym} 220 630 0 1 {name=l53 lab=n1}
+C {lab_pin.sym} 220 600 0 1 {name=l54 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 380 600 0 0 {name=l55 lab=code2}
+C {lab_pin.sym} 420 570 0 1 {name=l56 lab=vdd}
+C {lab_pin.sym} 420 630 0 1 {name=l57 lab=n2}
+C {lab_pin.sym} 420 600 0 1 {name=l58 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MP3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 580 600 0 0 {name=l59 lab=code3}
+C {lab_pin.sym} 620 570 0 1 {name=l60 lab=vdd}
+C {lab_pin.sym} 620 630 0 1 {name=l61 lab=n3}
+C {lab_pin.sym} 620 600 0 1 {name=l62 lab=vdd}
+T {fixed tank C, code 0 near 2.85 GHz with 100 fF of wiring to come} 900 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 300 0 0 {name=Cf model=cap_cmim w=37.0e-6 l=37.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 270 0 0 {name=l63 lab=out}
+C {lab_pin.sym} 1000 330 0 0 {name=l64 lab=vss}
 T {tank damping, loaded Q near 6} 1150 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 300 0 0 {name=Rq w=4e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 270 0 0 {name=l57 lab=out}
-C {lab_pin.sym} 1200 330 0 0 {name=l58 lab=vdd}
-T {wire loads, estimated} 0 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 900 0 0 {name=Cw0 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 870 0 0 {name=l59 lab=n0}
-C {lab_pin.sym} 0 930 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 900 0 0 {name=Cw1 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 200 870 0 0 {name=l61 lab=n1}
-C {lab_pin.sym} 200 930 0 0 {name=l62 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 900 0 0 {name=Cw2 model=cparasitic C=12f spiceprefix=X}
-C {lab_pin.sym} 400 870 0 0 {name=l63 lab=n2}
-C {lab_pin.sym} 400 930 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 900 0 0 {name=Cw3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 600 870 0 0 {name=l65 lab=n3}
-C {lab_pin.sym} 600 930 0 0 {name=l66 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 900 0 0 {name=Cw4 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 800 870 0 0 {name=l67 lab=out}
-C {lab_pin.sym} 800 930 0 0 {name=l68 lab=vss}
+C {lab_pin.sym} 1200 270 0 0 {name=l65 lab=out}
+C {lab_pin.sym} 1200 330 0 0 {name=l66 lab=vdd}

@@ -22,6 +22,3 @@ C {lab_pin.sym} 200 30 0 0 {name=l6 lab=vss}
 C {sg13g2_pr/rhigh.sym} 400 0 0 0 {name=RB w=0.5e-6 l=7.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -30 0 0 {name=l7 lab=ibias}
 C {lab_pin.sym} 400 30 0 0 {name=l8 lab=gate}
-C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=Cw1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 -30 0 0 {name=l9 lab=ibias}
-C {lab_pin.sym} 600 30 0 0 {name=l10 lab=vss}

@@ -8,7 +8,6 @@ T {DC block, reactance taken into Lg} -60 -110 0 0 0.2 0.2 {}
 T {input device, W near noise optimum} 160 -110 0 0 0.2 0.2 {}
 T {4.4 um unit finger, shared with bias} 160 -90 0 0 0.2 0.2 {}
 T {cascode, smaller W for less tank C} 380 -110 0 0 0.2 0.2 {}
-T {wire loads, estimated} 560 -110 0 0 0.2 0.2 {}
 C {ipin.sym} -100 -200 0 0 {name=p1 lab=rf_g}
 C {iopin.sym} -100 -170 0 0 {name=p2 lab=gate}
 C {opin.sym} -100 -140 0 0 {name=p3 lab=out}
@@ -28,18 +27,3 @@ C {lab_pin.sym} 380 0 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 420 -30 0 1 {name=l8 lab=out}
 C {lab_pin.sym} 420 30 0 1 {name=l9 lab=mid}
 C {lab_pin.sym} 420 0 0 1 {name=l10 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=Cw1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 600 -30 0 0 {name=l11 lab=gate}
-C {lab_pin.sym} 600 30 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 0 0 0 {name=Cw2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 700 -30 0 0 {name=l13 lab=mid}
-C {lab_pin.sym} 700 30 0 0 {name=l14 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 0 0 0 {name=Cw3 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 0 {name=l15 lab=out}
-C {lab_pin.sym} 800 30 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 0 0 0 {name=Cw4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 900 -30 0 0 {name=l17 lab=src}
-C {lab_pin.sym} 900 30 0 0 {name=l18 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=Cw5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1000 -30 0 0 {name=l19 lab=rf_g}
-C {lab_pin.sym} 1000 30 0 0 {name=l20 lab=vss}
