@@ -37,6 +37,11 @@ sim: all
 iip3: all
 	signoff sim signoff/naptune.toml iip3 --corner tt
 
+# LU.b and wide-metal spacing on the drawn core, from make layout
+.PHONY: rules
+rules:
+	python3 scripts/rules.py build/layout/lna_core.gds lna_core
+
 unit: all
 	tclsh tests/run.tcl
 

@@ -6,6 +6,7 @@
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2 lspread=1.0
 .include ../spice/inductors.spice
+.include sg13g2_stdcell.spice
 .include ../build/cells.spice
 * end of stand-alone set-up
 
@@ -20,10 +21,16 @@ vdd vdd 0 {vdd}
 vmix vmix 0 {vdd}
 ibias vdd ibias 100u
 
-vc3 code3 0 {vdd*floor(code/8)}
-vc2 code2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vc1 code1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vc0 code0 0 {vdd*(code-2*floor(code/2))}
+* Bank code through the logic's buffers. Their output resistance is in the
+* path of the RF that an off switch couples onto its gate.
+vc3 bit3 0 {vdd*floor(code/8)}
+vc2 bit2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vc1 bit1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vc0 bit0 0 {vdd*(code-2*floor(code/2))}
+xbuf3 code3 bit3 vdd 0 sg13g2_buf_2
+xbuf2 code2 bit2 vdd 0 sg13g2_buf_2
+xbuf1 code1 bit1 vdd 0 sg13g2_buf_2
+xbuf0 code0 bit0 vdd 0 sg13g2_buf_2
 
 * 50 ohm source at 290 K, off-chip gate inductor
 vs rf_src 0 dc 0 ac 1

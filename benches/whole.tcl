@@ -25,7 +25,7 @@ file copy -force [file join $root build rtl peak_search.vvp] [file join $folder 
 
 # calibration by the logic, then the RF tone
 set log [whole::run $folder whole_tran [whole::compose [file join $benches whole_tran.sp] $setup {}]]
-set tran [whole::results $log {code cal_us tran_gain_db power_mw core_pre_ma cal_out_mv}]
+set tran [whole::results $log {code cal_us tran_gain_db power_mw core_pre_ma cal_out_mv cal_pin_mv cal_swing_mv}]
 set code [expr {int(round([dict get $tran code]))}]
 
 # the chosen code in a fresh deck
@@ -34,13 +34,13 @@ if {![regsub -line {^\.param code=\d+} $text ".param code=$code" text]} {
     error "whole_ac.sp has no code parameter"
 }
 set log [whole::run $folder whole_ac $text]
-set ac [whole::results $log {gain_db peak_ghz nf_db s11_db k_min delta_max}]
+set ac [whole::results $log {gain_db peak_ghz nf_db s11_db k_min delta_max code0_ghz code15_ghz}]
 set loss [whole::cal_loss [whole::sweep $log] $code]
 
-foreach name {code cal_us tran_gain_db power_mw core_pre_ma cal_out_mv} {
+foreach name {code cal_us tran_gain_db power_mw core_pre_ma cal_out_mv cal_pin_mv cal_swing_mv} {
     puts "$name = [dict get $tran $name]"
 }
-foreach name {gain_db peak_ghz nf_db s11_db k_min delta_max} {
+foreach name {gain_db peak_ghz nf_db s11_db k_min delta_max code0_ghz code15_ghz} {
     puts "$name = [dict get $ac $name]"
 }
 puts "cal_loss_db = [format %.4f $loss]"

@@ -7,6 +7,7 @@
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2 lspread=1.0
 .include ../spice/inductors.spice
+.include sg13g2_stdcell.spice
 .include ../build/cells.spice
 * end of stand-alone set-up
 
@@ -21,11 +22,16 @@ vmix vmix 0 {vdd}
 iba vdd ibias_a 100u
 ibb vdd ibias_b 100u
 
-* bank code
-vc3 code3 0 {vdd*floor(code/8)}
-vc2 code2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vc1 code1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vc0 code0 0 {vdd*(code-2*floor(code/2))}
+* Bank code through the logic's buffers. Their output resistance is in the
+* path of the RF that an off switch couples onto its gate.
+vc3 bit3 0 {vdd*floor(code/8)}
+vc2 bit2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vc1 bit1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vc0 bit0 0 {vdd*(code-2*floor(code/2))}
+xbuf3 code3 bit3 vdd 0 sg13g2_buf_2
+xbuf2 code2 bit2 vdd 0 sg13g2_buf_2
+xbuf1 code1 bit1 vdd 0 sg13g2_buf_2
+xbuf0 code0 bit0 vdd 0 sg13g2_buf_2
 
 * copy A: gain and noise, only the mixer pair on out
 vsa src_a 0 dc 0 ac 1
@@ -35,6 +41,8 @@ xlga pin_a rfg_a ind_q30 l={lg}
 xdut_a rfg_a out_a cal_a ibias_a code3 code2 code1 code0 0 0 0 0 dec_a vdd 0 naptune
 xmix_a out_a vmix 0 mixer_pair
 vcal_a cal_a 0 dc 0 ac 0
+* test current into the tank, for the resonance of the end codes
+iprobe 0 out_a dc 0 ac 0
 
 * copy B: S-parameters, output port DC-blocked
 vp1 pin_b 0 dc 0 ac 1 portnum 1 z0 50
@@ -83,5 +91,26 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let gk = db(v(out_a)/v(pin_a))
   echo "sweep $k $&gk"
 end
+
+* Resonance of the end codes, the peak of the tank's impedance. reset reads
+* the deck again, so the sources are altered after it.
+alterparam code = 0
+reset
+alter vsa acmag = 0
+alter iprobe acmag = 1
+ac lin 376 1.8G 3.3G
+let response = mag(v(out_a))
+let at_top = response ge maximum(response)
+let resonance = mean(real(frequency) * at_top) / mean(at_top) / 1e9
+echo "result code0_ghz $&resonance"
+alterparam code = 15
+reset
+alter vsa acmag = 0
+alter iprobe acmag = 1
+ac lin 376 1.8G 3.3G
+let response = mag(v(out_a))
+let at_top = response ge maximum(response)
+let resonance = mean(real(frequency) * at_top) / mean(at_top) / 1e9
+echo "result code15_ghz $&resonance"
 .endc
 .end

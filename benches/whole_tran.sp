@@ -38,8 +38,10 @@ ren en_src enable 50
 xlogic clk rst_n enable decide code3 code2 code1 code0 track_a track_b swap strobe done vdd 0
 + peak_search_if vsupply={vdd}
 
-* calibration tone until done, then the RF tone at the pin
-bcal cal_src 0 v={cal_amp}*sin(2*pi*2.44e9*time)*(v(done) < {vdd/2})
+* Calibration tone from 250 ns until done, then the RF tone at the pin. The
+* tone starts after the bias has settled, so the detector's idle level can be
+* read first.
+bcal cal_src 0 v={cal_amp}*sin(2*pi*2.44e9*time)*(time > 250n)*(v(done) < {vdd/2})
 rcal cal_src cal_in 50
 brf rf_src 0 v={2*rf_amp}*sin(2*pi*2.44e9*time)*(v(done) > {vdd/2})
 rrf rf_src pin 50
@@ -48,8 +50,8 @@ xlg pin rf_g ind_q30 l={lg}
 xdut rf_g out cal_in ibias code3 code2 code1 code0 track_a track_b swap strobe decide vdd 0 naptune
 xmix out vmix 0 mixer_pair
 
-.save v(done) v(enable) v(half) v(out) v(pin) v(vdd) i(vsup) v(code3) v(code2) v(code1) v(code0) v(xdut.det) i(l.xdut.xld.l1)
-.tran 20p 1.46u 0 10.2p
+.save v(done) v(enable) v(half) v(out) v(pin) v(track_a) v(track_b) v(vdd) i(vsup) v(code3) v(code2) v(code1) v(code0) v(xdut.det) i(l.xdut.xld.l1)
+.tran 20p 1.5u 0 10.2p
 
 .control
 set noaskquit
@@ -83,6 +85,22 @@ let out_cos = v(out) * carrier_cos
 let pin_sin = v(pin) * carrier_sin
 let pin_cos = v(pin) * carrier_cos
 
+* Detector drop at the peak: its idle level before the tone, less the lower
+* of the two levels held in the last step, one of which is the chosen code.
+meas tran det_idle avg v(xdut.det) from=200n to=245n
+meas tran t_fall_a when v(track_a)=v(half) fall=last
+meas tran t_fall_b when v(track_b)=v(half) fall=last
+let t_a0 = t_fall_a - 5n
+let t_b0 = t_fall_b - 5n
+meas tran det_a avg v(xdut.det) from=$&t_a0 to=$&t_fall_a
+meas tran det_b avg v(xdut.det) from=$&t_b0 to=$&t_fall_b
+let det_peak = det_a
+if det_b lt det_a
+  let det_peak = det_b
+end
+let cal_swing = 1000*(det_idle - det_peak)
+echo "result cal_swing_mv $&cal_swing"
+
 * tone level at the tank during the last comparison, over 80 periods
 let t_b = t_done - 5n
 let t_a = t_b - 80/2.44e9
@@ -91,8 +109,15 @@ meas tran cal_c integ out_cos from=$&t_a to=$&t_b
 let cal_mv = 2000 * sqrt(cal_s^2 + cal_c^2) / (t_b - t_a)
 echo "result cal_out_mv $&cal_mv"
 
-* gain and power while amplifying, over 98 periods from 20 ns after done
-let t_1 = t_done + 20n
+* the calibration tone that leaves through the RF pin, same window
+meas tran leak_s integ pin_sin from=$&t_a to=$&t_b
+meas tran leak_c integ pin_cos from=$&t_a to=$&t_b
+let leak_mv = 2000 * sqrt(leak_s^2 + leak_c^2) / (t_b - t_a)
+echo "result cal_pin_mv $&leak_mv"
+
+* Gain and power while amplifying, over 98 periods from 60 ns after done,
+* once the bank's drains and the tank have settled on the chosen code
+let t_1 = t_done + 60n
 let t_2 = t_1 + 98/2.44e9
 meas tran out_s integ out_sin from=$&t_1 to=$&t_2
 meas tran out_c integ out_cos from=$&t_1 to=$&t_2

@@ -49,7 +49,8 @@ proc passive_run {name replacements} {
     set folder [file join $check::work $name]
     file mkdir $folder
     set text [whole::compose [file join $check::root benches whole_ac.sp] \
-        [list ".param vdd=1.2 lspread=1.0" ".include \"[file join $check::root spice inductors.spice]\""] $replacements]
+        [list ".param vdd=1.2 lspread=1.0" ".include \"[file join $check::root spice inductors.spice]\"" \
+            ".lib cornerMOSlv.lib mos_tt" ".include sg13g2_stdcell.spice"] $replacements]
     regsub -line {^\.param code=\d+ lg=\S+} $text ".param code=3 lg=1e-15" text
     whole::spiceinit $folder
     return [whole::run $folder passive $text]
@@ -58,13 +59,15 @@ set cases [file join $check::root tests cases]
 set stand_ins [dict create ../spice/naptune.spice [file join $cases passive_naptune.spice] \
     mixer_pair.spice [file join $cases open_mixer.spice]]
 set log [passive_run passive $stand_ins]
-set figures [whole::results $log {gain_db peak_ghz nf_db s11_db k_min delta_max}]
+set figures [whole::results $log {gain_db peak_ghz nf_db s11_db k_min delta_max code0_ghz code15_ghz}]
 check::near "passive gain" [dict get $figures gain_db] -3.522 0.02
 check::near "passive peak" [dict get $figures peak_ghz] 2.44 0.005
 check::near "passive noise figure" [dict get $figures nf_db] 6.133 0.05
 check::near "passive S11" [dict get $figures s11_db] -12.04 0.15
 check::near "passive Rollett K" [dict get $figures k_min] 2.0 0.03
 check::near "passive Delta" [dict get $figures delta_max] 0.25 0.01
+check::near "passive tank, code 0" [dict get $figures code0_ghz] 2.44 0.0041
+check::near "passive tank, code 15" [dict get $figures code15_ghz] 2.44 0.0041
 check::near "passive code sweep" [whole::cal_loss [whole::sweep $log] 3] 0.0 1e-6
 
 # a stand-in that is missing must fail the run
@@ -84,13 +87,15 @@ file copy -force [file join $check::root build rtl peak_search.vvp] $folder
 whole::spiceinit $folder
 set status [catch {whole::run $folder passive_tran $text} log]
 check::equal "passive transient ran" $status 0
-set figures [whole::results $log {code cal_us tran_gain_db power_mw core_pre_ma cal_out_mv}]
+set figures [whole::results $log {code cal_us tran_gain_db power_mw core_pre_ma cal_out_mv cal_pin_mv cal_swing_mv}]
 check::equal "tie at the first step" [dict get $figures code] 7
 check::near "time of a first-step tie" [dict get $figures cal_us] 0.38 0.021
 check::near "passive transient gain" [dict get $figures tran_gain_db] -3.522 0.05
 check::near "passive core current" [dict get $figures core_pre_ma] 4.962 0.02
 check::near "passive power" [dict get $figures power_mw] 6.07 0.03
 check::near "no tone without a path" [dict get $figures cal_out_mv] 0.0 0.01
+check::near "no tone back at the pin" [dict get $figures cal_pin_mv] 0.0 0.01
+check::near "detector drop" [dict get $figures cal_swing_mv] 150.0 2.0
 
 # the IP3 deck on a stand-in with a known cubic term
 set folder [file join $check::work cubic]
