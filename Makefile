@@ -7,9 +7,9 @@ LEAF_CELLS := lna bias bank detector sampler comparator
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl sim iip3 unit test clean
+.PHONY: all netlists rtl sim iip3 nf-schematic unit test clean layout layout_png
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: build/cells.spice
 
@@ -25,6 +25,17 @@ build/spice/lna_core.spice: build/xschem/lna.spice build/xschem/bias.spice build
 build/cells.spice: build/spice/lna_core.spice build/xschem/detector.spice build/xschem/sampler.spice build/xschem/comparator.spice
 	cat $^ > $@
 
+# lna_core drawn in Magic; Magic leaves the resistor marker layers out of its GDS
+layout:
+	rm -f build/layout/lna_core.gds
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/lna_core.tcl </dev/null >build/layout/magic.log 2>&1
+	test -f build/layout/lna_core.gds || (cat build/layout/magic.log; exit 1)
+	klayout -b -r layout/resistor_layers.py -rd gds=build/layout/lna_core.gds
+
+layout_png: layout
+	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/lna_core.gds -rd png=doc/lna_core_layout.png
+
 rtl: build/rtl/peak_search.vvp
 
 build/rtl/peak_search.vvp: rtl/peak_search.sv rtl/peak_search_cosim.sv scripts/build_rtl.tcl
@@ -34,18 +45,28 @@ build/rtl/peak_search.vvp: rtl/peak_search.sv rtl/peak_search_cosim.sv scripts/b
 sim: all
 	signoff sim signoff/naptune.toml whole --corner tt
 
+# The stretch rows are stated on the schematic, while CI prints them on the
+# extracted core, so these two run the schematic.
 iip3: all
-	signoff sim signoff/naptune.toml iip3 --corner tt
+	signoff sim signoff/naptune.toml iip3 --corner tt --schematic
+
+nf-schematic: all
+	signoff sim signoff/naptune.toml whole --corner tt --schematic
 
 # LU.b and wide-metal spacing on the drawn core, from make layout
 .PHONY: rules
-rules:
+rules: layout
 	python3 scripts/rules.py build/layout/lna_core.gds lna_core
+
+# block benches at the corner crossings and the calibration with mismatch, outside CI
+.PHONY: crossings
+crossings: all
+	tclsh scripts/crossings.tcl
 
 unit: all
 	tclsh tests/run.tcl
 
-test: unit
+test: unit rules
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 

@@ -19,10 +19,11 @@ vss vss 0 0
 
 * det from a 1 kohm source, A level until 81 ns, then B level. The 0.5 pF
 * stands for the detector's own filter, and it also keeps ngspice from stalling
-* on det while both track switches are off.
+* on det while both track switches are off. The step from A to B takes 2 ns,
+* because a 0.5 ns step stalled one mismatch sample at ss_hot.
 vcm cm 0 {vdd-det_drop}
 vdiff diff 0 0
-vphase phase 0 pwl(0 0 81n 0 81.5n 1)
+vphase phase 0 pwl(0 0 81n 0 83n 1)
 bdet det_source 0 v = v(cm) + v(diff) * (0.5 - v(phase))
 rdet det_source det 1k
 cdet det 0 0.5p

@@ -8,7 +8,7 @@ xls src vss ind_q10 l={0.36n*lspread} cp=5f
 xld vdd out ind_q10 l={1.2n*lspread} cp=20f
 
 * calibration path
-xcc cal_in gate cap_cmim w=5e-6 l=5e-6
+xcc cal_in gate cap_cmim w=5.8e-6 l=5.8e-6
 xdet out det vdd vss detector
 xsamp det track_a track_b swap inp inn vdd vss sampler
 xcomp inp inn strobe decide vdd vss comparator

@@ -136,3 +136,79 @@ peak (`whole` at typical, sign-off run).
   because a refactor dropped the copy of the Icarus image into the test's
   folder and an old copy was still lying in the working tree's. CI on a clean
   clone found it. The copy is back.
+
+## Bank drains and tuning range
+
+**Off drains recharged slower than a track window.** The first cut held each
+off switch's drain at vdd through 50 kohm of rhigh. After a bit turned off its
+drain took about 61 ns to recharge (bit 3), so a code's level was read while
+the off branch's capacitance was still moving. The resistors were replaced by
+pMOS pull-ups driven by the code bit, which draw no current while the bit is
+on.
+
+**Pull-ups of the wrong strength cost 3.5 dB of gain.** The first pull-ups
+were 1, 2, 4 and 8 um wide at 0.13 um. Their on resistance, a few hundred ohm
+for bit 3, came out close to the reactance of the off drain's own capacitance,
+which is where a shunt resistor on that node loses the most RF power. The best
+code's gain fell from 23.5 to 20.0 dB at typical (design run of `core`). The
+pull-ups now scale with the bit at about 2 kohm for bit 3 (2/0.13, 1/0.13,
+0.5/0.13 and 0.5/0.26 um), well above that reactance and still fast enough:
+the worst drain is 1.3 mV from its final level 20 ns after a code change at
+ss_hot (design run of `bank`). The gain cost is about 1.8 dB at typical, and
+the tank keeps its rppd damping, since 21 to 22 dB still clears the
+architecture's 20 dB budget.
+
+**Gain peak read as the tank's resonance.** The first `core` bench took the
+end codes' resonance from the peak of the pin-to-out gain. The input network
+(Lg with Cgs) peaks near 2.44 GHz and pulled the reading of code 15 up to
+2.395 GHz at ff_cold, where the tank itself sat lower, and the readings were
+not monotonic in the code. The resonance is now the peak of the tank's
+impedance, from a test current into `out` with the RF source off.
+
+**Fixed capacitor recentred for wiring.** The fixed tank capacitor went from
+37.9 to 37.0 um a side (about 100 fF less), so that code 0 stays above 2.48 GHz
+at ss_hot once the extracted wiring adds its capacitance on `out` and the bank
+nets.
+
+## Bench
+
+**A bench source on the core's own node.** The first `core` deck named its RF
+source node `src`, which is also the lna_core port of M1's source, so the
+source drove Ls directly and the gain read 12 dB. The source node is now
+`rf_src`.
+
+**Buffer pins swapped.** The kit's sg13g2_buf_2 has its output first (X A VDD
+VSS). The first `bank` deck drove the code lines into the buffers' outputs, so
+every drain sat still and the settling read 0 mV. The buffers are now wired
+as the logic's interface wires them.
+
+**Transient gain 0.6 dB under the AC gain, traced.** At typical, code 7, the
+AC deck read 23.21 dB and the transient 22.62 dB, and starting the window 60,
+100, 150 or 200 ns after `done` changed nothing (design runs of
+`whole_tran.sp`). Three causes add up, each found by a design run of the
+whole transient or of the LNA alone at a fixed code:
+
+| Cause | Gain lost |
+|---|---|
+| gear integration at a fortieth of the carrier period (23.05 against 23.13 dB at 2 ps, 23.15 dB with trapezoidal) | 0.16 dB |
+| the logic's buffers on the code lines, whose output resistance loads the RF that an off switch couples onto its gate | 0.15 dB |
+| the 0.1 ohm source resistance of the transient's supply, which sits in the tank's return loop because the 10 pF decoupling is 6.5 ohm at 2.44 GHz | 0.30 dB |
+
+The logic, the clock's breakpoints and the calibration tone before `done` made
+no difference. The AC decks now drive the code through the same buffers, so
+the buffers' share is in `gain_db` too. The supply's share is a bench choice
+and stays in the transient only.
+
+## Drawn core
+
+**The extracted calibration transient takes twice as long.** Magic extracts
+each finger as a device of its own, about 220 of them against 12 in the
+schematic, and `whole` went from about 5 to about 14 minutes at typical. A
+netlist with the fingers merged back into multi-finger devices was tried and
+dropped: the extracted devices carry `pre_layout=0`, and with ng above 1 the
+kit's model then read the best-code gain 3.9 dB low (19.5 against 23.4 dB on
+the fingers, design run of `core` at typical). With `pre_layout=1` the merged
+netlist came within 0.25 dB, but then the model adds its own estimate of the
+wiring on top of the extracted one. The figures come from the extracted
+fingers as signoff writes them, and `whole` misses the architecture's
+10 minutes a corner.
