@@ -11,7 +11,7 @@
 * end of stand-alone set-up
 
 .include mixer_pair.spice
-.param code=0 lg=9n
+.param code=0 lg=8.7n
 .option method=gear
 
 * detector input, as the whole circuit loads out

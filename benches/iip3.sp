@@ -13,7 +13,7 @@
 .include mixer_pair.spice
 
 * code 6 is the one that calibration picks at typical
-.param code=6 lg=9n pin_dbm=-30
+.param code=6 lg=8.7n pin_dbm=-30
 .param tone_amp={sqrt(8*50*1e-3*10**(pin_dbm/10))}
 .option method=gear reltol=1e-4
 

@@ -36,15 +36,17 @@ vtrack_a track_a_in 0 pwl(0 {vdd} 80n {vdd} 80.2n 0)
 vtrack_b track_b_in 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 80n 0 80.2n {vdd} 140n {vdd} 140.2n 0)
 vswap swap_in 0 pwl(0 0 170n 0 170.2n {vdd})
 vstrobe strobe_in 0 pwl(0 0 140n 0 140.2n {vdd} 160n {vdd} 160.2n 0 180n 0 180.2n {vdd} 200n {vdd} 200.2n 0)
-xbuf_a track_a track_a_in vdd vss sg13g2_buf_1
-xbuf_b track_b track_b_in vdd vss sg13g2_buf_1
-xbuf_swap swap swap_in vdd vss sg13g2_buf_1
-xbuf_strobe strobe strobe_in vdd vss sg13g2_buf_1
 
 * vsense carries the comparator's own input current, for its capacitance
 xsampler det track_a track_b swap inp inn vdd vss sampler
 vsense inp comparator_inp dc 0 ac 1
 xcomparator comparator_inp inn strobe decide vdd vss comparator
+
+* buffers after the cells, so that a seed draws the cells as in the whole circuit
+xbuf_a track_a track_a_in vdd vss sg13g2_buf_1
+xbuf_b track_b track_b_in vdd vss sg13g2_buf_1
+xbuf_swap swap swap_in vdd vss sg13g2_buf_1
+xbuf_strobe strobe strobe_in vdd vss sg13g2_buf_1
 
 .control
 save v(decide) v(inp) v(inn) v(vdd) v(comparator_inp) i(vsense)
@@ -82,7 +84,9 @@ repeat 18
     end
   end
   alter vdiff dc = step
-  tran 1n 220n
+  * A step of at most 0.2 ns, because one mismatch sample at typical stalled
+  * on the latch's regeneration with the default step.
+  tran 0.2n 220n 0 0.2n
 
   * a run that stopped short would leave the last run's values in place
   if vecmax(time) lt 219.5n

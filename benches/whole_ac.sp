@@ -13,7 +13,7 @@
 
 .include ../spice/naptune.spice
 .include mixer_pair.spice
-.param code=8 lg=9n
+.param code=8 lg=8.7n
 .option method=gear
 
 * supplies and bench reference

@@ -15,7 +15,7 @@
 .include ../spice/peak_search_if.spice
 .include mixer_pair.spice
 .model peak_search_rtl d_cosim simulation="ivlng" delay=50p sim_args=["peak_search.vvp"]
-.param lg=9n cal_amp=0.2 rf_amp=5m
+.param lg=8.7n cal_amp=0.2 rf_amp=5m
 .option method=gear
 
 * IP supply, ramped at power-up, and the mixer's own
@@ -35,9 +35,6 @@ rrst rst_src rst_n 50
 ven en_src 0 pwl(0 0 400n 0 400.2n {vdd})
 ren en_src enable 50
 
-xlogic clk rst_n enable decide code3 code2 code1 code0 track_a track_b swap strobe done vdd 0
-+ peak_search_if vsupply={vdd}
-
 * Calibration tone from 250 ns until done, then the RF tone at the pin. The
 * tone starts after the bias has settled, so the detector's idle level can be
 * read first.
@@ -48,6 +45,10 @@ rrf rf_src pin 50
 xlg pin rf_g ind_q30 l={lg}
 
 xdut rf_g out cal_in ibias code3 code2 code1 code0 track_a track_b swap strobe decide vdd 0 naptune
+
+* the logic after the IP, so that a seed draws the IP as the offset bench does
+xlogic clk rst_n enable decide code3 code2 code1 code0 track_a track_b swap strobe done vdd 0
++ peak_search_if vsupply={vdd}
 xmix out vmix 0 mixer_pair
 
 .save v(done) v(enable) v(half) v(out) v(pin) v(track_a) v(track_b) v(vdd) i(vsup) v(code3) v(code2) v(code1) v(code0) v(xdut.det) i(l.xdut.xld.l1)

@@ -24,10 +24,10 @@ built yet.
      - On-chip DC block Cdc (cap_cmim, 3.0 pF) between ``rf_g`` and the gate.
        The bias feed and the calibration coupling land on the gate side.
        ``enable`` comes 0.37 us after the supply, about five R_B Cdc time
-       constants.
+       constants. The gate-side plate and wiring add about 60 fF on the
+       extracted core, so Lg went from 10 to 8.7 nH.
      - ``whole`` prints ``core_pre_ma``, the core current before enable, and
-       rows main_tt and s11. The planted fault ``gate_on_pad`` rewires the gate
-       to the pad side and must fail main_tt.
+       rows main_tt and s11 on the extracted core.
    * - DR-2
      - The detector output falls as the RF level rises, but the search kept the
        code with the higher held voltage and climbed away from the peak.
@@ -41,11 +41,10 @@ built yet.
      - The tie rule of the plan sat above the largest difference that adjacent
        codes give, so a tie near a steep slope stopped the search 0.56 dB off.
      - serious
-     - Combined 3-sigma offset below 0.04 Vpk at the weakest corner. The
-       detector gives 265 mV of swing at 150 mV input at ss_hot, and the
-       sampler and comparator have a 3-sigma offset of 2.5 mV at typical.
-     - Rows detector_swing (every corner) and offset (typical, 8 samples).
-       Row model_cal_loss is pending with the model.
+     - Replaced by the rule of R3-4: a 3-sigma offset below 0.02 Vpk at every
+       corner.
+     - Rows offset and cal_swing at every corner, detector_swing. Row
+       model_cal_loss is pending with the model.
    * - DR-4
      - With the peak at an end code at ss_hot, the first comparison (codes 7
        and 8) falls in the resonance's tail and can tie, costing up to 5.9 dB.
@@ -72,8 +71,9 @@ built yet.
      - serious
      - The configuration lists ``lna_core``, ``detector``, ``sampler`` and
        ``comparator``. ``lna_core`` gets its layout key when drawn.
-     - The results table in the README marks each figure schematic. The drawn
-       core is pending.
+     - ``lna_core`` has its layout key in ``signoff/naptune.toml``, so every
+       ``whole`` figure comes from the extracted core, and the README's results
+       table says so for each figure.
    * - DR-7
      - The bias feed resistor's noise was left out of the budget.
      - minor
@@ -105,14 +105,14 @@ built yet.
        slowed the detector past three cycles (see the design notes). The tie
        band of the second strobe is 10 % wider as a result.
      - ``benches/offsets.sp`` prints ``hold_keep_pct``. Row offset holds the
-       3-sigma offset of both orders to 6.5 mV over 8 samples.
+       3-sigma offset of both orders to 4.0 mV over 16 samples at every corner.
    * - DR-12
      - The tuning range had no code to spare at ss_hot and ff_cold.
      - minor
-     - Wider bank: 15 units of 152 fF on a 2.2 pF fixed capacitor. The
-       calibration chose codes 1 (ss_hot), 6 (tt), 11 (ss_cold) and 12
-       (ff_cold), so a code is left at each end.
-     - Rows gain and cal_loss at ss_hot and ff_cold.
+     - Wider bank: 15 units of 152 fF on a fixed capacitor, recentred for the
+       extracted core (see R3-5).
+     - Rows gain and cal_loss at ss_hot and ff_cold, and rows code0_resonance
+       and code15_resonance.
    * - R2-1
      - The 0.04 Vpk rule lets the first comparison tie far from the peak when
        the loaded Q is 9: codes 7 and 8 differ by only 0.033 Vpk, 90 % of it
@@ -135,3 +135,59 @@ built yet.
      - ``whole`` sweeps frequency at the chosen code and prints ``peak_ghz``,
        held to 2.40 to 2.48 GHz by the project's own row peak_band.
      - Row peak_band at every corner. The model's part is pending.
+   * - R3-1
+     - An off switch's drain recharged through 50 kohm, 61 ns for bit 3
+       against a 60 ns track window, so a code's level was read on a moving
+       tank.
+     - serious
+     - pMOS pull-ups driven by the code bit, about 2 kohm for bit 3 and
+       scaled with the bit. Stronger ones cost up to 3.5 dB of gain (see the
+       design notes).
+     - Bench ``bank`` and row bank_settle at every corner: every drain within
+       10 mV of its final level 20 ns after each code change.
+   * - R3-2
+     - ``tran_gain_db`` sat 0.6 dB under ``gain_db``, with its window inside
+       the bank's recharge.
+     - minor
+     - The window starts 60 ns after ``done``. The rest was traced to gear
+       integration (0.16 dB), the logic's buffers on the code lines
+       (0.15 dB, now in the AC decks too) and the transient supply's 0.1 ohm
+       in the tank's return loop (0.30 dB).
+     - The design notes, and rows main and main_tt.
+   * - R3-3
+     - The detector and offset decks named the kit by an absolute path.
+     - minor
+     - Every plain deck has the stand-alone set-up of the ``whole`` decks, and
+       ``benches/run_deck.tcl`` runs one by hand under any ``PDK_ROOT``.
+     - Running ``tclsh benches/run_deck.tcl benches/bank.sp`` by hand.
+   * - R3-4
+     - The tie budget used the detector bench's swing, which the calibration
+       tone never delivers.
+     - serious
+     - ``whole`` prints the drop of ``det`` at the peak code with the real
+       tone (``cal_swing_mv``). The coupling capacitor grew from 5 to 6.5 um
+       a side, and the rule is one pair of rows: Vpk of 200 mV or more and a
+       3-sigma offset of 4.0 mV or less, so the offset stays below 0.02 Vpk at
+       every corner.
+     - Rows cal_swing and offset (16 samples) at every corner.
+   * - R3-5
+     - Extraction adds capacitance on ``out`` and on the bank's nets, and
+       ss_hot already chose code 1.
+     - serious
+     - The fixed capacitor went from 37.9 to 36.0 um a side once the
+       extracted wiring was known (134 fF on ``out``, 43 to 197 fF on the bit
+       drains).
+     - Rows code0_resonance and code15_resonance at every corner on the
+       extracted core.
+   * - R3-7
+     - The swapped strobe keeps 91 %, not 95 %, of the held difference.
+     - minor
+     - The tie rule uses the measured share.
+     - ``offsets`` prints ``hold_keep_pct``, and row offset.
+   * - R3-8
+     - Once drawn, CI prints the stretch rows on the extracted core, while the
+       specification states them on the schematic.
+     - minor
+     - ``make iip3`` and ``make nf-schematic`` run with ``--schematic``, and
+       the README gives both figures.
+     - ``make iip3`` and ``make nf-schematic``.

@@ -34,9 +34,9 @@ C {sg13g2_pr/cap_cmim.sym} 500 100 0 0 {name=C2 model=cap_cmim w=5u l=5u m=1 spi
 C {lab_pin.sym} 500 70 0 0 {name=p16 lab=bias}
 C {lab_pin.sym} 500 130 0 0 {name=p17 lab=vss}
 T {bias decoupling} 520 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R3 w=1e-6 l=46e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R3 w=1e-6 l=60e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 30 0 0 {name=p18 lab=det}
-T {load, 12k, 13 ns with 1 pF hold} 620 -70 0 0 0.2 0.2 {}
+T {load, 15.5k, 16 ns with 1 pF hold} 620 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=C3 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -30 0 0 {name=p19 lab=det}
 C {lab_pin.sym} 700 30 0 0 {name=p20 lab=vss}

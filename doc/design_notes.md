@@ -212,3 +212,47 @@ netlist came within 0.25 dB, but then the model adds its own estimate of the
 wiring on top of the extracted one. The figures come from the extracted
 fingers as signoff writes them, and `whole` misses the architecture's
 10 minutes a corner.
+
+**Gain peak at 2.32 GHz on the extracted core.** With Lg at 10 nH the first
+extracted `whole` at typical put the chosen code's gain peak at 2.316 GHz and
+S11 at -8.8 dB. The extraction adds about 60 fF on the gate (34 fF to vss,
+10 fF to the source and 9 fF to the cascode node), which pulls the input
+resonance down. A design run of the extracted core at the four corners gave
+peaks of 2.41 to 2.44 GHz at 9 nH and 2.43 to 2.48 GHz at 8.5 nH, with S11 of
+-9.1 dB at worst. Lg is now 8.7 nH.
+
+**A schematic fault that the extracted core cannot see.** The first cut's
+planted fault rewired the M1 gate in `lna.sch`. Once `whole` simulates the
+extracted core, a schematic slip in the core no longer reaches the
+simulation, and only a layout check would see it. The circuit fault now sits
+in the detector, which stays a schematic, and the layout fault in the layout
+script.
+
+**Offset bench stalls.** Two mismatch samples stopped with "timestep too
+small" on `det`: one at ss_hot on the 0.5 ns step from the A level to the B
+level, and one at typical on the comparator's regeneration. The step now takes
+2 ns, and the transient's step is held to 0.2 ns. Dropping `reltol=1e-4`
+also cured the second one but moved offsets by up to 0.14 mV, so it stays.
+
+**Offset over 16 samples.** With 8 samples the 3-sigma offset read 2.4 mV; with
+16 it reads 3.2 to 3.4 mV at the four corners (design runs of `offsets`),
+above the 0.02 Vpk of a 150 mV drop. The calibration coupling went from 5 to
+6.5 um a side, which raised the drop at the peak code to 237 mV at ss_cold and
+308 mV at typical (design runs of `whole`, extracted core), and the rule now
+pairs a 4.0 mV offset with a 200 mV drop.
+
+**Detector swing short when hot at low supply.** `make crossings` gave a swing
+of 228 mV at 150 mV input with fast devices at 85 C and 1.08 V, and 234 mV with
+slow devices and fast passives at 85 C, against the 250 mV of row
+detector_swing. The load went from 12 to 15.5 kohm (rppd 46 to 60 um long),
+which gives 257 and 269 mV there (design runs of `detector` on the crossings'
+configuration). The time constant with the hold is now about 16 ns, above the
+architecture's 10 ns, and the settling row still holds with 53 to 57 ns at the
+slow corners against 60 ns. Row detector_swing_hot keeps both crossings.
+
+**A seed drew other mismatch in each bench.** ngspice draws mismatch in
+netlist order, so sample k of the offset bench and sample k of `whole` gave
+the comparator different devices, and the calibration with the largest-offset
+sample was an ordinary sample. The sampler and comparator now come first in
+`naptune`, the IP before the logic in `whole_tran.sp`, and the cells before
+the buffers in `offsets.sp`.
