@@ -100,12 +100,12 @@ built yet.
    * - DR-11
      - Charge sharing at the swap left 84 to 90 % of the difference.
      - minor
-     - Hold capacitors of 1.0 pF, 35 times the comparator's 29 fF, with a
-       break-before-make swap. They keep 91 %, not 95 %, because larger holds
-       slowed the detector past three cycles (see the design notes). The tie
-       band of the second strobe is 10 % wider as a result.
+     - Hold capacitors of 1.0 pF with a break-before-make swap, 18 times the
+       comparator's 56 fF since its input pair doubled for offset. They keep
+       86 %, not 95 %, because larger holds slowed the detector past three
+       cycles (see the design notes).
      - ``benches/offsets.sp`` prints ``hold_keep_pct``. Row offset holds the
-       3-sigma offset of both orders to 4.0 mV over 16 samples at every corner.
+       3-sigma offset of both orders to 5.0 mV over 16 samples at every corner.
    * - DR-12
      - The tuning range had no code to spare at ss_hot and ff_cold.
      - minor
@@ -166,9 +166,10 @@ built yet.
      - serious
      - ``whole`` prints the drop of ``det`` at the peak code with the real
        tone (``cal_swing_mv``). The coupling capacitor grew from 5 to 6.5 um
-       a side, and the rule is one pair of rows: Vpk of 200 mV or more and a
-       3-sigma offset of 4.0 mV or less, so the offset stays below 0.02 Vpk at
-       every corner.
+       a side, the detector load from 12 to 15.5 kohm and the comparator's
+       input pair from 16/1 to 32/1 um. The rule is one pair of rows: Vpk of
+       250 mV or more and a 3-sigma offset within 5.0 mV either way, so the
+       offset stays below 0.02 Vpk at every corner.
      - Rows cal_swing and offset (16 samples) at every corner.
    * - R3-5
      - Extraction adds capacitance on ``out`` and on the bank's nets, and
@@ -182,7 +183,8 @@ built yet.
    * - R3-7
      - The swapped strobe keeps 91 %, not 95 %, of the held difference.
      - minor
-     - The tie rule uses the measured share.
+     - The tie rule uses the measured share, 86 % since the comparator's input
+       pair doubled.
      - ``offsets`` prints ``hold_keep_pct``, and row offset.
    * - R3-8
      - Once drawn, CI prints the stretch rows on the extracted core, while the

@@ -10,15 +10,15 @@ C {ipin.sym} 180 200 0 0 {name=p10 lab=strobe}
 C {opin.sym} 1820 -370 0 1 {name=p77 lab=decide}
 C {iopin.sym} 20 -430 0 1 {name=p23 lab=vdd}
 C {iopin.sym} 20 0 0 1 {name=p4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=4.24p ad=3.04p ps=26.12u pd=17.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=1u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X as=7.28p ad=6.08p ps=43.64u pd=35.04u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -30 0 1 {name=p1 lab=xp}
 C {lab_pin.sym} 20 30 0 1 {name=p3 lab=tail}
-T {input pair, area for 2 mV offset} 40 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=4.24p ad=3.04p ps=26.12u pd=17.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {input pair, area for 1.3 mV offset} 40 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=1u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X as=7.28p ad=6.08p ps=43.64u pd=35.04u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 -30 0 1 {name=p5 lab=xn}
 C {lab_pin.sym} 420 30 0 1 {name=p7 lab=tail}
 C {lab_pin.sym} 420 0 0 1 {name=p8 lab=vss}
-T {input pair, area for 2 mV offset} 440 -20 0 0 0.2 0.2 {}
+T {input pair, area for 1.3 mV offset} 440 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M0 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 170 0 1 {name=p9 lab=tail}
 C {lab_pin.sym} 220 230 0 1 {name=p11 lab=vss}

@@ -4,12 +4,12 @@ import os
 import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from cells import Cell
-P = dict(wi=16, li=1.0, ngi=4, wt=0.5, lt=2.0, ngt=1, wn=8, ln=1.0, ngn=4, wp=4, lp=0.5, ngp=2, wr=1, lr=0.13)
+P = dict(wi=32, li=1.0, ngi=8, wt=0.5, lt=2.0, ngt=1, wn=8, ln=1.0, ngn=4, wp=4, lp=0.5, ngp=2, wr=1, lr=0.13)
 for a in sys.argv[2:]:
     k, v = a.split("="); P[k] = float(v) if "." in v else int(v)
 c = Cell([("inp", "ipin"), ("inn", "ipin"), ("strobe", "ipin"), ("decide", "opin"), ("vdd", "iopin"), ("vss", "iopin")])
-c.mos("M1", "nmos", P["wi"], P["li"], P["ngi"], "xp", "inp", "tail", "vss", "input pair, area for 2 mV offset", 0, 0)
-c.mos("M2", "nmos", P["wi"], P["li"], P["ngi"], "xn", "inn", "tail", "vss", "input pair, area for 2 mV offset", 400, 0)
+c.mos("M1", "nmos", P["wi"], P["li"], P["ngi"], "xp", "inp", "tail", "vss", "input pair, area for 1.3 mV offset", 0, 0)
+c.mos("M2", "nmos", P["wi"], P["li"], P["ngi"], "xn", "inn", "tail", "vss", "input pair, area for 1.3 mV offset", 400, 0)
 c.mos("M0", "nmos", P["wt"], P["lt"], P["ngt"], "tail", "strobe", "vss", "vss", "weak tail for preamp gain", 200, 200)
 c.mos("M3", "nmos", P["wn"], P["ln"], P["ngn"], "out_n", "out_p", "xp", "vss", "latch nMOS, area for offset", 0, -200)
 c.mos("M4", "nmos", P["wn"], P["ln"], P["ngn"], "out_p", "out_n", "xn", "vss", "latch nMOS, area for offset", 400, -200)

@@ -9,12 +9,12 @@ code that gives the most gain at 2.44 GHz, so the spread of the inductors
 supply is 1.08 to 1.32 V and the temperature range is -40 to 85 C.
 
 ```
- RF pin --Lg 10 nH (off-chip, Q 30)-- rf_g --||Cdc 3 pF--+------------- gate of M1
- (50 ohm)                                                 |  cal_in --||-- Cc 38 fF
-         ibias 100 uA --> [bias: 1:50 mirror] --R_B 24.5k-+
-                                                          M1 220/0.13 um, source -- Ls 0.36 nH (Q 10)
+ RF pin --Lg 8.7 nH (off-chip, Q 30)-- rf_g --||Cdc 3 pF--+------------- gate of M1
+ (50 ohm)                                                  |  cal_in --||-- Cc 65 fF
+         ibias 100 uA --> [bias: 1:50 mirror] --R_B 24.5k--+
+                                                           M1 220/0.13 um, source -- Ls 0.36 nH (Q 10)
  vdd --Ld 1.2 nH (Q 10)--+-- M2 176/0.13 um drain = out --> mixer input pair
-                         |-- [bank: 15 x 152 fF + 2.2 pF fixed] <-- code[3:0]
+                         |-- [bank: 15 x 152 fF + 2.0 pF fixed] <-- code[3:0]
                          +-- [detector] --> [sampler A/B + swap] --> [StrongARM + SR latch] --> decide
                                               ^ track_a/b, swap, strobe                         |
                                   [peak_search, 50 MHz, d_cosim + sg13g2 buffers] <--------------+
@@ -79,7 +79,8 @@ the transient gain falls to -31 dB.
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`),
 ngspice 45 with XSPICE and its Icarus co-simulation library (`ivlng`), xschem,
-Icarus Verilog, Tcl and the `signoff` command. `signoff` is the project's
+Icarus Verilog, Magic, KLayout with its Python module, Tcl and the `signoff`
+command. `signoff` is the project's
 sign-off tool: it runs every bench at every corner and holds each figure to its
 limit. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list (`signoff/pending`).
@@ -97,8 +98,20 @@ The tests and the full sign-off, as CI runs them:
 bash .ci/run
 ```
 
-`make` alone builds the netlists from the schematics and the Icarus image of
-the logic. `make iip3` runs the two-tone test.
+`make` alone builds the netlists from the schematics, the Icarus image of the
+logic and the layout of the core (`build/layout/lna_core.gds`). Other targets:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws `lna_core` in Magic from `layout/lna_core.tcl` |
+| `make rules` | measures LU.b and the wide-metal spacing on the drawn core (`scripts/rules.py`) |
+| `make layout_png` | remakes `doc/lna_core_layout.png` from the built layout |
+| `make iip3` | the two-tone test on the schematic, at typical |
+| `make nf-schematic` | `whole` on the schematic at typical, for the noise figure stated there |
+| `make crossings` | the block benches at the corner crossings and two calibrations with mismatch, recorded in `doc/crossings.md` |
+
+A plain bench deck also runs by hand at typical, for example
+`tclsh benches/run_deck.tcl benches/bank.sp`.
 
 ## Blocks
 
@@ -106,20 +119,46 @@ the logic. `make iip3` runs the two-tone test.
 |---|---|---|
 | `lna` | `xschem/lna.sch` | Cdc 3.0 pF, M1 220/0.13 um in 50 fingers of 4.4 um, cascode M2 176/0.13 um with its gate at vdd |
 | `bias` | `xschem/bias.sch` | one 4.4 um finger of M1 as the mirror diode (1:50), 2 pF decoupling, R_B 24.5 kohm (rhigh) to the gate |
-| `bank` | `xschem/bank.sch` | 15 units of 152 fF in bits of 1, 2, 4 and 8, switches of 40 um per unit, 50 kohm rhigh holding the off drains at vdd, 2.2 pF fixed, 210 ohm rppd damping |
-| `lna_core` | `spice/lna_core.spice` | `lna`, `bias` and `bank`, the block to be drawn |
-| `detector` | `xschem/detector.sch` | 16/0.13 um square-law nMOS biased near threshold, 151 fF input coupling, 12 kohm rppd load to vdd |
+| `bank` | `xschem/bank.sch` | 15 units of 152 fF in bits of 1, 2, 4 and 8, switches of 40 um per unit, pMOS pull-ups on the off drains driven by the code bit (about 2 kohm for bit 3), 2.0 pF fixed, 210 ohm rppd damping |
+| `lna_core` | `spice/lna_core.spice`, `layout/lna_core.tcl` | `lna`, `bias` and `bank`, the drawn block |
+| `detector` | `xschem/detector.sch` | 16/0.13 um square-law nMOS biased near threshold, 151 fF input coupling, 15.5 kohm rppd load to vdd |
 | `sampler` | `xschem/sampler.sch` | two 1.0 pF holds through transmission gates with half-size dummies, swap network with break-before-make |
-| `comparator` | `xschem/comparator.sch` | StrongARM with a 16/1 um input pair and a NAND SR latch |
-| `naptune` | `spice/naptune.spice` | the core, Ls and Ld, detector, sampler, comparator, Cc and 10 pF supply decoupling |
+| `comparator` | `xschem/comparator.sch` | StrongARM with a 32/1 um input pair and a NAND SR latch |
+| `naptune` | `spice/naptune.spice` | the core, Ls and Ld, detector, sampler, comparator, Cc (6.5 um cap_cmim) and 10 pF supply decoupling |
 | inductors | `spice/inductors.spice` | `ind_q10` and `ind_q30`, each an inductor with the series loss of its Q at 2.44 GHz and a small shunt capacitance |
 | `peak_search` | `rtl/peak_search.sv` | the calibration state machine, run in ngspice through d_cosim with Icarus |
 
 `lna`, `bias` and `detector` are hand-written xschem schematics. `bank` is
-hand-written apart from its 15 unit-capacitor lines, which a throwaway script
-typed out once. The `sampler` and `comparator` schematics are typed out by the
+hand-written apart from its 15 unit-capacitor lines and its four pull-up
+lines, which throwaway scripts typed out once and which have been edited by
+hand since. The `sampler` and `comparator` schematics are typed out by the
 scripts in `scripts/schematics/` from their device tables. `spice/` is
-hand-written. `make` netlists every schematic as a subcircuit.
+hand-written. `make` netlists every schematic as a subcircuit. The layout
+script is hand-written.
+
+## Layout
+
+`lna_core` is drawn by one Magic Tcl script that places the kit's devices
+through Magic's IHP generators and wires them by painting. It measures
+180.6 x 73.6 um (13,252 um2). The capacitors sit in one band (Cdec, Cdc, the
+bank and Cf, left to right) and the transistors in a band below. M1 is split
+into two 25-finger halves with the bias finger MB between them and dummy
+fingers at both ends of the row, so MB sits on M1's centroid. The bank's 15
+units and one dummy form a 4x4 common-centroid array (rows 2332, 3D13, 3103
+and 2332 from the bottom, D the dummy), and each bit's switch and pull-up sit
+below it. `out` runs on TopMetal1 from the cascode over the bank to Cf. The
+inductors and pads are not drawn, and the extracted core (capacitance only)
+is simulated with Lg, Ls and Ld put back as lumped models.
+
+![lna_core layout](doc/lna_core_layout.png)
+
+`signoff run signoff/lna_core.toml` runs the kit's KLayout DRC deck, LVS with
+Magic and Netgen, the extraction, and the core's own row (best-code gain with
+its inductors and the mixer pair, at the four corners). `make rules` measures
+LU.b and the wide-metal spacing with the project's own script, which has its
+own tests on small layouts that break each rule by a known margin. The
+extraction adds 134 fF on `out` and 43, 73, 110 and 197 fF on the drains of
+bits 0 to 3.
 
 ## Ports of `naptune`
 
@@ -150,8 +189,11 @@ transistor level.
 | `iip3` (`benches/iip3.sp`) | Two tones at 2.40 and 2.41 GHz, -30 dBm each, at the code chosen at typical |
 | `detector` (`benches/detector.sp`) | Detector level against input amplitude, settling and ripple, with a 1.0 pF hold |
 | `offsets` (`benches/offsets.sp`) | Offset of sampler and comparator in both orders, swap charge sharing and comparator input capacitance |
+| `bank` (`benches/bank.sp`) | The bank's drains after each of seven code changes, through the logic's buffers, with the core biased |
+| `core` (`benches/core.sp`) | The core with Lg, Ls, Ld and the mixer pair: gain at 2.44 GHz and tank resonance of every code; with mismatch at typical in `signoff/naptune.toml`, and at every corner in `signoff/lna_core.toml` |
 
 The project's own tests (`tests/run.tcl`) check the measurement decks on stand-in
 networks with figures worked out by hand (`tests/cases/`), the Tcl glue on
-garbled and missing results, the netlister, the logic in Icarus for every peak
-position, and the search loop through d_cosim.
+garbled and missing results, the netlister, the LU.b and wide-metal checks on
+small layouts typed out by `scripts/rule_cases.py`, the logic in Icarus for
+every peak position, and the search loop through d_cosim.

@@ -256,3 +256,14 @@ the comparator different devices, and the calibration with the largest-offset
 sample was an ordinary sample. The sampler and comparator now come first in
 `naptune`, the IP before the logic in `whole_tran.sp`, and the cells before
 the buffers in `offsets.sp`.
+
+**Offset after the draw order changed.** Once the sampler and comparator drew
+their mismatch first, the 16 samples of `offsets` gave a sigma of 1.7 mV
+instead of 1.05 mV, and 3 sigma reached 5.3 to 5.5 mV at ss_hot and ff_cold
+(`make crossings`). A latch pMOS four times larger moved it little (1.70 mV at
+typical). The input pair went from 16/1 to 32/1 um, which gave 1.29 mV, at
+the price of the comparator's input capacitance (29 to 56 fF) and the share
+that the swapped strobe keeps (91 to 86 %). The holds are now 18 times the
+comparator's input, not the architecture's 35, because larger holds slow the
+detector past three cycles. The offset row holds both tails at 5.0 mV, paired
+with a 250 mV drop at the peak code.
