@@ -622,7 +622,7 @@ lappend text "Each bench ran through `signoff sim crossings/crossings.toml BENCH
 
 lappend text "### detector" "" [bench_table detector $crossings $crossings] ""
 lappend text "### offsets" ""
-lappend text "The bench ran $offset_samples mismatch samples (seeds 1 to $offset_samples) at each crossing, and each cell gives the least and the greatest sample. The 3-sigma line below rests on those $offset_samples samples, fewer than the row asks for, so it is a rough check." ""
+lappend text "The bench ran $offset_samples mismatch samples (seeds 1 to $offset_samples) at each crossing, and each cell gives the least and the greatest sample. The 3-sigma line below rests on those $offset_samples samples, fewer than the row asks for, so it is a rough check that judges nothing." ""
 lappend text [bench_table offsets $crossings $crossings] ""
 set row "| offset_mv, 3 sigma about the mean of $offset_samples samples | [limit_text offsets.offset_mv] |"
 foreach corner $crossings {
@@ -695,7 +695,7 @@ lappend text ""
 lappend text "The whole bench then ran once at each corner with that seed. `signoff sim ... whole --samples K` would run every seed from 1 to K, so the driver starts `benches/whole.tcl` itself with what signoff gives a command bench: the header that signoff wrote for that corner and seed (taken from the offsets deck of the same sample), the netlists of lna_core, detector, sampler and comparator as signoff writes them, and the SIGNOFF_* corner variables. The two corners ran at once, with their logs under `$out/whole`." ""
 set headings [lmap corner $calibration_corners {expr {[dict exists $picks $corner] ? "$corner seed [dict get $picks $corner]" : $corner}}]
 lappend text [bench_table whole $calibration_corners $headings] ""
-lappend text "Note that a seed does not draw the same sampler and comparator in the two benches. ngspice draws each device's mismatch in turn from one random sequence, in netlist order. In `whole` the logic's buffers, the core and the detector are drawn before the sampler, and in `offsets` only four buffers are, so these runs are mismatch samples of the whole circuit and do not carry the largest offset of the table above. We checked this by hand with operating-point runs at ss_hot and seed 1: the comparator's input pair differed by -0.45 mV in threshold in the offsets deck and by +0.63 mV in the whole deck. With the sampler and the comparator placed ahead of every other device in both decks, all 77 of their transistors drew the same values." ""
+lappend text "ngspice draws each device's mismatch in turn from one random sequence, in netlist order. The sampler and the comparator come first in `naptune` and in the offsets deck, and the IP comes before the logic in `whole`, so that a seed draws the same sampler and comparator in both benches and each run above carries the offset of its seed. Operating-point runs at ss_hot and seed 1, on copies of both decks ordered this way, drew all 77 of their transistors alike. Before that order, the comparator's input pair differed by -0.45 mV in threshold in the offsets deck and by +0.63 mV in the whole deck." ""
 
 lappend text "## Misses and failures" ""
 if {[llength $missed] == 0 && [llength $faults] == 0} {

@@ -31,49 +31,78 @@ wait take 49 clock cycles (0.98 us).
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads
-and junction areas, no layout yet), made by `signoff run
-signoff/naptune.toml` on 2026-12-23 at the four corners of the locked limits:
-tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C, inductors x1.1), ff_cold (1.32 V,
--40 C, x0.9) and ss_cold (1.08 V, -40 C, x0.9). The bench is named for each
-row. No figure comes from an extracted layout or from the model yet.
+The figures below come from the `signoff run` of `bash .ci/run` on a fresh
+clone of commit 8be92ac with an empty HOME (2026-12-24), at the four corners of
+the locked limits: tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C, inductors x1.1),
+ff_cold (1.32 V, -40 C, x0.9) and ss_cold (1.08 V, -40 C, x0.9). Every `whole`
+figure comes from the extracted core (`lna_core` drawn in Magic, capacitance
+only, Lg, Ls and Ld put back as lumped models), with the detector, sampler,
+comparator and the logic's buffers as schematics. The `detector` and `offsets`
+figures are schematic, and the `bank` and `core` figures extracted. No figure
+comes from the model yet.
 
 | Row | Bench | Limit | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|---|---|
-| Code chosen by calibration | whole | | 6 | 1 | 12 | 11 |
-| Transient gain after calibration (main, main_tt) | whole | 15 dB min | 23.6 | 23.7 | 23.6 | 23.2 |
-| Voltage gain at 2.44 GHz (gain) | whole | 15 dB min | 24.5 | 24.7 | 24.4 | 23.8 |
-| Gain peak frequency (peak_band, own row) | whole | 2.40 to 2.48 GHz | 2.430 | 2.448 | 2.426 | 2.462 |
-| S11, worst in band (s11) | whole | -8 dB max | -13.9 | -13.5 | -14.6 | -12.7 |
-| Noise figure at 2.44 GHz (nf) | whole | 3.5 dB max | 1.07 | 1.29 | 0.83 | 0.87 |
-| Rollett K, least 0.5 to 8 GHz (k) | whole | 1 min | 10.6 | 10.3 | 12.0 | 15.2 |
-| abs(Delta), greatest 0.5 to 8 GHz (delta) | whole | 1 max | 0.978 | 0.982 | 0.979 | 0.975 |
+| Code chosen by calibration | whole | | 6 | 1 | 13 | 12 |
+| Transient gain after calibration (main, main_tt) | whole | 15 dB min | 23.5 | 23.3 | 23.9 | 23.5 |
+| Voltage gain at 2.44 GHz (gain) | whole | 15 dB min | 24.5 | 24.4 | 24.8 | 24.3 |
+| Gain peak frequency (peak_band, own row) | whole | 2.40 to 2.48 GHz | 2.416 | 2.424 | 2.414 | 2.444 |
+| S11, worst in band (s11) | whole | -8 dB max | -11.3 | -11.3 | -11.2 | -10.3 |
+| Noise figure at 2.44 GHz (nf) | whole | 3.5 dB max | 1.05 | 1.30 | 0.79 | 0.85 |
+| Rollett K, least 0.5 to 8 GHz (k) | whole | 1 min | 7.65 | 7.38 | 8.29 | 9.91 |
+| abs(Delta), greatest 0.5 to 8 GHz (delta) | whole | 1 max | 0.976 | 0.979 | 0.978 | 0.974 |
 | Calibration time (cal_time) | whole | 1.2 us max | 0.965 | 0.965 | 0.965 | 0.965 |
-| Loss of the chosen code (cal_loss) | whole | 0.5 dB max | 0.10 | 0.00 | 0.10 | 0.00 |
-| Power while amplifying (power) | whole | 8.4 mW max, tt | 5.89 | 4.80 | 7.00 | 4.70 |
-| Core current before enable | whole | | 4.77 mA | 4.35 mA | 5.12 mA | 4.17 mA |
-| Tone at the tank during calibration | whole | | 125 mV | 141 mV | 112 mV | 105 mV |
-| Noise figure, stretch (nf_stretch) | whole | 2.5 dB max, tt | 1.07 | | | |
-| Input IP3, stretch (iip3) | iip3 | -10 dBm min, tt | -2.4 | | | |
-| Detector swing at 150 mV input (own row) | detector | 250 mV min | 294 | 265 | 323 | 293 |
-| Detector settling to 2 % (own row) | detector | 60 ns max | 37.7 | 45.9 | 30.7 | 32.8 |
-| Sampler and comparator offset, 3 sigma of 8 samples (own row) | offsets | 6.5 mV max, tt | 2.5 | | | |
+| Loss of the chosen code (cal_loss) | whole | 0.5 dB max | 0.06 | 0.00 | 0.10 | 0.00 |
+| Power while amplifying (power) | whole | 8.4 mW max, tt | 5.82 | 4.77 | 6.90 | 4.61 |
+| Detector drop at the peak code, Vpk (cal_swing, own row) | whole | 250 mV min | 357 | 371 | 343 | 288 |
+| Tank resonance at code 0 (code0_resonance, own row) | whole | 2.48 GHz min | 2.804 | 2.560 | 3.096 | 3.096 |
+| Tank resonance at code 15 (code15_resonance, own row) | whole | 2.40 GHz max | 2.156 | 1.972 | 2.380 | 2.388 |
+| Core current before enable | whole | | 4.83 mA | 4.40 mA | 5.18 mA | 4.23 mA |
+| Tone at the tank during calibration | whole | | 155 mV | 167 mV | 147 mV | 133 mV |
+| Tone back at the RF pin during calibration | whole | | 15.5 mV | 17.6 mV | 13.9 mV | 14.4 mV |
+| Noise figure, stretch (nf_stretch) | whole | 2.5 dB max, tt | 1.05 | | | |
+| Input IP3, stretch (iip3) | iip3 | -10 dBm min, tt | -1.27 | | | |
+| Offset, mean and 3 sigma of 16 samples (offset, own row) | offsets | within 5 mV | -4.00, 3.75 | -3.87, 3.60 | -4.16, 3.90 | -3.63, 3.29 |
+| Share kept by the swapped strobe, sample 1 | offsets | | 86.0 % | 86.9 % | 84.8 % | 84.2 % |
+| Bank drains 20 ns after a code change (bank_settle, own row) | bank | 10 mV max | 0.045 | 4.56 | 0.000 | 0.56 |
+| Best-code gain of the core with mismatch, 8 samples (core_gain, own row) | core | 15 dB min | 22.8 to 23.2 | | | |
+| Detector swing at 150 mV input (detector_swing, own row) | detector | 250 mV min | 336 | 304 | 372 | 346 |
+| Detector settling to 2 % (detector_settle, own row) | detector | 60 ns max | 43.9 | 53.3 | 36.1 | 38.9 |
 
-Power is held to its limit at typical only, as the specification states, and
-its figures at the other corners are printed for information. The swapped strobe keeps 91 % of the held difference (`offsets`, typical,
-8 samples), and the comparator's input capacitance is 29 fF. The model rows,
-the logic's sign-off bench and reset test, the flow, the drawn core and its
-area are not built yet and stand in `signoff/pending`.
+Row detector_swing_hot holds the detector's swing at 85 C and 1.08 V on the
+ff_cold and ss_cold devices and passives, two crossings where the first
+detector missed: 257 and 269 mV. Row core_monotonic holds every code below the
+one before it in tank resonance in all 8 samples. Power is held to its limit at
+typical only, as the specification states, and its figures at the other
+corners are printed for information. The comparator's input capacitance is
+56 fF. The core's own configuration, `signoff/lna_core.toml`, ends SIGNOFF PASS:
+zero DRC errors, LVS match, and a best-code gain of 22.7 to 23.7 dB at the four
+corners. `make rules` measures no LU.b or wide-metal spacing violation, with
+the farthest N+ 7.1 um from a substrate tie.
 
-Run times on this machine, one ngspice thread each: `whole` took 465 s (tt),
-465 s (ss_hot), 480 s (ff_cold) and 474 s (ss_cold), with the four corners in
-parallel, and the whole sign-off run took 13 min 52 s, of which 350 s were the
-planted fault. `bash .ci/run` on a fresh clone with an empty HOME took
-15 min 13 s, tests and sign-off together.
+The stretch rows are stated on the schematic. On the schematic at typical,
+`make nf-schematic` gives a noise figure of 1.08 dB and `make iip3` an input
+IP3 of -1.27 dBm (both run at commit 8be92ac). Note that the schematic
+without wire loads is no longer the tuned circuit. Lg is set for the extracted
+gate, and in that schematic run the gain peak sits at 2.524 GHz and S11 at
+-7.6 dB.
 
-The planted circuit fault (`tests/faults/gate_on_pad.patch`) wires the M1 gate
-to the pad side of Cdc, so the RF port holds it at 0 V. Row main_tt catches it:
-the transient gain falls to -31 dB.
+The model rows, the logic's sign-off bench and reset test, the flow, and the
+logic and model faults are not built yet and stand in `signoff/pending`. The
+corner crossings are recorded in `doc/crossings.md`.
+
+Run times on this machine, one ngspice thread each: `whole` took 17.4 min
+(tt), 14.7 min (ss_hot), 14.3 min (ff_cold) and 15.0 min (ss_cold) with the
+four corners in parallel, above the architecture's 10 minutes a corner because
+the extracted core carries each finger as a device of its own (see the design
+notes). `bash .ci/run` on the fresh clone took 19 min 44 s, tests and both
+sign-off runs together.
+
+The planted circuit fault (`tests/faults/detector_coupling_unit.patch`) types
+the detector's coupling capacitor 1 um long instead of 10 um, and row
+detector_swing catches it. The planted layout fault
+(`tests/faults/bank_pattern_typo.patch`) puts the bit 0 unit of the bank
+pattern on bit 1, and LVS of `signoff/lna_core.toml` catches it.
 
 ## Getting started
 
@@ -139,9 +168,9 @@ script is hand-written.
 ## Layout
 
 `lna_core` is drawn by one Magic Tcl script that places the kit's devices
-through Magic's IHP generators and wires them by painting. It measures
-180.6 x 73.6 um (13,252 um2). The capacitors sit in one band (Cdec, Cdc, the
-bank and Cf, left to right) and the transistors in a band below. M1 is split
+through Magic's IHP generators and wires them by painting. Its bounding box
+is 13,215 um2, about 179.6 x 73.6 um. The capacitors sit in one band (Cdec,
+Cdc, the bank and Cf, left to right) and the transistors in a band below. M1 is split
 into two 25-finger halves with the bias finger MB between them and dummy
 fingers at both ends of the row, so MB sits on M1's centroid. The bank's 15
 units and one dummy form a 4x4 common-centroid array (rows 2332, 3D13, 3103
@@ -157,8 +186,9 @@ Magic and Netgen, the extraction, and the core's own row (best-code gain with
 its inductors and the mixer pair, at the four corners). `make rules` measures
 LU.b and the wide-metal spacing with the project's own script, which has its
 own tests on small layouts that break each rule by a known margin. The
-extraction adds 134 fF on `out` and 43, 73, 110 and 197 fF on the drains of
-bits 0 to 3.
+extraction (`signoff extract signoff/lna_core.toml lna_core`, every extracted
+capacitor on the net summed) adds 134 fF on `out` and 43, 73, 110 and 197 fF
+on the drains of bits 0 to 3.
 
 ## Ports of `naptune`
 
@@ -185,7 +215,7 @@ transistor level.
 
 | Bench | What it runs |
 |---|---|
-| `whole` (`benches/whole.tcl`) | The calibration transient from power-up with the logic (`benches/whole_tran.sp`), with a 2.44 GHz tone into `cal_in` until `done` and a 5 mV RF tone at the pin after it. Then `benches/whole_ac.sp` at the chosen code: gain and noise on a copy loaded only by the mixer pair with a 290 K source resistor, S-parameters on a second copy with a DC-blocked output port, a frequency sweep for the gain peak, and a sweep of all 16 codes. |
+| `whole` (`benches/whole.tcl`) | The calibration transient from power-up with the logic (`benches/whole_tran.sp`), with a 2.44 GHz tone into `cal_in` until `done` and a 5 mV RF tone at the pin after it. Then `benches/whole_ac.sp` at the chosen code: gain and noise on a copy loaded only by the mixer pair with a 290 K source resistor, S-parameters on a second copy with a DC-blocked output port, a frequency sweep for the gain peak, a sweep of all 16 codes and the tank resonance of codes 0 and 15. The transient also gives the detector's drop at the peak code and the calibration tone at the tank and back at the pin. The code reaches the bank through the logic's buffers in both decks. |
 | `iip3` (`benches/iip3.sp`) | Two tones at 2.40 and 2.41 GHz, -30 dBm each, at the code chosen at typical |
 | `detector` (`benches/detector.sp`) | Detector level against input amplitude, settling and ripple, with a 1.0 pF hold |
 | `offsets` (`benches/offsets.sp`) | Offset of sampler and comparator in both orders, swap charge sharing and comparator input capacitance |

@@ -166,9 +166,12 @@ not monotonic in the code. The resonance is now the peak of the tank's
 impedance, from a test current into `out` with the RF source off.
 
 **Fixed capacitor recentred for wiring.** The fixed tank capacitor went from
-37.9 to 37.0 um a side (about 100 fF less), so that code 0 stays above 2.48 GHz
-at ss_hot once the extracted wiring adds its capacitance on `out` and the bank
-nets.
+37.9 to 37.0 um a side (about 100 fF less) before the core was drawn, so that
+code 0 would stay above 2.48 GHz at ss_hot once the extracted wiring added its
+capacitance on `out` and the bank nets. On the extracted core code 0 then
+resonated at 2.50 GHz at ss_hot and code 15 at 2.34 GHz at ff_cold (design runs
+of `core` on `signoff/lna_core.toml`), so the capacitor went on to 36.0 um,
+which gives 2.56 and 2.38 GHz in the sign-off run.
 
 ## Bench
 
