@@ -177,9 +177,16 @@ built yet.
      - serious
      - The fixed capacitor went from 37.9 to 36.0 um a side once the
        extracted wiring was known (134 fF on ``out``, 43 to 197 fF on the bit
-       drains).
+       drains, from ``signoff extract signoff/lna_core.toml lna_core``).
      - Rows code0_resonance and code15_resonance at every corner on the
        extracted core.
+   * - R3-6
+     - CI never runs the case that sets the tie rule: the peak at an end code,
+       or half a code outside it, with offsets of plus and minus 3 sigma at
+       the corner with the least swing.
+     - serious
+     - None yet. It belongs to the real-number model, which is not built.
+     - Pending: rows model_cal_loss and logic_bench.
    * - R3-7
      - The swapped strobe keeps 91 %, not 95 %, of the held difference.
      - minor
@@ -193,3 +200,17 @@ built yet.
      - ``make iip3`` and ``make nf-schematic`` run with ``--schematic``, and
        the README gives both figures.
      - ``make iip3`` and ``make nf-schematic``.
+   * - R3-9
+     - The 48th and 49th harmonics of the 50 MHz clock fall at 2.40 and
+       2.45 GHz, and the clock runs on after ``done``.
+     - minor
+     - None yet. The logic is to gate its own clock with sg13g2_lgcp_1 once
+       ``done`` is set.
+     - Pending with the logic's bench.
+   * - R3-10
+     - The calibration tone leaves through the RF pin during calibration.
+     - minor
+     - None in the circuit. ``whole`` prints the tone at the pin
+       (``cal_pin_mv``, 13.9 to 17.6 mV at the four corners in the sign-off
+       run of 8be92ac, extracted core) for the datasheet.
+     - ``whole`` at every corner. The datasheet is pending.

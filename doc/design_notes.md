@@ -1,9 +1,13 @@
 # Design notes
 
 Each entry is a failure met while building Naptune, with its cause and the fix.
-Every figure is from the schematic. "Sign-off run" means `signoff run
-signoff/naptune.toml` of 2026-12-23. "Design run" means an AC or transient run
-of part of the circuit made while sizing it, which is not kept in the project.
+Up to the section "Bank drains and tuning range", every figure is from the
+schematic and "sign-off run" means `signoff run signoff/naptune.toml` of
+2026-12-23. From that section on, "sign-off run" means the sign-off of
+`bash .ci/run` on a fresh clone of commit 8be92ac (2026-12-24), where `lna_core`
+is the extracted layout, and each design run says whether it ran the
+schematic or the extracted core. "Design run" means an AC or transient run of
+part of the circuit made while sizing it, which is not kept in the project.
 
 ## Input match and tank
 
@@ -150,18 +154,19 @@ on.
 were 1, 2, 4 and 8 um wide at 0.13 um. Their on resistance, a few hundred ohm
 for bit 3, came out close to the reactance of the off drain's own capacitance,
 which is where a shunt resistor on that node loses the most RF power. The best
-code's gain fell from 23.5 to 20.0 dB at typical (design run of `core`). The
+code's gain fell from 23.5 to 20.0 dB at typical (design run of `core`,
+schematic). The
 pull-ups now scale with the bit at about 2 kohm for bit 3 (2/0.13, 1/0.13,
 0.5/0.13 and 0.5/0.26 um), well above that reactance and still fast enough:
 the worst drain is 1.3 mV from its final level 20 ns after a code change at
-ss_hot (design run of `bank`). The gain cost is about 1.8 dB at typical, and
+ss_hot (design run of `bank`, schematic). The gain cost is about 1.8 dB at typical, and
 the tank keeps its rppd damping, since 21 to 22 dB still clears the
 architecture's 20 dB budget.
 
 **Gain peak read as the tank's resonance.** The first `core` bench took the
 end codes' resonance from the peak of the pin-to-out gain. The input network
 (Lg with Cgs) peaks near 2.44 GHz and pulled the reading of code 15 up to
-2.395 GHz at ff_cold, where the tank itself sat lower, and the readings were
+2.395 GHz at ff_cold (design run, schematic), where the tank itself sat lower, and the readings were
 not monotonic in the code. The resonance is now the peak of the tank's
 impedance, from a test current into `out` with the RF source off.
 
@@ -170,7 +175,7 @@ impedance, from a test current into `out` with the RF source off.
 code 0 would stay above 2.48 GHz at ss_hot once the extracted wiring added its
 capacitance on `out` and the bank nets. On the extracted core code 0 then
 resonated at 2.50 GHz at ss_hot and code 15 at 2.34 GHz at ff_cold (design runs
-of `core` on `signoff/lna_core.toml`), so the capacitor went on to 36.0 um,
+of `core` on `signoff/lna_core.toml`, extracted), so the capacitor went on to 36.0 um,
 which gives 2.56 and 2.38 GHz in the sign-off run.
 
 ## Bench
@@ -188,7 +193,7 @@ as the logic's interface wires them.
 **Transient gain 0.6 dB under the AC gain, traced.** At typical, code 7, the
 AC deck read 23.21 dB and the transient 22.62 dB, and starting the window 60,
 100, 150 or 200 ns after `done` changed nothing (design runs of
-`whole_tran.sp`). Three causes add up, each found by a design run of the
+`whole_tran.sp`, schematic). Three causes add up, each found by a design run of the
 whole transient or of the LNA alone at a fixed code:
 
 | Cause | Gain lost |
@@ -210,7 +215,7 @@ schematic, and `whole` went from about 5 to about 14 minutes at typical. A
 netlist with the fingers merged back into multi-finger devices was tried and
 dropped: the extracted devices carry `pre_layout=0`, and with ng above 1 the
 kit's model then read the best-code gain 3.9 dB low (19.5 against 23.4 dB on
-the fingers, design run of `core` at typical). With `pre_layout=1` the merged
+the fingers, design run of `core` at typical, extracted). With `pre_layout=1` the merged
 netlist came within 0.25 dB, but then the model adds its own estimate of the
 wiring on top of the extracted one. The figures come from the extracted
 fingers as signoff writes them, and `whole` misses the architecture's
@@ -238,7 +243,8 @@ level, and one at typical on the comparator's regeneration. The step now takes
 also cured the second one but moved offsets by up to 0.14 mV, so it stays.
 
 **Offset over 16 samples.** With 8 samples the 3-sigma offset read 2.4 mV; with
-16 it reads 3.2 to 3.4 mV at the four corners (design runs of `offsets`),
+16 it reads 3.2 to 3.4 mV at the four corners (design runs of `offsets`,
+schematic),
 above the 0.02 Vpk of a 150 mV drop. The calibration coupling went from 5 to
 6.5 um a side, which raised the drop at the peak code to 237 mV at ss_cold and
 308 mV at typical (design runs of `whole`, extracted core), and the rule now
@@ -270,3 +276,53 @@ that the swapped strobe keeps (91 to 86 %). The holds are now 18 times the
 comparator's input, not the architecture's 35, because larger holds slow the
 detector past three cycles. The offset row holds both tails at 5.0 mV, paired
 with a 250 mV drop at the peak code.
+
+**Offset row sampled at typical alone.** The first sign-off with the offset row
+at every corner ran its 16 samples at typical only: a row with `samples` and
+no `corners` draws mismatch at the typical corner. The row now lists the four
+corners.
+
+**Offset met only by its sign.** With the larger input pair the 3-sigma
+spread at typical ran from -4.00 to 3.75 mV, and signoff refused a lone
+maximum of 4 mV that the low tail met only by being negative. The offset has
+either sign, so the row now holds both tails (at least -5.0 and at most
+5.0 mV).
+
+**Settled drains read as a missing prefix.** At typical the bank's worst drain
+reads 0.045 mV, which signoff took for a figure printed without its unit's
+prefix. The bench lists `settle_mv` as printed.
+
+**Crossing limits judged by our own script.** The first `make crossings`
+driver read the limits from the configurations and judged the figures itself,
+3-sigma spreads included, which is signoff's work. The crossings
+configuration now holds the block rows of `signoff/naptune.toml` that apply at
+every corner, signoff judges them, and the driver only collects what signoff
+prints and picks the largest-offset sample.
+
+## Layout
+
+These were met while drawing `lna_core` and running its configuration.
+
+- Magic writes rppd and rhigh without EXTBlock, and rhigh without nSD, so the
+  kit's deck saw no resistor. `layout/resistor_layers.py` adds both layers over
+  the resistor bodies after Magic has written the GDS.
+- Magic's cap_cmim check clips a side above 30 um, which would have shrunk Cdc,
+  Cdec and Cf. The script passes `wmax 0 lmax 0`.
+- The rhigh heads of R_B had 0.133 um2 of Metal2, under the 0.144 um2 minimum
+  (M2.d). Both heads are widened in the top cell.
+- The generator's gate via on the 0.5 um pull-ups sat 0.16 um from the drain
+  and source strips (M2.b). The pull-ups are drawn without it, and their gates
+  change layer above the device.
+- A stub joining the dummy unit to the `out` mesh left a 0.2 um notch in
+  TopMetal1 (TM1.a, TM1.b). It is now one rectangle.
+- Port labels placed over Via2 were moved onto the via by Magic, so they sit on
+  bare Metal3.
+- The first planted layout fault tripped a guard in the layout script, and a
+  build that stops is no catch. The fault is now a typo in the bank pattern,
+  which LVS catches.
+- `make layout` deletes the GDS before it rebuilds it, so a second `make` at
+  the same time read a missing file, so layout builds must not overlap.
+- In the project's own spacing check, KLayout's default shielding hid the space
+  between two wide lines, so the check turns shielding off. A test case whose
+  N+ area landed 15.9 um from its tie instead of 21 um came from `DTrans(5, 0)`
+  read as a rotation code; the cases shift with a vector.
