@@ -320,7 +320,7 @@ for {set sample 1} {$sample <= $pick_samples} {incr sample} {
     set cells {}
     foreach corner $calibration_corners {
         if {[dict exists $offsets $corner $sample]} {
-            set cell [dict get $offsets $corner $sample]
+            set cell [format %.3f [dict get $offsets $corner $sample]]
             if {[dict exists $picks $corner] && [dict get $picks $corner] == $sample} {
                 append cell " (taken)"
             }

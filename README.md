@@ -96,7 +96,9 @@ Run times on this machine, one ngspice thread each: `whole` took 17.4 min
 four corners in parallel, above the architecture's 10 minutes a corner because
 the extracted core carries each finger as a device of its own (see the design
 notes). `bash .ci/run` on the fresh clone took 19 min 44 s, tests and both
-sign-off runs together.
+sign-off runs together. A later run on a fresh clone of f04c4ac, whose changes
+since 8be92ac touch no circuit or bench, gave the same figures and took
+21 min 54 s while `make crossings` shared the machine.
 
 The planted circuit fault (`tests/faults/detector_coupling_unit.patch`) types
 the detector's coupling capacitor 1 um long instead of 10 um, and row

@@ -2,66 +2,75 @@
 
 In the locked corners the devices and the passives move together. ss_hot pairs slow devices with slow resistors and capacitors and the largest inductors, and ff_cold pairs the fast ones. The crossings below take the other combinations that the supply, temperature, process and passive ranges allow. A block that works only because its devices and passives track each other fails here first. Each block bench runs once at every crossing, and the whole circuit calibrates with mismatch at ss_hot and ff_cold.
 
-These runs are not part of CI. They come from `make crossings`, which runs `scripts/crossings.tcl` on the configuration `crossings/crossings.toml`. lna_core is the Magic layout extracted with capacitance only (parasitics c), as in `signoff/naptune.toml`, and the detector, sampler and comparator are schematics.
+These runs are not part of CI. They come from `make crossings`, which runs `scripts/crossings.tcl` on the configuration `crossings/crossings.toml`. lna_core is the Magic layout extracted with capacitance only, as in `signoff/naptune.toml`, and the detector, sampler and comparator are schematics. The configuration holds the block rows of `signoff/naptune.toml` that apply at every corner, and signoff judges them.
 
 ## Corners
 
-| Corner | Devices | Supply | Temperature | Res, cap and HBT | On-chip inductors |
-|---|---|---|---|---|---|
-| ss_cold_wcs | ss | 1.08 V | -40 C | wcs | x1.1 |
-| ff_hot_1v08 | ff | 1.08 V | 85 C | bcs | x0.9 |
-| ss_hot_bcs | ss | 1.08 V | 85 C | bcs | x0.9 |
-| ff_cold_wcs | ff | 1.32 V | -40 C | wcs | x1.1 |
-| ss_hot | ss | 1.08 V | 85 C | wcs | x1.1 |
-| ff_cold | ff | 1.32 V | -40 C | bcs | x0.9 |
-
-ss_hot and ff_cold are the locked corners of `signoff/naptune.limits.toml`, copied for the calibration runs.
+| Corner | As signoff ran it | On-chip inductors |
+|---|---|---|
+| ss_cold_wcs | ss, 1.08 V, -40 C, res wcs, cap wcs, hbt wcs | x1.1 |
+| ff_hot_1v08 | ff, 1.08 V, 85 C, res bcs, cap bcs, hbt bcs | x0.9 |
+| ss_hot_bcs | ss, 1.08 V, 85 C, res bcs, cap bcs, hbt bcs | x0.9 |
+| ff_cold_wcs | ff, 1.32 V, -40 C, res wcs, cap wcs, hbt wcs | x1.1 |
 
 ## Block benches
 
-Each bench ran through `signoff sim crossings/crossings.toml BENCH --corner ss_cold_wcs,ff_hot_1v08,ss_hot_bcs,ff_cold_wcs -j 3`, with its logs under `build/crossings/BENCH`. A limit comes from `signoff/naptune.toml` or its locked limits. Only a row that holds at every corner judges a crossing, and a value in bold misses it. A row held at typical alone is listed with its corner for reference.
+Each bench ran through `signoff sim crossings/crossings.toml BENCH --corner ss_cold_wcs,ff_hot_1v08,ss_hot_bcs,ff_cold_wcs -j 3`, with its logs under `build/crossings/BENCH`. The first table of each bench gives what signoff printed for each crossing, and the second is signoff's own table of the rows.
 
 ### detector
 
-| Figure | Limit | ss_cold_wcs | ff_hot_1v08 | ss_hot_bcs | ff_cold_wcs |
-|---|---|---|---|---|---|
-| swing150_mv | 250 mV min | 383.4 | 257.2 | 269.1 | 421.9 |
-| monotonic | 1 min | 1 | 1 | 1 | 1 |
-| settle_ns | 60 ns max | 56.56 | 34.02 | 36.07 | 53.28 |
-| ripple_mv |  | 8.704 | 9.289 | 8.752 | 10.15 |
-| idd_ua |  | 65.56 | 81.84 | 80.77 | 80.97 |
+| Figure | ss_cold_wcs | ff_hot_1v08 | ss_hot_bcs | ff_cold_wcs |
+|---|---|---|---|---|
+| swing150_mv | 383.36 | 257.25 | 269.12 | 421.89 |
+| monotonic | 1 | 1 | 1 | 1 |
+| settle_ns | 56.557 | 34.016 | 36.066 | 53.279 |
+| ripple_mv | 8.7043 | 9.2889 | 8.7519 | 10.146 |
+| idd_ua | 65.563 | 81.838 | 80.769 | 80.965 |
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| detector swing at 150 mV peak input | at least 250 | 257.25 | mV | ff_hot_1v08 | 257.25 | 421.89 | met on the schematic |
+| detector output falls at every step of input level up to 500 mV | at least 1 | 1 |  | ss_cold_wcs | 1 | 1 | met on the schematic |
+| detector settling after a level step, three clock cycles | at most 60 | 56.557 | ns | ss_cold_wcs | 34.016 | 56.557 | met on the schematic |
 
 ### offsets
 
-The bench ran 4 mismatch samples (seeds 1 to 4) at each crossing, and each cell gives the least and the greatest sample. The 3-sigma line below rests on those 4 samples, fewer than the row asks for, so it is a rough check that judges nothing.
+The bench ran 4 mismatch samples (seeds 1 to 4) at each crossing, and each cell gives the least and the greatest sample. The offset row of `signoff/naptune.toml` asks for 16 samples at the locked corners, so it is not in this configuration.
 
-| Figure | Limit | ss_cold_wcs | ff_hot_1v08 | ss_hot_bcs | ff_cold_wcs |
-|---|---|---|---|---|---|
-| offset_swap0_mv |  | -1.734 to 1.828 | -1.547 to 1.734 | -1.641 to 1.734 | -1.547 to 1.922 |
-| offset_swap1_mv |  | -2.016 to 1.547 | -2.203 to 1.453 | -2.109 to 1.547 | -2.297 to 1.266 |
-| offset_mv | -5.0 to 5.0 mV, 3 sigma, tt, ss_hot, ff_cold, ss_cold | -1.641 to 1.922 | -1.5 to 1.969 | -1.594 to 1.922 | -1.406 to 2.062 |
-| hold_keep_pct |  | 86.75 to 86.77 | 84.27 to 84.29 | 84.42 to 84.48 | 87.17 to 87.25 |
-| cin_ff |  | 56.23 to 56.32 | 57.74 to 57.91 | 56.42 to 56.52 | 55.94 to 56.03 |
-
-| Figure | Limit | ss_cold_wcs | ff_hot_1v08 | ss_hot_bcs | ff_cold_wcs |
-|---|---|---|---|---|---|
-| offset_mv, 3 sigma about the mean of 4 samples | -5.0 to 5.0 mV, 3 sigma, tt, ss_hot, ff_cold, ss_cold | 5.842 | 5.708 | 5.754 | 5.847 |
+| Figure | ss_cold_wcs | ff_hot_1v08 | ss_hot_bcs | ff_cold_wcs |
+|---|---|---|---|---|
+| offset_swap0_mv | -1.7344..1.8281(sigma 1.87) | -1.5469..1.7344(sigma 1.77) | -1.6406..1.7344(sigma 1.78) | -1.5469..1.9219(sigma 1.85) |
+| offset_swap1_mv | -2.0156..1.5469(sigma 1.83) | -2.2031..1.4531(sigma 1.84) | -2.1094..1.5469(sigma 1.86) | -2.2969..1.2656(sigma 1.81) |
+| offset_mv | -1.6406..1.9219(sigma 1.85) | -1.5..1.9688(sigma 1.8) | -1.5938..1.9219(sigma 1.82) | -1.4062..2.0625(sigma 1.82) |
+| hold_keep_pct | 86.754..86.767(sigma 0.00563) | 84.27..84.291(sigma 0.0111) | 84.419..84.476(sigma 0.0234) | 87.173..87.248(sigma 0.032) |
+| cin_ff | 56.23..56.321(sigma 0.0416) | 57.743..57.91(sigma 0.0684) | 56.424..56.517(sigma 0.0426) | 55.944..56.028(sigma 0.039) |
 
 ### bank
 
-| Figure | Limit | ss_cold_wcs | ff_hot_1v08 | ss_hot_bcs | ff_cold_wcs |
-|---|---|---|---|---|---|
-| settle_mv | 10 mV max | 2.069 | 0.016 | 1.421 | 0.001 |
+| Figure | ss_cold_wcs | ff_hot_1v08 | ss_hot_bcs | ff_cold_wcs |
+|---|---|---|---|---|
+| early | 5.9287e-10..1.0801 | 4.57e-08..1.0793 | 1.9659e-09..1.08 | 4.0013e-08..1.32 |
+| late | 8.3893e-10..1.08 | 4.6315e-08..1.0793 | 2.5973e-09..1.08 | 4.0249e-08..1.32 |
+| settle_mv | 2.069 | 0.016 | 1.421 | 0.001 |
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| bank drains, worst distance from their final level 20 ns after a code change | at most 10 | 2.069 | mV | ss_cold_wcs | 0.001 | 2.069 | met on the schematic |
 
 ### core
 
-| Figure | Limit | ss_cold_wcs | ff_hot_1v08 | ss_hot_bcs | ff_cold_wcs |
-|---|---|---|---|---|---|
-| best_gain_db | 15 dB min, tt | 23.39 | 22.29 | 21.44 | 23.39 |
-| code0_ghz |  | 2.564 | 3.08 | 3.08 | 2.548 |
-| code15_ghz |  | 1.972 | 2.372 | 2.376 | 1.968 |
-| monotonic | 1 min, tt | 1 | 1 | 1 | 1 |
-| step_max_pct |  | 2.396 | 2.53 | 2.527 | 2.355 |
+| Figure | ss_cold_wcs | ff_hot_1v08 | ss_hot_bcs | ff_cold_wcs |
+|---|---|---|---|---|
+| best_gain_db | 23.395 | 22.292 | 21.442 | 23.386 |
+| code0_ghz | 2.564 | 3.08 | 3.08 | 2.548 |
+| code15_ghz | 1.972 | 2.372 | 2.376 | 1.968 |
+| monotonic | 1 | 1 | 1 | 1 |
+| step_max_pct | 2.3962 | 2.53 | 2.5266 | 2.3548 |
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| best-code gain of the core with its inductors and the mixer pair | at least 15 | 21.442 | dB | ss_hot_bcs | 21.442 | 23.395 | met on the schematic |
+| every code lowers the tank resonance | at least 1 | 1 |  | ss_cold_wcs | 1 | 1 | met on the schematic |
 
 Gain from the pin to `out` at 2.44 GHz (dB) and tank resonance (GHz) of every code:
 
@@ -86,60 +95,57 @@ Gain from the pin to `out` at 2.44 GHz (dB) and tank resonance (GHz) of every co
 
 ## Calibration with mismatch
 
-At ss_hot and ff_cold the offsets bench ran 16 samples (`signoff sim crossings/crossings.toml offsets --corner ss_hot,ff_cold --samples 16`, logs under `build/crossings/offsets_pick`). The sample with the largest offset_mv is taken, and the larger threshold of the two strobe orders breaks a tie. The last line holds these samples to the offset row of `signoff/naptune.toml`.
+At ss_hot and ff_cold the offsets bench ran 16 samples (logs under `build/crossings/offsets_pick`), and the sample with the largest offset_mv is taken.
 
 | Seed | ss_hot offset_mv | ff_cold offset_mv |
 |---|---|---|
 | 1 | -1.594 | -1.406 |
-| 2 | -0.9375 | -0.9844 |
+| 2 | -0.938 | -0.984 |
 | 3 | 1.969 | 2.109 |
 | 4 | 1.781 | 1.875 |
-| 5 | -0.2344 | -0.1406 |
-| 6 | 0.2344 | 0.2812 |
-| 7 | -0.1875 | -0.2344 |
-| 8 | -0.1406 | -0.1406 |
-| 9 | -0.6094 | -0.7031 |
+| 5 | -0.234 | -0.141 |
+| 6 | 0.234 | 0.281 |
+| 7 | -0.188 | -0.234 |
+| 8 | -0.141 | -0.141 |
+| 9 | -0.609 | -0.703 |
 | 10 | 1.781 | 2.109 |
-| 11 | 0.75 | 0.8438 |
+| 11 | 0.750 | 0.844 |
 | 12 | -2.672 (taken) | -2.906 (taken) |
-| 13 | -0.2344 | -0.375 |
-| 14 | -0.7031 | -0.7031 |
-| 15 | -0.4219 | -0.6562 |
-| 16 | -0.9844 | -1.031 |
-| 3 sigma about the mean, against -5.0 to 5.0 mV, 3 sigma, tt, ss_hot, ff_cold, ss_cold | 3.874 | 4.158 |
+| 13 | -0.234 | -0.375 |
+| 14 | -0.703 | -0.703 |
+| 15 | -0.422 | -0.656 |
+| 16 | -0.984 | -1.031 |
 
-The whole bench then ran once at each corner with that seed. `signoff sim ... whole --samples K` would run every seed from 1 to K, so the driver starts `benches/whole.tcl` itself with what signoff gives a command bench: the header that signoff wrote for that corner and seed (taken from the offsets deck of the same sample), the netlists of lna_core, detector, sampler and comparator as signoff writes them, and the SIGNOFF_* corner variables. The two corners ran at once, with their logs under `build/crossings/whole`.
+`benches/whole.tcl` then ran once at each corner with that seed, outside signoff, which would run every seed up to it. It got the header that signoff wrote for that corner and seed in the offsets deck and the cells' netlists as signoff wrote them, with its logs under `build/crossings/whole`. ngspice draws mismatch in netlist order, and the sampler and comparator come first in both benches, so each run carries the offset of its seed. These figures are printed, not judged. The rows of `signoff/naptune.toml` judge `whole` at the locked corners without mismatch.
 
-| Figure | Limit | ss_hot seed 12 | ff_cold seed 12 |
-|---|---|---|---|
-| code |  | 1 | 12 |
-| cal_us | 1.2 us max | 0.9652 | 0.9652 |
-| tran_gain_db | 15 dB min | 23.05 | 23.75 |
-| power_mw | 8.4 mW max, tt | 4.393 | 6.311 |
-| core_pre_ma |  | 4.065 | 4.74 |
-| cal_out_mv |  | 161 | 141.1 |
-| cal_pin_mv |  | 17.7 | 14.03 |
-| cal_swing_mv | 250 mV min | 342.5 | 316.1 |
-| gain_db | 15 dB min | 24.52 | 25.04 |
-| peak_ghz | 2.40 to 2.48 GHz | 2.424 | 2.428 |
-| nf_db | 3.5 dB max | 1.284 | 0.7849 |
-| s11_db | -8 dB max | -11.41 | -11.36 |
-| k_min | 1.0 min | 7.345 | 8.275 |
-| delta_max | 1.0 max | 0.9793 | 0.9777 |
-| code0_ghz | 2.48 GHz min | 2.56 | 3.096 |
-| code15_ghz | 2.40 GHz max | 1.972 | 2.376 |
-| cal_loss_db | 0.5 dB max | 0 | 0 |
+| Figure | ss_hot seed 12 | ff_cold seed 12 |
+|---|---|---|
+| code | 1 | 12 |
+| cal_us | 0.965203 | 0.965163 |
+| tran_gain_db | 23.0505 | 23.748 |
+| power_mw | 4.39284 | 6.31138 |
+| core_pre_ma | 4.06509 | 4.73957 |
+| cal_out_mv | 161.025 | 141.088 |
+| cal_pin_mv | 17.6981 | 14.0273 |
+| cal_swing_mv | 342.467 | 316.135 |
+| gain_db | 24.5171 | 25.0368 |
+| peak_ghz | 2.424 | 2.428 |
+| nf_db | 1.28442 | 0.784933 |
+| s11_db | -11.412 | -11.3551 |
+| k_min | 7.34463 | 8.27521 |
+| delta_max | 0.979297 | 0.977683 |
+| code0_ghz | 2.56 | 3.096 |
+| code15_ghz | 1.972 | 2.376 |
+| cal_loss_db | 0.0 | 0.0 |
 
-ngspice draws each device's mismatch in turn from one random sequence, in netlist order. The sampler and the comparator come first in `naptune` and in the offsets deck, and the IP comes before the logic in `whole`, so that a seed draws the same sampler and comparator in both benches and each run above carries the offset of its seed. Operating-point runs at ss_hot and seed 1, on copies of both decks ordered this way, drew all 77 of their transistors alike. Before that order, the comparator's input pair differed by -0.45 mV in threshold in the offsets deck and by +0.63 mV in the whole deck.
+## Failures
 
-## Misses and failures
-
-Every figure was printed, and none missed a limit that holds at every corner.
+Every run finished and printed its figures.
 
 ## Run
 
-| Date | Command | Netlists | Tree | Run time |
-|---|---|---|---|---|
-| 2026-12-24 06:10 UTC | `make crossings` | lna_core extracted, the rest schematic | commit 8be92ac | 29 min 23 s |
+| Date | Command | Tree | Run time |
+|---|---|---|---|
+| 2026-12-24 06:44 UTC | `make crossings` | commit 3ccef2d with uncommitted changes in crossings/crossings.toml | 28 min 58 s |
 
-At most 3 ngspice runs went at once, each on one thread. The whole runs took 15 min 24 s (ss_hot) and 14 min 48 s (ff_cold).
+At most 3 ngspice runs went at once, each on one thread. The whole runs took 13 min (ss_hot) and 13 min (ff_cold).
