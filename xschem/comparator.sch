@@ -208,4 +208,4 @@ C {lab_pin.sym} 240 690 0 1 {name=p134 lab=vss}
 T {StrongARM latch} 0 -600 0 0 0.3 0.3 {}
 T {output buffers} 900 -600 0 0 0.3 0.3 {}
 T {NAND SR latch} 1800 -600 0 0 0.3 0.3 {}
-T {typed out by ../scripts/schematics/comparator.py} 0 -1200 0 0 0.3 0.3 {}
+T {typed out by ../scripts/schematics/comparator.tcl} 0 -1200 0 0 0.3 0.3 {}

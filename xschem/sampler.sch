@@ -379,4 +379,4 @@ T {control inverters} 0 -500 0 0 0.3 0.3 {}
 T {hold A and B} 0 0 0 0 0.3 0.3 {}
 T {swap network} 1600 0 0 0 0.3 0.3 {}
 T {swap delay, break before make} 2800 -900 0 0 0.3 0.3 {}
-T {typed out by ../scripts/schematics/sampler.py} 0 -1200 0 0 0.3 0.3 {}
+T {typed out by ../scripts/schematics/sampler.tcl} 0 -1200 0 0 0.3 0.3 {}

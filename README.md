@@ -162,8 +162,11 @@ A plain bench deck also runs by hand at typical, for example
 `lna`, `bias` and `detector` are hand-written xschem schematics. `bank` is
 hand-written apart from its 15 unit-capacitor lines and its four pull-up
 lines, which throwaway scripts typed out once and which have been edited by
-hand since. The `sampler` and `comparator` schematics are typed out by the
-scripts in `scripts/schematics/` from their device tables. `spice/` is
+hand since. The `sampler` and `comparator` schematics are typed out from
+their device tables by `sampler.tcl` and `comparator.tcl` in
+`scripts/schematics/` (which share `cells.tcl`), and each takes the output
+path and then optional `name=value` size overrides, for example
+`tclsh scripts/schematics/sampler.tcl xschem/sampler.sch`. `spice/` is
 hand-written. `make` netlists every schematic as a subcircuit. The layout
 script is hand-written.
 
