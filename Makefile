@@ -63,6 +63,22 @@ rules: layout
 crossings: all
 	tclsh scripts/crossings.tcl
 
+# The model's parameters at every corner, from the model bench on the
+# extracted core. The logic bench and the calibration record read them.
+.PHONY: model-parameters calibration-record datasheet
+model-parameters: all
+	tclsh scripts/model_parameters.tcl
+
+# the model's calibrations over many offsets, spreads and peak positions
+calibration-record: rtl
+	tclsh scripts/calibration_record.tcl
+
+# datasheet plots from typical runs of the whole circuit and the model
+datasheet: all layout_png
+	signoff sim signoff/naptune.toml whole --corner tt
+	signoff sim signoff/naptune.toml model --corner tt --samples 0
+	tclsh scripts/datasheet_plots.tcl
+
 unit: all
 	tclsh tests/run.tcl
 

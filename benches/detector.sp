@@ -54,6 +54,8 @@ foreach level 0 0.02 0.05 0.1 0.15 0.2 0.3 0.4 0.5
   let supply = vdd#branch[first,last]
   let settled[index] = mean(window)
   let current[index] = -mean(supply)
+  let level_now = settled[index]
+  echo "transfer $level $&level_now"
   if index = 4
     let tail = v(det)[points - 480,last]
     let ripple = vecmax(tail) - vecmin(tail)

@@ -25,7 +25,10 @@ file copy -force [file join $root build rtl peak_search.vvp] [file join $folder 
 
 # calibration by the logic, then the RF tone
 set log [whole::run $folder whole_tran [whole::compose [file join $benches whole_tran.sp] $setup {}]]
-set tran [whole::results $log {code cal_us tran_gain_db power_mw core_pre_ma cal_out_mv cal_pin_mv cal_swing_mv}]
+set tran [whole::results $log {code cal_us tran_gain_db power_mw core_pre_ma cal_out_mv cal_pin_mv cal_swing_mv
+    clk_edges clock_gated_edges done_us end_us}]
+set clock_edges [whole::gated_edges [dict get $tran clk_edges] [dict get $tran clock_gated_edges] \
+    [dict get $tran done_us] [dict get $tran end_us] 0.02]
 set code [expr {int(round([dict get $tran code]))}]
 
 # the chosen code in a fresh deck
@@ -44,3 +47,4 @@ foreach name {gain_db peak_ghz nf_db s11_db k_min delta_max code0_ghz code15_ghz
     puts "$name = [dict get $ac $name]"
 }
 puts "cal_loss_db = [format %.4f $loss]"
+puts "clock_edges = $clock_edges"

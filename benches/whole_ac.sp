@@ -33,6 +33,13 @@ xbuf2 code2 bit2 vdd 0 sg13g2_buf_2
 xbuf1 code1 bit1 vdd 0 sg13g2_buf_2
 xbuf0 code0 bit0 vdd 0 sg13g2_buf_2
 
+* Copy B has buffers of its own, because two copies on one set of code lines
+* changed copy A's gain by 0.1 dB through the off switches' gates.
+xbuf3b code3b bit3 vdd 0 sg13g2_buf_2
+xbuf2b code2b bit2 vdd 0 sg13g2_buf_2
+xbuf1b code1b bit1 vdd 0 sg13g2_buf_2
+xbuf0b code0b bit0 vdd 0 sg13g2_buf_2
+
 * copy A: gain and noise, only the mixer pair on out
 vsa src_a 0 dc 0 ac 1
 * ngspice reads an instance temp 27 C high, so -10.15 holds this resistor at 290 K
@@ -40,14 +47,16 @@ rsa src_a pin_a 50 temp=-10.15
 xlga pin_a rfg_a ind_q30 l={lg}
 xdut_a rfg_a out_a cal_a ibias_a code3 code2 code1 code0 0 0 0 0 dec_a vdd 0 naptune
 xmix_a out_a vmix 0 mixer_pair
-vcal_a cal_a 0 dc 0 ac 0
+* the calibration input's 50 ohm source, which damps the gate a little
+vcal_a cal_src_a 0 dc 0 ac 0
+rcal_a cal_src_a cal_a 50
 * test current into the tank, for the resonance of the end codes
 iprobe 0 out_a dc 0 ac 0
 
 * copy B: S-parameters, output port DC-blocked
 vp1 pin_b 0 dc 0 ac 1 portnum 1 z0 50
 xlgb pin_b rfg_b ind_q30 l={lg}
-xdut_b rfg_b out_b cal_b ibias_b code3 code2 code1 code0 0 0 0 0 dec_b vdd 0 naptune
+xdut_b rfg_b out_b cal_b ibias_b code3b code2b code1b code0b 0 0 0 0 dec_b vdd 0 naptune
 cblock out_b port2 100p
 vp2 port2 0 dc 0 ac 0 portnum 2 z0 50
 rcal_b cal_b 0 50
@@ -69,11 +78,23 @@ noise v(out_a) vsa lin 1 2.44G 2.44G
 let nf = 10*log10(inoise_spectrum^2 / (4*1.380649e-23*290*50))
 echo "result nf_db $&nf"
 
+* noise figure over the band, for the datasheet
+noise v(out_a) vsa lin 51 2.2G 2.7G
+* a sweep leaves its integrated noise as the current plot, after the spectrum
+setplot previous
+let nf_curve = 10*log10(inoise_spectrum^2 / (4*1.380649e-23*290*50))
+set wr_singlescale
+set wr_vecnames
+wrdata noise_curve nf_curve
+
 * S-parameters of copy B
 alter vsa acmag = 0
 sp lin 9 2.40G 2.48G
 let s11 = maximum(db(s_1_1))
 echo "result s11_db $&s11"
+sp lin 51 2.2G 2.7G
+let s11_curve = db(s_1_1)
+wrdata s11_curve s11_curve
 sp lin 151 0.5G 8G
 let delta = mag(s_1_1*s_2_2 - s_1_2*s_2_1)
 let rollett = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + delta^2) / (2*mag(s_1_2*s_2_1))

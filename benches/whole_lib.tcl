@@ -125,6 +125,22 @@ proc whole::cal_loss {gains code} {
     return [expr {$best - [lindex $gains $code]}]
 }
 
+# Edges of the gated clock after done. The pin's clock runs on, so its count
+# over the same span must match the clock period to one edge, or the
+# counting itself is wrong.
+proc whole::gated_edges {pin_edges gated_edges done_us end_us period_us} {
+    foreach value [list $pin_edges $gated_edges $done_us $end_us $period_us] {
+        if {![string is double -strict $value]} {
+            error "edge count input '$value' is not a number"
+        }
+    }
+    set expected [expr {($end_us - $done_us) / $period_us}]
+    if {$end_us <= $done_us || abs($pin_edges - $expected) > 1.0} {
+        error "the clock pin shows $pin_edges edges after done, not about [format %.1f $expected]"
+    }
+    return [expr {int(round($gated_edges))}]
+}
+
 # ngspice start-up in a run folder: one thread, the kit's compiled models and
 # its search path for model and standard-cell files.
 proc whole::spiceinit {folder} {

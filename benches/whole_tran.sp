@@ -47,11 +47,11 @@ xlg pin rf_g ind_q30 l={lg}
 xdut rf_g out cal_in ibias code3 code2 code1 code0 track_a track_b swap strobe decide vdd 0 naptune
 
 * the logic after the IP, so that a seed draws the IP as the offset bench does
-xlogic clk rst_n enable decide code3 code2 code1 code0 track_a track_b swap strobe done vdd 0
-+ peak_search_if vsupply={vdd}
+xlogic clk rst_n enable decide code3 code2 code1 code0 track_a track_b swap strobe done
++ clock_gated vdd 0 peak_search_if vsupply={vdd}
 xmix out vmix 0 mixer_pair
 
-.save v(done) v(enable) v(half) v(out) v(pin) v(track_a) v(track_b) v(vdd) i(vsup) v(code3) v(code2) v(code1) v(code0) v(xdut.det) i(l.xdut.xld.l1)
+.save v(clk) v(clock_gated) v(done) v(enable) v(half) v(out) v(pin) v(track_a) v(track_b) v(vdd) i(vsup) v(code3) v(code2) v(code1) v(code0) v(xdut.det) i(l.xdut.xld.l1)
 .tran 20p 1.5u 0 10.2p
 
 .control
@@ -68,6 +68,23 @@ meas tran t_enable when v(enable)=v(half) rise=1
 meas tran t_done when v(done)=v(half) rise=1
 let cal_us = (t_done - t_enable) * 1e6
 echo "result cal_us $&cal_us"
+
+* Clock edges after done, at the clock pin and after the machine's own gate.
+* The pin keeps its clock, so its count shows that the counting works.
+let points = length(time)
+let later = time[1,points - 1] gt t_done
+let high = v(clk) gt v(half)
+let rises = (high[1,points - 1] - high[0,points - 2]) gt 0.5
+let edges = mean(rises * later) * (points - 1)
+echo "result clk_edges $&edges"
+let high = v(clock_gated) gt v(half)
+let rises = (high[1,points - 1] - high[0,points - 2]) gt 0.5
+let edges = mean(rises * later) * (points - 1)
+echo "result clock_gated_edges $&edges"
+let done_us = t_done * 1e6
+let end_us = time[points - 1] * 1e6
+echo "result done_us $&done_us"
+echo "result end_us $&end_us"
 let t_code = t_done + 10n
 meas tran c3 find v(code3) at=$&t_code
 meas tran c2 find v(code2) at=$&t_code
@@ -130,5 +147,10 @@ let supply_power = -v(vdd)*i(vsup)
 meas tran power_avg avg supply_power from=$&t_1 to=$&t_2
 let power_mw = power_avg * 1000
 echo "result power_mw $&power_mw"
+
+* the calibration in time, for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata calibration v(xdut.det) v(code3) v(code2) v(code1) v(code0) v(done) v(vdd)
 .endc
 .end

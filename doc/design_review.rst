@@ -122,19 +122,24 @@ built yet.
        alone). The code sweep of
        ``whole`` at ss_hot (schematic, sign-off run) puts codes 7 and 8 at 4.6
        and 5.6 dB below the peak, which is 0.070 Vpk apart in a square-law
-       detector. The rule for the model
-       (3-sigma offset below 0.02 Vpk at the corner with the least swing, and
-       the logic bench's 3-sigma end-code cases with ss_hot parameters) is in
-       the pending row of the model.
-     - Pending: model_cal_loss and logic_bench.
+       detector. The model's calibrations and the logic bench run the peak
+       at the end codes with offsets of plus and minus 5 mV, the offset row's
+       bound, which is above every corner's 3 sigma.
+     - Rows model_cal_loss (8 samples at typical), model_cal_loss_corners
+       (every corner, ss_hot among them) and logic_bench (ss_hot parameters
+       at the end codes).
    * - R2-2
      - Nothing checked that the gain peak lands inside 2.40 to 2.48 GHz. A tie
        near the peak can leave it at 2.49 GHz while the loss at 2.44 GHz is
        only 0.17 dB.
      - serious
      - ``whole`` sweeps frequency at the chosen code and prints ``peak_ghz``,
-       held to 2.40 to 2.48 GHz by the project's own row peak_band.
-     - Row peak_band at every corner. The model's part is pending.
+       held to 2.40 to 2.48 GHz by the project's own row peak_band. The model
+       prints the lowest and highest gain peak of its calibrations over the
+       tank spread and the end-code cases wherever some code can reach the
+       band.
+     - Row peak_band at every corner, and rows model_peak_low and
+       model_peak_high at every corner.
    * - R3-1
      - An off switch's drain recharged through 50 kohm, 61 ns for bit 3
        against a 60 ns track window, so a code's level was read on a moving
@@ -185,8 +190,14 @@ built yet.
        or half a code outside it, with offsets of plus and minus 3 sigma at
        the corner with the least swing.
      - serious
-     - None yet. It belongs to the real-number model, which is not built.
-     - Pending: rows model_cal_loss and logic_bench.
+     - The model bench solves its fitted tank for the inductance that puts
+       the resonance at the tone at code 0, at code 15 and half a code outside
+       each, and runs those four calibrations at plus and minus 5 mV at every
+       corner, within the same worst as the tank spread. ss_cold has the least
+       swing.
+     - Rows model_cal_loss and model_cal_time (8 samples at typical),
+       model_cal_loss_corners and model_cal_time_corners (every corner), and
+       logic_bench. ``make calibration-record`` runs every quarter code.
    * - R3-7
      - The swapped strobe keeps 91 %, not 95 %, of the held difference.
      - minor
@@ -204,9 +215,13 @@ built yet.
      - The 48th and 49th harmonics of the 50 MHz clock fall at 2.40 and
        2.45 GHz, and the clock runs on after ``done``.
      - minor
-     - None yet. The logic is to gate its own clock with sg13g2_lgcp_1 once
-       ``done`` is set.
-     - Pending with the logic's bench.
+     - ``peak_search`` gates its own clock through sg13g2_lgcp_1 with
+       ``done``, and reset starts it again. The cell goes through synthesis
+       and the flow as the kit's cell, and its enable is timed.
+     - ``whole`` counts the gated clock's edges after ``done`` (checked
+       against the pin's running clock) and the project's own row clock_gate
+       holds the count to zero at every corner. The logic bench checks the
+       stop and the restart.
    * - R3-10
      - The calibration tone leaves through the RF pin during calibration.
      - minor

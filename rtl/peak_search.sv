@@ -3,6 +3,8 @@
 // of code m on A and of code m + 1 on B, then strobes the comparator once in each
 // input order. Two agreeing strobes move lo or hi toward the code with the lower
 // held voltage (more gain), two contradicting ones mean a tie and stop at m.
+// Once done is set the machine stops its own clock, because the 48th and 49th
+// harmonics of 50 MHz fall in the band; reset starts it again.
 
 `timescale 1ns / 1ps
 
@@ -32,6 +34,8 @@ module peak_search (
         FINISHED
     } state_t;
 
+    logic       clock_gated;
+
     state_t     state;
     logic [3:0] count;
     logic [3:0] lo;
@@ -45,6 +49,13 @@ module peak_search (
     logic [3:0] lo_next;
     logic [3:0] hi_next;
     logic [3:0] middle_next;
+
+    // Clock gate from the kit, so that synthesis keeps a glitch-free latch
+    sg13g2_lgcp_1 clock_gate (
+        .GCLK (clock_gated),
+        .CLK  (clk),
+        .GATE (!done)
+    );
 
     assign middle = 4'((5'(lo) + 5'(hi)) >> 1);
 
@@ -62,7 +73,7 @@ module peak_search (
     end
 
     // Sequence
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clock_gated or negedge rst_n) begin
         if (!rst_n) begin
             state        <= IDLE;
             count        <= '0;
@@ -166,7 +177,7 @@ module peak_search (
     // The swap network moves on the falling clock edge inside each strobe-low
     // cycle. It never shares an edge with strobe, and the hold capacitors get
     // half a cycle to share charge before the second evaluation.
-    always_ff @(negedge clk or negedge rst_n) begin
+    always_ff @(negedge clock_gated or negedge rst_n) begin
         if (!rst_n) begin
             swap <= 1'b0;
         end else if (state == STROBE_FIRST && count == 1) begin

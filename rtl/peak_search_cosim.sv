@@ -1,13 +1,15 @@
 // d_cosim wrapper of peak_search with one input and one output vector.
 // The vectors are MSB first, which is the order of the d_cosim port lists:
 // inputs = {clk, rst_n, enable, decide}
-// outputs = {code[3:0], track_a, track_b, swap, strobe, done}
+// outputs = {clock_gated, code[3:0], track_a, track_b, swap, strobe, done}
+// clock_gated is the machine's own clock after its gate, brought out so that
+// the bench can count its edges.
 
 `timescale 1ps / 1ps
 
 module peak_search_cosim (
     input  logic [3:0] inputs,
-    output logic [8:0] outputs
+    output logic [9:0] outputs
 );
 
     peak_search search (
@@ -22,5 +24,7 @@ module peak_search_cosim (
         .strobe  (outputs[1]),
         .done    (outputs[0])
     );
+
+    assign outputs[9] = search.clock_gated;
 
 endmodule

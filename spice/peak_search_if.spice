@@ -7,7 +7,8 @@
 * ngspice lowercases that string, so the path must be in lower case.
 * vsupply sets the logic levels of the bridges and should follow vdd.
 
-.subckt peak_search_if clk rst_n enable decide code3 code2 code1 code0 track_a track_b swap strobe done vdd vss
+.subckt peak_search_if clk rst_n enable decide code3 code2 code1 code0 track_a track_b swap strobe done
++ clock_gated vdd vss
 + vsupply=1.2
 
 * Bridges switch at half supply. XSPICE would default to 1 ns delays and edges.
@@ -19,11 +20,15 @@ asense [%vd(clk vss) %vd(rst_n vss) %vd(enable vss) %vd(decide vss)]
 
 * Port order is MSB first, as in peak_search_cosim
 alogic [clk_d rst_n_d enable_d decide_d]
-+ [code3_d code2_d code1_d code0_d track_a_d track_b_d swap_d strobe_d done_d] peak_search_rtl
++ [clock_gated_d code3_d code2_d code1_d code0_d track_a_d track_b_d swap_d strobe_d done_d] peak_search_rtl
 
 adrive [code3_d code2_d code1_d code0_d track_a_d track_b_d swap_d strobe_d done_d]
 + [%vd(code3_a vss) %vd(code2_a vss) %vd(code1_a vss) %vd(code0_a vss) %vd(track_a_a vss)
 + %vd(track_b_a vss) %vd(swap_a vss) %vd(strobe_a vss) %vd(done_a vss)] peak_search_drive
+
+* The machine's clock after its gate, for the bench to count. It drives
+* nothing in the IP.
+aclock [clock_gated_d] [%vd(clock_gated vss)] peak_search_drive
 
 * Output buffers
 * code drives the bank switches and strobe the StrongARM clock, so they get the double strength

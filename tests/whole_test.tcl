@@ -32,6 +32,14 @@ check::fails "sweep garbled gain" {whole::sweep [string map {"sweep 3 13" "sweep
 check::fails "code outside the sweep" {whole::cal_loss $gains 16}
 check::fails "code not a number" {whole::cal_loss $gains ""}
 
+# clock edges after done, checked against the pin's running clock
+check::equal "gated clock edges" [whole::gated_edges 25 0 1.0 1.5 0.02] 0
+check::equal "gated clock edges, some" [whole::gated_edges 25 3 1.0 1.5 0.02] 3
+check::fails "pin edges counted twice" {whole::gated_edges 50 0 1.0 1.5 0.02}
+check::fails "pin edges missing" {whole::gated_edges 0 0 1.0 1.5 0.02}
+check::fails "end before done" {whole::gated_edges 0 0 1.5 1.0 0.02}
+check::fails "edge count not a number" {whole::gated_edges 25 "" 1.0 1.5 0.02}
+
 # deck composition
 set deck [file join $check::root benches whole_ac.sp]
 set text [whole::compose $deck {{.param vdd=1.2}} [dict create ../spice/naptune.spice /elsewhere/n.spice]]
@@ -87,7 +95,10 @@ file copy -force [file join $check::root build rtl peak_search.vvp] $folder
 whole::spiceinit $folder
 set status [catch {whole::run $folder passive_tran $text} log]
 check::equal "passive transient ran" $status 0
-set figures [whole::results $log {code cal_us tran_gain_db power_mw core_pre_ma cal_out_mv cal_pin_mv cal_swing_mv}]
+set figures [whole::results $log {code cal_us tran_gain_db power_mw core_pre_ma cal_out_mv cal_pin_mv cal_swing_mv
+    clk_edges clock_gated_edges done_us end_us}]
+check::equal "no gated clock edge after done" [whole::gated_edges [dict get $figures clk_edges] \
+    [dict get $figures clock_gated_edges] [dict get $figures done_us] [dict get $figures end_us] 0.02] 0
 check::equal "tie at the first step" [dict get $figures code] 7
 check::near "time of a first-step tie" [dict get $figures cal_us] 0.38 0.021
 check::near "passive transient gain" [dict get $figures tran_gain_db] -3.522 0.05

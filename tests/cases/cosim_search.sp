@@ -19,8 +19,8 @@ rclk clk_source clk 50
 vrst rst_n 0 pwl(0 0 30n 0 30.2n {vsupply})
 venable enable 0 pwl(0 0 100n 0 100.2n {vsupply})
 
-xdut clk rst_n enable decide code3 code2 code1 code0 track_a track_b swap strobe done vdd 0
-+ peak_search_if vsupply={vsupply}
+xdut clk rst_n enable decide code3 code2 code1 code0 track_a track_b swap strobe done
++ clock_gated vdd 0 peak_search_if vsupply={vsupply}
 
 * Pin loads
 cclk clk 0 20f

@@ -1,0 +1,260 @@
+#!/usr/bin/env tclsh
+# Model bench: block runs at one corner, the model's fit to them, its agreement with the whole circuit and its calibrations
+
+source [file join [file dirname [file normalize [info script]]] whole_lib.tcl]
+source [file join [file dirname [file normalize [info script]]] model_lib.tcl]
+
+set root [pwd]
+set benches [file join $root benches]
+
+# Load inductor of the naptune top with its series loss for Q 10 at 2.44 GHz,
+# the tone frequency, and the detector transfer's point count
+set tone_hz 2.44e9
+set lspread [expr {[info exists env(SIGNOFF_LSPREAD)] ? $env(SIGNOFF_LSPREAD) : 1.0}]
+set load_inductance [expr {1.2e-9 * $lspread}]
+set load_resistance [expr {2.0 * $model::pi * $tone_hz * $load_inductance / 10.0}]
+set detector_points 9
+
+# The offset row holds 3 sigma within 5 mV at every corner, so 5 mV stands
+# for 3 sigma in the end-code cases.
+set three_sigma 5.0e-3
+
+# signoff supplies the corner's header and the cells; by hand we run typical
+if {[info exists env(SIGNOFF_HEADER)]} {
+    set folder $env(SIGNOFF_DIR)
+    set setup [list ".include \"$env(SIGNOFF_HEADER)\"" ".include \"$env(SIGNOFF_NETLIST)\""]
+} else {
+    set folder [file join $root build model tt]
+    set setup {}
+}
+file mkdir $folder
+
+proc deck_setup {deck} {
+    global setup
+    if {[llength $setup] > 0} {
+        return $setup
+    }
+    return [whole::standalone $deck]
+}
+
+# Run a deck in a folder of its own under the run folder
+proc run_deck {name deck extra {replacements {}}} {
+    global folder
+    set place [file join $folder $name]
+    file mkdir $place
+    whole::spiceinit $place
+    set text [whole::compose $deck [concat [deck_setup $deck] $extra] $replacements]
+    return [list $place [whole::run $place $name $text]]
+}
+
+proc read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Tank capacitance and loss at the tone for each code, from one core run
+proc tank_at_tone {place} {
+    global tone_hz load_inductance load_resistance
+    set parts {}
+    for {set code 0} {$code < 16} {incr code} {
+        set rows [model::columns [read_file [file join $place tank_$code]] 3]
+        lassign [model::row_at $rows $tone_hz] frequency zr zi
+        lappend parts [model::tank_parts $zr $zi $frequency $load_inductance $load_resistance]
+    }
+    return $parts
+}
+
+# core at the corner, and with the MIM area capacitance 10 % up
+set core_deck [file join $benches model_core.sp]
+lassign [run_deck core $core_deck {}] core_place core_log
+set cref [dict get [whole::results $core_log {cref_f}] cref_f]
+
+# the kit's MIM model is area times cap_carea plus 40 aF per um of edge
+set area_capacitance [expr {($cref - 40e-18 * 40.0) / 100.0}]
+set raised [format %.6e [expr {1.1 * $area_capacitance}]]
+lassign [run_deck core_mim $core_deck [list ".param cap_carea = $raised"]] mim_place mim_log
+
+set codes {}
+set capacitances {}
+set conductances {}
+set mim_parts {}
+set other_parts {}
+foreach code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} part [tank_at_tone $core_place] raised_part [tank_at_tone $mim_place] {
+    lassign $part capacitance conductance
+    set mim [expr {([lindex $raised_part 0] - $capacitance) / 0.1}]
+    lappend codes $code
+    lappend capacitances $capacitance
+    lappend conductances $conductance
+    lappend mim_parts $mim
+    lappend other_parts [expr {$capacitance - $mim}]
+}
+lassign [model::line $codes $mim_parts] c_mim c_mim_unit
+lassign [model::line $codes $other_parts] c_par c_par_unit
+lassign [model::line $codes $conductances] g_loss g_loss_unit
+
+# Feedback through the cascode, from every code's gain over its tank impedance
+# at the tone, and the code with the most gain
+set impedances {}
+set tone_transconductances {}
+set best_code 0
+set best_gain 0.0
+for {set code 0} {$code < 16} {incr code} {
+    set gains($code) [model::columns [read_file [file join $core_place gain_$code]] 2]
+    set tanks($code) [model::columns [read_file [file join $core_place tank_$code]] 3]
+    if {[llength $gains($code)] != [llength $tanks($code)]} {
+        error "gain and tank sweeps of code $code differ in length"
+    }
+    lassign [model::row_at $gains($code) $tone_hz] - gain
+    lassign [model::row_at $tanks($code) $tone_hz] - zr zi
+    lappend impedances [list $zr $zi]
+    lappend tone_transconductances [expr {$gain / hypot($zr, $zi)}]
+    if {$gain > $best_gain} {
+        set best_gain $gain
+        set best_code $code
+    }
+}
+lassign [model::feedback $impedances $tone_transconductances] - feedback_real feedback_imag
+
+# Input stage from 2.2 to 2.7 GHz, with the feedback taken off and averaged
+# over the codes, and the tone's drain current per volt at its source
+set frequencies {}
+set transconductances {}
+set tone_ratio 0.0
+for {set code 0} {$code < 16} {incr code} {
+    set index 0
+    foreach gain_row $gains($code) tank_row $tanks($code) {
+        lassign $gain_row frequency gain
+        lassign $tank_row - zr zi
+        if {$frequency >= 2.2e9 - 1.0 && $frequency <= 2.7e9 + 1.0} {
+            if {$code == 0} {
+                lappend frequencies $frequency
+                lappend transconductances 0.0
+            }
+            set factor [model::feedback_factor $feedback_real $feedback_imag $zr $zi]
+            lset transconductances $index [expr {[lindex $transconductances $index] + $gain / hypot($zr, $zi) * $factor / 16.0}]
+            incr index
+        }
+    }
+    if {![regexp -line "^tone $code (\\S+)$" $core_log -> tone] || ![string is double -strict $tone]} {
+        error "no tone level for code $code"
+    }
+    lassign [lindex $impedances $code] zr zi
+    set factor [model::feedback_factor $feedback_real $feedback_imag $zr $zi]
+    set tone_ratio [expr {$tone_ratio + $tone / hypot($zr, $zi) * $factor / 16.0}]
+}
+lassign [model::input_stage $frequencies $transconductances] gm_peak f_input q_input
+
+# the whole circuit's calibration tone
+if {![regexp {cal_amp=(\S+)} [read_file [file join $benches whole_tran.sp]] -> cal_amp]} {
+    error "whole_tran.sp has no cal_amp"
+}
+set tone_current [expr {$tone_ratio * $cal_amp}]
+
+# detector transfer and settling
+lassign [run_deck detector [file join $benches detector.sp] {}] - detector_log
+lassign [model::detector_transfer $detector_log $detector_points] detector_inputs detector_levels
+set settle_ns [dict get [model::printed $detector_log {settle_ns}] settle_ns]
+set detector_tau_ns [expr {$settle_ns / log(50.0)}]
+
+# sampler and comparator at this sample's seed
+lassign [run_deck offsets [file join $benches offsets.sp] {}] - offsets_log
+set printed [model::printed $offsets_log {offset_swap0_mv offset_swap1_mv hold_keep_pct}]
+lassign [model::offsets [dict get $printed offset_swap0_mv] [dict get $printed offset_swap1_mv]] comparator_offset sampler_shift
+set hold_share [expr {[dict get $printed hold_keep_pct] / 100.0}]
+
+# the whole circuit's code sweep and noise figure, at the core's best code
+set ac_deck [file join $benches whole_ac.sp]
+set text [whole::compose $ac_deck [deck_setup $ac_deck] {}]
+if {![regsub -line {^\.param code=\d+} $text ".param code=$best_code" text]} {
+    error "whole_ac.sp has no code parameter"
+}
+set place [file join $folder whole_ac]
+file mkdir $place
+whole::spiceinit $place
+set ac_log [whole::run $place whole_ac $text]
+set sweep [whole::sweep $ac_log]
+set noise_figure_db [dict get [whole::results $ac_log {nf_db}] nf_db]
+
+# parameter file for this run alone
+set parameters [file join $folder model_parameters.txt]
+set channel [open $parameters w]
+foreach name {l_tank r_tank c_par c_par_unit c_mim c_mim_unit g_loss g_loss_unit gm_peak f_input q_input
+        feedback_real feedback_imag tone_current detector_tau_ns hold_share sampler_shift comparator_offset noise_figure_db} \
+        value [list $load_inductance $load_resistance $c_par $c_par_unit $c_mim $c_mim_unit $g_loss $g_loss_unit \
+        $gm_peak $f_input $q_input $feedback_real $feedback_imag $tone_current $detector_tau_ns $hold_share $sampler_shift $comparator_offset \
+        $noise_figure_db] {
+    puts $channel [format "%s %.9e" $name $value]
+}
+foreach input $detector_inputs level $detector_levels {
+    puts $channel [format "detector_input %.9e" $input]
+    puts $channel [format "detector_level %.9e" $level]
+}
+close $channel
+
+# the model with the logic, in Icarus
+set cells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
+set image [file join $folder naptune_calibration.vvp]
+if {[catch {exec iverilog -g2012 -gno-specify -s naptune_calibration -o $image \
+        [file join $root model naptune_calibration.sv] [file join $root model naptune_model.sv] \
+        [file join $root rtl peak_search.sv] [file join $cells sg13g2_stdcell.v] [file join $cells sg13g2_udp.v] \
+        2>@1} message]} {
+    error "iverilog failed on the model: $message"
+}
+
+proc model_run {arguments} {
+    global image parameters
+    if {[catch {exec vvp -N $image +model_params=$parameters {*}$arguments 2>@1} output]} {
+        error "the model failed: $output"
+    }
+    if {[regexp -line {^(FATAL|ERROR|VVP ERROR).*$} $output line]} {
+        error "the model failed: $line"
+    }
+    return $output
+}
+
+# agreement with the whole circuit at every code
+set table [model_run {+table}]
+set gain_error 0.0
+for {set code 0} {$code < 16} {incr code} {
+    if {![regexp -line "^model_gain $code (\\S+)$" $table -> model_gain] || ![string is double -strict $model_gain]} {
+        error "the model printed no gain for code $code"
+    }
+    set error_db [expr {$model_gain - [lindex $sweep $code]}]
+    puts [format "code %2d model %.3f whole %.3f dB" $code $model_gain [lindex $sweep $code]]
+    set gain_error [expr {max($gain_error, abs($error_db))}]
+}
+
+# Calibrations over the tank spread at this sample's offsets, then with the
+# peak at each end code and half a code outside it, at plus and minus 3 sigma
+set output ""
+foreach inductance {0.9 1.0 1.1} {
+    foreach cmim {0.9 1.0 1.1} {
+        append output [model_run [list +inductance_scale=$inductance +cmim_scale=$cmim]] \n
+    }
+}
+foreach peak_code {-0.5 0 15 15.5} {
+    foreach sign {1 -1} {
+        set offset [expr {$sign * $three_sigma}]
+        append output [model_run [list +peak_code=$peak_code +comparator_offset=$offset]] \n
+    }
+}
+set runs [model::calibrations $output]
+if {[llength $runs] != 17} {
+    error "[llength $runs] of 17 calibrations reported"
+}
+foreach run $runs {
+    puts "calibration $run"
+}
+set worst [model::worst $runs]
+
+puts [format "model parameters: c_par %.1f fF, c_mim %.1f fF, unit %.2f fF MIM and %.2f fF other, loss %.3f mS, gm %.1f mS at %.3f GHz, Q %.2f, feedback %.2f %+.2f j mS, tone %.3f mA, tau %.1f ns" \
+    [expr {$c_par * 1e15}] [expr {$c_mim * 1e15}] [expr {$c_mim_unit * 1e15}] [expr {$c_par_unit * 1e15}] \
+    [expr {$g_loss * 1e3}] [expr {$gm_peak * 1e3}] [expr {$f_input / 1e9}] $q_input \
+    [expr {$feedback_real * 1e3}] [expr {$feedback_imag * 1e3}] [expr {$tone_current * 1e3}] $detector_tau_ns]
+puts "gain_err_db = [format %.4f $gain_error]"
+foreach name {cal_loss_db cal_us peak_low_ghz peak_high_ghz} {
+    puts "$name = [format %.4f [dict get $worst $name]]"
+}
+puts "nf_db = $noise_figure_db"

@@ -1,0 +1,324 @@
+// Real-number model of the analog path that peak_search calibrates. The load
+// tank (L with its series loss, C_par + code x C_unit, and a loss conductance)
+// and the input stage's transconductance from the pin give the gain at any
+// code and frequency. During calibration the tone's drain current sets the
+// level at out, the detector follows its measured transfer with a first-order
+// settling time, the holds keep what they tracked, and the comparator judges
+// the held difference against the sample's offset in each input order.
+// Parameters come from block simulations at one corner, in a file of
+// 'name value' lines named by +model_params=FILE.
+
+`timescale 1ns / 1ps
+
+module naptune_model (
+    input  logic [3:0] code,
+    input  logic       tone_on,
+    input  logic       track_a,
+    input  logic       track_b,
+    input  logic       swap,
+    input  logic       strobe,
+    output logic       decide
+);
+
+    localparam real PI = 3.141592653589793;
+    localparam real TONE_HZ = 2.44e9;
+    localparam real STEP_NS = 0.25;
+    localparam int  DETECTOR_POINTS = 9;
+    localparam real UNSET = -1.0e300;
+
+    // Tank
+    real l_tank;            // H, load inductor at this corner
+    real r_tank;            // ohm, its series loss
+    real c_par;             // F, fixed capacitance that does not follow cap_cmim
+    real c_par_unit;        // F per code, the same for the bank's switches
+    real c_mim;             // F, fixed MIM capacitance
+    real c_mim_unit;        // F per code, the bank's MIM unit
+    real g_loss;            // S, loss conductance at code 0
+    real g_loss_unit;       // S per code
+
+    // Input stage: transconductance from the pin, a resonance at f_input
+    real gm_peak;           // S
+    real f_input;           // Hz
+    real q_input;
+
+    // Feedback from out to the input through the cascode: gm / (1 - F Z)
+    real feedback_real;     // S
+    real feedback_imag;     // S
+
+    // Calibration tone: peak drain current into the tank
+    real tone_current;      // A
+
+    // Detector transfer at 2.44 GHz: level against peak input, and settling
+    real detector_input[DETECTOR_POINTS];   // V peak at out
+    real detector_level[DETECTOR_POINTS];   // V
+    real detector_tau_ns;
+
+    // Sampler and comparator, referred to the A-B difference at det
+    real hold_share;        // of the held difference, kept at the swap
+    real sampler_shift;     // V
+    real comparator_offset; // V
+
+    real noise_figure_db;   // at 2.44 GHz, from .noise
+
+    // Spread of the passives, for one calibration
+    real inductance_scale;
+    real cmim_scale;
+
+    // Parameter file
+    task automatic load_parameters();
+        string file_name;
+        string line;
+        string name;
+        real   value;
+        int    handle;
+        int    fields;
+        int    count;
+        int    input_count;
+        int    level_count;
+
+        if (!$value$plusargs("model_params=%s", file_name))
+            $fatal(1, "naptune_model: no +model_params=FILE");
+        handle = $fopen(file_name, "r");
+        if (handle == 0)
+            $fatal(1, "naptune_model: cannot open %s", file_name);
+
+        // a value left at this mark was never read
+        l_tank = UNSET;
+        r_tank = UNSET;
+        c_par = UNSET;
+        c_par_unit = UNSET;
+        c_mim = UNSET;
+        c_mim_unit = UNSET;
+        g_loss = UNSET;
+        g_loss_unit = UNSET;
+        gm_peak = UNSET;
+        f_input = UNSET;
+        q_input = UNSET;
+        feedback_real = UNSET;
+        feedback_imag = UNSET;
+        tone_current = UNSET;
+        detector_tau_ns = UNSET;
+        hold_share = UNSET;
+        sampler_shift = UNSET;
+        comparator_offset = UNSET;
+        noise_figure_db = UNSET;
+
+        count = 0;
+        input_count = 0;
+        level_count = 0;
+        // 'name value' lines, and comment lines that begin with #
+        while ($fgets(line, handle) > 0) begin
+            if (line.len() > 1 && line[0] != "#") begin
+                fields = $sscanf(line, "%s %f", name, value);
+                if (fields != 2)
+                    $fatal(1, "naptune_model: unreadable line in %s: %s", file_name, line);
+                count++;
+                // Icarus can't match a string in a case statement
+                if (name == "l_tank")
+                    l_tank = value;
+                else if (name == "r_tank")
+                    r_tank = value;
+                else if (name == "c_par")
+                    c_par = value;
+                else if (name == "c_par_unit")
+                    c_par_unit = value;
+                else if (name == "c_mim")
+                    c_mim = value;
+                else if (name == "c_mim_unit")
+                    c_mim_unit = value;
+                else if (name == "g_loss")
+                    g_loss = value;
+                else if (name == "g_loss_unit")
+                    g_loss_unit = value;
+                else if (name == "gm_peak")
+                    gm_peak = value;
+                else if (name == "f_input")
+                    f_input = value;
+                else if (name == "q_input")
+                    q_input = value;
+                else if (name == "feedback_real")
+                    feedback_real = value;
+                else if (name == "feedback_imag")
+                    feedback_imag = value;
+                else if (name == "tone_current")
+                    tone_current = value;
+                else if (name == "detector_tau_ns")
+                    detector_tau_ns = value;
+                else if (name == "hold_share")
+                    hold_share = value;
+                else if (name == "sampler_shift")
+                    sampler_shift = value;
+                else if (name == "comparator_offset")
+                    comparator_offset = value;
+                else if (name == "noise_figure_db")
+                    noise_figure_db = value;
+                else if (name == "detector_input") begin
+                    if (input_count == DETECTOR_POINTS)
+                        $fatal(1, "naptune_model: more than %0d detector points", DETECTOR_POINTS);
+                    detector_input[input_count] = value;
+                    input_count++;
+                end
+                else if (name == "detector_level") begin
+                    if (level_count == DETECTOR_POINTS)
+                        $fatal(1, "naptune_model: more than %0d detector points", DETECTOR_POINTS);
+                    detector_level[level_count] = value;
+                    level_count++;
+                end
+                else
+                    $fatal(1, "naptune_model: unknown parameter %s", name);
+            end
+        end
+        $fclose(handle);
+
+        // every name once, and the two detector columns
+        if (l_tank == UNSET || r_tank == UNSET || c_par == UNSET
+                || c_par_unit == UNSET || c_mim == UNSET || c_mim_unit == UNSET
+                || g_loss == UNSET || g_loss_unit == UNSET || gm_peak == UNSET
+                || f_input == UNSET || q_input == UNSET
+                || feedback_real == UNSET || feedback_imag == UNSET || tone_current == UNSET
+                || detector_tau_ns == UNSET || hold_share == UNSET || sampler_shift == UNSET
+                || comparator_offset == UNSET || noise_figure_db == UNSET)
+            $fatal(1, "naptune_model: %s lacks a parameter", file_name);
+        if (count != 19 + 2 * DETECTOR_POINTS || input_count != DETECTOR_POINTS
+                || level_count != DETECTOR_POINTS)
+            $fatal(1, "naptune_model: %s holds %0d values, not every parameter once", file_name, count);
+        for (int index = 1; index < DETECTOR_POINTS; index++)
+            if (detector_input[index] <= detector_input[index - 1])
+                $fatal(1, "naptune_model: detector inputs must rise");
+        if (l_tank <= 0.0 || gm_peak <= 0.0 || f_input <= 0.0 || detector_tau_ns <= 0.0
+                || hold_share <= 0.0)
+            $fatal(1, "naptune_model: a parameter that must be positive is not");
+
+        // the spread of this run, and an offset that replaces the sample's
+        if (!$value$plusargs("inductance_scale=%f", inductance_scale))
+            inductance_scale = 1.0;
+        if (!$value$plusargs("cmim_scale=%f", cmim_scale))
+            cmim_scale = 1.0;
+        void'($value$plusargs("comparator_offset=%f", comparator_offset));
+    endtask
+
+    // Tank capacitance and loss at a code, which may be fractional
+    function automatic real tank_capacitance(input real setting);
+        return c_par + setting * c_par_unit + cmim_scale * (c_mim + setting * c_mim_unit);
+    endfunction
+
+    function automatic real tank_loss(input real setting);
+        return g_loss + setting * g_loss_unit;
+    endfunction
+
+    // Tank response |Z / (1 - F Z)|, where Z is (r + jwL) in parallel with C
+    // and the loss, and F the feedback through the cascode
+    function automatic real tank_response(input real setting, input real frequency);
+        real omega;
+        real inductance;
+        real resistance;
+        real denominator;
+        real conductance;
+        real susceptance;
+        real magnitude;
+        real z_real;
+        real z_imag;
+
+        omega = 2.0 * PI * frequency;
+        inductance = l_tank * inductance_scale;
+        resistance = r_tank * inductance_scale;
+        denominator = resistance ** 2 + (omega * inductance) ** 2;
+        conductance = tank_loss(setting) + resistance / denominator;
+        susceptance = omega * tank_capacitance(setting) - omega * inductance / denominator;
+        magnitude = conductance ** 2 + susceptance ** 2;
+        z_real = conductance / magnitude;
+        z_imag = -susceptance / magnitude;
+        return $sqrt((z_real ** 2 + z_imag ** 2)
+            / ((1.0 - (feedback_real * z_real - feedback_imag * z_imag)) ** 2
+               + (feedback_real * z_imag + feedback_imag * z_real) ** 2));
+    endfunction
+
+    function automatic real transconductance(input real frequency);
+        real detune;
+
+        detune = frequency / f_input - f_input / frequency;
+        return gm_peak / $sqrt(1.0 + (q_input * detune) ** 2);
+    endfunction
+
+    // Voltage gain from the RF pin to out
+    function automatic real gain_db(input real setting, input real frequency);
+        return 20.0 * $log10(transconductance(frequency) * tank_response(setting, frequency));
+    endfunction
+
+    // Inductance scale that puts the tank's resonance at the tone for a code.
+    // With r = s * r0 and L = s * L0, B = 0 at w gives C = L0 / (s * (r0^2 + w^2 L0^2)).
+    function automatic real inductance_scale_for(input real setting);
+        real omega;
+
+        omega = 2.0 * PI * TONE_HZ;
+        return l_tank / (tank_capacitance(setting) * (r_tank ** 2 + (omega * l_tank) ** 2));
+    endfunction
+
+    // Frequency of the largest gain at a code, on a 1 MHz grid
+    function automatic real peak_frequency(input real setting);
+        real best_gain;
+        real best_frequency;
+        real frequency;
+
+        best_gain = -1.0e9;
+        best_frequency = 0.0;
+        for (int step = 0; step <= 1500; step++) begin
+            frequency = 1.8e9 + step * 1.0e6;
+            if (gain_db(setting, frequency) > best_gain) begin
+                best_gain = gain_db(setting, frequency);
+                best_frequency = frequency;
+            end
+        end
+        return best_frequency;
+    endfunction
+
+    // Detector level for a peak input, linear between the measured points and
+    // along the last segment beyond them
+    function automatic real detector_transfer(input real amplitude);
+        int segment;
+
+        segment = 0;
+        while (segment < DETECTOR_POINTS - 2 && amplitude > detector_input[segment + 1])
+            segment++;
+        return detector_level[segment] + (amplitude - detector_input[segment])
+            * (detector_level[segment + 1] - detector_level[segment])
+            / (detector_input[segment + 1] - detector_input[segment]);
+    endfunction
+
+    // Detector, holds and comparator in time
+    real tone_amplitude;
+    real detector;
+    real hold_a;
+    real hold_b;
+    real comparator_input;
+
+    initial begin
+        load_parameters();
+        detector = detector_transfer(0.0);
+        hold_a = detector;
+        hold_b = detector;
+        decide = 1'b0;
+    end
+
+    always #(STEP_NS) begin
+        tone_amplitude = tone_on ? tone_current * tank_response(real'(code), TONE_HZ) : 0.0;
+        detector = detector + (detector_transfer(tone_amplitude) - detector)
+            * (1.0 - $exp(-STEP_NS / detector_tau_ns));
+        if (track_a)
+            hold_a = detector;
+        if (track_b)
+            hold_b = detector;
+    end
+
+    // After the swap the comparator sees the reversed difference, less the
+    // share lost to the swap's own nodes. Both thresholds were measured at det,
+    // so the offset is scaled with the same share.
+    always @(posedge strobe) begin
+        if (!swap)
+            comparator_input = (hold_a - hold_b + sampler_shift) - comparator_offset;
+        else
+            comparator_input = hold_share * (-(hold_a - hold_b + sampler_shift) - comparator_offset);
+        decide <= comparator_input > 0.0;
+    end
+
+endmodule

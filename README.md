@@ -110,8 +110,9 @@ pattern on bit 1, and LVS of `signoff/lna_core.toml` catches it.
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`),
 ngspice 45 with XSPICE and its Icarus co-simulation library (`ivlng`), xschem,
-Icarus Verilog, Magic, KLayout with its Python module, Tcl and the `signoff`
-command. `signoff` is the project's
+Icarus Verilog 13, Magic, KLayout with its Python module, Yosys, OpenROAD with
+the OpenROAD flow scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), Tcl
+and the `signoff` command. `make datasheet` also needs gnuplot. `signoff` is the project's
 sign-off tool: it runs every bench at every corner and holds each figure to its
 limit. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list (`signoff/pending`).
@@ -140,6 +141,9 @@ logic and the layout of the core (`build/layout/lna_core.gds`). Other targets:
 | `make iip3` | the two-tone test on the schematic, at typical |
 | `make nf-schematic` | `whole` on the schematic at typical, for the noise figure stated there |
 | `make crossings` | the block benches at the corner crossings and two calibrations with mismatch, recorded in `doc/crossings.md` |
+| `make model-parameters` | the model bench at the four corners, whose fitted parameters go to `model/parameters/` |
+| `make calibration-record` | the model's calibrations over offsets, tank spread and peak position, recorded in `doc/calibration_record.md` |
+| `make datasheet` | `whole` and `model` at typical, and the datasheet's plots in `doc/plots/` |
 
 A plain bench deck also runs by hand at typical, for example
 `tclsh benches/run_deck.tcl benches/bank.sp`.
@@ -195,6 +199,66 @@ extraction (`signoff extract signoff/lna_core.toml lna_core`, every extracted
 capacitor on the net summed) adds 134 fF on `out` and 43, 73, 110 and 197 fF
 on the drains of bits 0 to 3.
 
+## Model
+
+`model/naptune_model.sv` is a timed real-number model of the analog path that
+the logic calibrates, and it runs in Icarus with the same `peak_search` RTL at
+50 MHz. The gain from the RF pin to `out` at code k and frequency f is
+
+```
+gain = gm(f) |Z| / |1 - F Z|
+gm(f) = gm_peak / sqrt(1 + Q_in^2 (f/f_in - f_in/f)^2)
+1/Z = 1/(r + j w L) + j w (C_par + k C_par,unit + s_mim (C_mim + k C_mim,unit)) + G + k G_unit
+```
+
+where L and r are the load inductor and its series loss, s_mim scales the
+cap_cmim part for the tank spread, and F is the feedback from `out` to the
+input through the cascode, which makes the transconductance higher where the
+tank is inductive. During calibration the tone's drain current sets the level
+at `out`, the detector follows its measured transfer with a first-order time
+constant, the holds keep what they tracked, and the comparator judges the held
+difference against the sample's offset in both input orders.
+
+The `model` bench (`benches/model.tcl`) fits every parameter at the corner and
+seed that signoff gives it. It runs the core with its inductors, detector and
+mixer pair over every code (`benches/model_core.sp`, twice, the second time
+with the MIM area capacitance 10 % up to split the cap_cmim part from the
+rest), the detector bench for the transfer and settling, the offset bench for
+the two thresholds and the hold share, and `whole_ac.sp` for the whole
+circuit's code sweep and noise figure. It then prints the largest gain error
+of the 16 codes against that sweep, and the worst loss, time and gain peak of
+17 calibrations: the inductance at 0.9, 1.0 and 1.1 times with cap_cmim at
+0.9, 1.0 and 1.1 at the sample's own offset, and the resonance placed at
+code 0, code 15 and half a code outside each at plus and minus 5 mV.
+
+`make model-parameters` writes the fitted parameters of the four corners to
+`model/parameters/` (generated, with the script that makes them), which the
+logic bench and `make calibration-record` read. The calibration record runs
+the model over offsets from -6 to 6 mV, inductance from 0.85 to 1.15 and every
+quarter code of peak position, and writes `doc/calibration_record.md`.
+
+## Logic
+
+`peak_search` gates its own clock through the kit's sg13g2_lgcp_1 once `done`
+is set, because the 48th and 49th harmonics of 50 MHz fall at 2.40 and
+2.45 GHz, and reset starts it again. In `whole` the gated clock is brought
+out of the co-simulation and its edges after `done` are counted.
+
+The `logic` bench (`benches/logic.tcl`) is a self-checking Icarus testbench
+around the model (`benches/logic_tb.sv`): the peak at every code with the
+typical parameters, the end codes and half a code outside them at plus and
+minus 5 mV with the ss_hot parameters, ties between codes, a reset in the
+middle of a search, enable held low, a second enable after `done`, and the
+clock gate's stop and restart, with protocol checks in every case. The reset
+test (`benches/reset_tb.sv`) drives the inputs unknown and then known through
+reset and counts unknown outputs.
+
+`flow/flow.tcl` runs the stock OpenROAD flow scripts from `$FLOW_HOME` on
+`peak_search` for the ihp-sg13g2 platform, with both the slow and fast Liberty
+corners in the repair, and then times the routed design in one OpenROAD
+session per corner with 5 % derates, recovery, removal and the clock gate's
+own check. `make lvs` of the flow fails as installed and is not used.
+
 ## Ports of `naptune`
 
 | Port | Direction | Description |
@@ -226,9 +290,14 @@ transistor level.
 | `offsets` (`benches/offsets.sp`) | Offset of sampler and comparator in both orders, swap charge sharing and comparator input capacitance |
 | `bank` (`benches/bank.sp`) | The bank's drains after each of seven code changes, through the logic's buffers, with the core biased |
 | `core` (`benches/core.sp`) | The core with Lg, Ls, Ld and the mixer pair: gain at 2.44 GHz and tank resonance of every code; with mismatch at typical in `signoff/naptune.toml`, and at every corner in `signoff/lna_core.toml` |
+| `model` (`benches/model.tcl`) | The model's fit from the core, detector and offset benches at the corner and seed, its gain error against the whole circuit's code sweep, and 17 calibrations of the model by the logic |
+| `logic` (`benches/logic.tcl`) | The logic's self-checking bench around the model and its reset test, in Icarus |
+| `flow` (`flow/flow.tcl`) | `peak_search` through the stock OpenROAD flow, with its setup and hold slack at the slow and fast corners and the router's violations |
 
 The project's own tests (`tests/run.tcl`) check the measurement decks on stand-in
 networks with figures worked out by hand (`tests/cases/`), the Tcl glue on
 garbled and missing results, the netlister, the LU.b and wide-metal checks on
-small layouts typed out by `scripts/rule_cases.py`, the logic in Icarus for
+small layouts typed out by `scripts/rule_cases.py`, the model bench's fits on
+data made from known parameters, the model's gain on a tank with a known
+answer, the logic bench's judging of broken runs, the logic in Icarus for
 every peak position, and the search loop through d_cosim.

@@ -326,3 +326,63 @@ These were met while drawing `lna_core` and running its configuration.
   between two wide lines, so the check turns shielding off. A test case whose
   N+ area landed 15.9 um from its tie instead of 21 um came from `DTrans(5, 0)`
   read as a rotation code; the cases shift with a vector.
+
+## Model and logic
+
+These were met while building the real-number model, its bench and the
+logic's own benches. The figures come from design runs of the model bench,
+by hand on the schematic at typical (`tclsh benches/model.tcl`) and through
+`signoff sim` on the extracted core at ss_hot.
+
+**The whole circuit's AC deck read 0.25 dB high.** The model bench's core
+deck, with the same core, inductors, detector and mixer pair, gave 21.29 dB at
+code 6 on the schematic at typical, while the code sweep of `whole_ac.sp` gave
+21.54 dB. Two bench faults made the gap. The S-parameter copy shared the gain
+copy's code lines, so each buffer drove two banks (0.11 dB through the off
+switches' gates), and the gain copy's calibration input was grounded without
+the tone source's 50 ohm, which damps the gate a little (0.14 dB). Copy B now
+has buffers of its own, and copy A's calibration input has its 50 ohm. The two
+decks then agree to 0.001 dB, and the noise figure at typical on the schematic
+rose from 1.08 to 1.15 dB with the 50 ohm's own noise.
+
+**Model gain off by 0.87 dB at ss_hot.** The first model took one
+transconductance from the pin for every code. On the extracted core at ss_hot
+the measured transconductance fell from 185 mS at code 0, where the tank is
+inductive at 2.44 GHz, to 161 mS at code 8, where it is capacitive, so the
+model read 0.87 dB low at code 0 and 0.42 dB high at code 8. out feeds back
+to the input through the cascode, so the model now has a feedback
+admittance F with gain gm Z / (1 - F Z), fitted over the 16 codes. The largest
+error at ss_hot fell to 0.15 dB. A first-order fit of F read its real part
+15 % low on a test case with |F Z| near 0.07, so the fit is repeated with the
+second-order term from the previous pass.
+
+**Icarus and strings.** Icarus 13 can't match a string in a case statement
+(it stops with an operand width error at run time) and has no `getc`, so the
+parameter reader uses an if chain and indexes the line. The older Icarus 12
+in /usr/bin can't compile `continue`, so the reader doesn't use it either.
+
+**ngspice and file names.** `wrdata gain_$k.txt` wrote a file named `gain_`,
+because ngspice reads `$k.txt` as one variable name. The files carry no
+extension. A noise sweep of more than one point leaves its integrated noise as
+the current plot, so the deck goes back to the spectrum with
+`setplot previous`.
+
+**A scratch configuration lost its models.** A copy of `signoff/naptune.toml`
+made with `sed` on the `include =` line also replaced the `[spice]` include
+list, so every deck of that run missed its inductor models. Scratch
+configurations are plain copies.
+
+**Part of the transient-to-AC gain gap was the AC deck.** With the two bench
+faults of `whole_ac.sp` mended, the AC gain at typical on the extracted core
+fell from 24.5 to 24.16 dB (`make datasheet` run of the whole bench), and the
+transient gain stayed at 23.49 dB. Of the 0.67 dB left, gear integration
+(0.16 dB) and the transient supply's 0.1 ohm (0.30 dB) account for 0.46 dB,
+and about 0.2 dB is not traced.
+
+**The detector is kicked at a bank code change.** In the same run the
+detector output dips from about 0.68 to 0.18 V when the first code (7) is
+switched in at 0.56 us, and again when code 8 follows at 0.62 us, and it is
+still recovering at the end of the first track window. The calibration
+still ended within 0.10 dB of the best code at every corner in the sign-off
+runs and in the crossings, but the model's first-order detector leaves this
+kick out, so the model's calibrations do not cover it. It is not mended.
