@@ -194,14 +194,8 @@ foreach input $detector_inputs level $detector_levels {
 close $channel
 
 # the model with the logic, in Icarus
-set cells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
 set image [file join $folder naptune_calibration.vvp]
-if {[catch {exec iverilog -g2012 -gno-specify -s naptune_calibration -o $image \
-        [file join $root model naptune_calibration.sv] [file join $root model naptune_model.sv] \
-        [file join $root rtl peak_search.sv] [file join $cells sg13g2_stdcell.v] [file join $cells sg13g2_udp.v] \
-        2>@1} message]} {
-    error "iverilog failed on the model: $message"
-}
+model::build $root $image
 
 proc model_run {arguments} {
     global image parameters

@@ -4,6 +4,18 @@ namespace eval model {
     variable pi 3.141592653589793
 }
 
+# The model with the logic and the kit's clock-gate cell, in one Icarus image
+proc model::build {root image} {
+    global env
+    set cells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
+    if {[catch {exec iverilog -g2012 -gno-specify -s naptune_calibration -o $image \
+            [file join $root model naptune_calibration.sv] [file join $root model naptune_model.sv] \
+            [file join $root rtl peak_search.sv] [file join $cells sg13g2_stdcell.v] \
+            [file join $cells sg13g2_udp.v] 2>@1} message]} {
+        error "iverilog failed on the model: $message"
+    }
+}
+
 # Rows of numbers from an ngspice wrdata file with a header line
 proc model::columns {text count} {
     set lines [split [string trim $text] \n]

@@ -5,8 +5,8 @@ The plan was reviewed once before design work, by reading and hand calculation
 against the specification, the architecture and the locked limits. A second set
 of cases came later from reading the plan. The table keeps each failing case,
 its severity, what was done about it, and the test or run that covers it.
-"Pending" means the covering part is listed in ``signoff/pending`` and is not
-built yet.
+Every covering row is met in the sign-off run of commit f16306f, and
+``signoff/pending`` is empty.
 
 .. list-table::
    :header-rows: 1
@@ -226,6 +226,35 @@ built yet.
      - The calibration tone leaves through the RF pin during calibration.
      - minor
      - None in the circuit. ``whole`` prints the tone at the pin
-       (``cal_pin_mv``, 13.9 to 17.6 mV at the four corners in the sign-off
-       run of 8be92ac, extracted core) for the datasheet.
-     - ``whole`` at every corner. The datasheet is pending.
+       (``cal_pin_mv``), and the datasheet states it at every corner: 13.9 to
+       17.6 mV peak, -27.2 to -25.1 dBm into 50 ohm, in the sign-off run of
+       f16306f on the extracted core.
+     - ``whole`` at every corner, and the datasheet's section on the
+       calibration tone.
+   * - M-1
+     - The whole circuit's AC deck read 0.25 dB high at typical: its
+       S-parameter copy shared the gain copy's code buffers, and the gain
+       copy's calibration input had no 50 ohm source.
+     - minor
+     - Copy B has its own buffers and copy A's calibration input its 50 ohm.
+       The AC gain at typical fell from 24.5 to 24.16 dB and the noise figure
+       rose from 1.05 to 1.13 dB (extracted).
+     - Row model_agree, which compares the core bench with this deck, and
+       rows gain and nf.
+   * - M-2
+     - A model with one transconductance for every code read 0.87 dB low at
+       code 0 at ss_hot, because the cascode feeds ``out`` back to the input.
+     - serious
+     - The model carries a feedback admittance, gm Z / (1 - F Z), fitted over
+       the 16 codes. The worst error is 0.15 dB.
+     - Row model_agree at every corner, and the fit's tests in
+       ``tests/model_test.tcl``.
+   * - M-3
+     - The detector dips by about 0.5 V when the bank code changes, and is
+       still recovering at the end of the first track window. The model's
+       first-order detector leaves this out.
+     - minor
+     - None. The transistor calibrations, which include it, end within
+       0.10 dB of the best code at every corner. The datasheet lists it as not
+       covered by the model.
+     - Rows cal_loss and main at every corner, and the crossings.

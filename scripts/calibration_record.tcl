@@ -8,13 +8,8 @@ set folder build/calibration_record
 file mkdir $folder
 
 # model and logic in one image
-set cells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
 set image [file join $folder calibration.vvp]
-if {[catch {exec iverilog -g2012 -gno-specify -s naptune_calibration -o $image \
-        model/naptune_calibration.sv model/naptune_model.sv rtl/peak_search.sv \
-        [file join $cells sg13g2_stdcell.v] [file join $cells sg13g2_udp.v] 2>@1} message]} {
-    error "iverilog failed on the model: $message"
-}
+model::build [pwd] $image
 
 proc calibrate {parameters arguments} {
     global image

@@ -114,12 +114,8 @@ check::fails "no reachable calibration" {model::worst [model::calibrations "cali
 set cases [file join $check::root tests cases]
 set folder [file join $check::work model]
 file mkdir $folder
-set cells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
 set image [file join $folder calibration.vvp]
-set status [catch {exec iverilog -g2012 -gno-specify -s naptune_calibration -o $image \
-    [file join $check::root model naptune_calibration.sv] [file join $check::root model naptune_model.sv] \
-    [file join $check::root rtl peak_search.sv] [file join $cells sg13g2_stdcell.v] [file join $cells sg13g2_udp.v] \
-    2>@1} message]
+set status [catch {model::build $check::root $image} message]
 check::equal "model compiles" $status 0
 set status [catch {exec vvp -N $image +model_params=[file join $cases model_ideal.txt] +table 2>@1} table]
 check::equal "model runs" $status 0

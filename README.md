@@ -31,36 +31,40 @@ wait take 49 clock cycles (0.98 us).
 
 ## Results
 
+The datasheet is [doc/datasheet.md](doc/datasheet.md).
+
 The figures below come from the `signoff run` of `bash .ci/run` on a fresh
-clone of commit 8be92ac with an empty HOME (2026-12-24), at the four corners of
+clone of commit f16306f with an empty HOME (2026-12-24), at the four corners of
 the locked limits: tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C, inductors x1.1),
 ff_cold (1.32 V, -40 C, x0.9) and ss_cold (1.08 V, -40 C, x0.9). Every `whole`
 figure comes from the extracted core (`lna_core` drawn in Magic, capacitance
 only, Lg, Ls and Ld put back as lumped models), with the detector, sampler,
 comparator and the logic's buffers as schematics. The `detector` and `offsets`
-figures are schematic, and the `bank` and `core` figures extracted. No figure
-comes from the model yet.
+figures are schematic, and the `bank` and `core` figures extracted. The
+`model` figures come from the model, fitted at each corner to block runs on
+the extracted core, and `logic` and `flow` from the RTL. Both configurations
+end SIGNOFF PASS, and `signoff/pending` is empty.
 
 | Row | Bench | Limit | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|---|---|
 | Code chosen by calibration | whole | | 6 | 1 | 13 | 12 |
-| Transient gain after calibration (main, main_tt) | whole | 15 dB min | 23.5 | 23.3 | 23.9 | 23.5 |
-| Voltage gain at 2.44 GHz (gain) | whole | 15 dB min | 24.5 | 24.4 | 24.8 | 24.3 |
-| Gain peak frequency (peak_band, own row) | whole | 2.40 to 2.48 GHz | 2.416 | 2.424 | 2.414 | 2.444 |
-| S11, worst in band (s11) | whole | -8 dB max | -11.3 | -11.3 | -11.2 | -10.3 |
-| Noise figure at 2.44 GHz (nf) | whole | 3.5 dB max | 1.05 | 1.30 | 0.79 | 0.85 |
-| Rollett K, least 0.5 to 8 GHz (k) | whole | 1 min | 7.65 | 7.38 | 8.29 | 9.91 |
-| abs(Delta), greatest 0.5 to 8 GHz (delta) | whole | 1 max | 0.976 | 0.979 | 0.978 | 0.974 |
+| Transient gain after calibration (main, main_tt) | whole | 15 dB min | 23.49 | 23.29 | 23.87 | 23.49 |
+| Voltage gain at 2.44 GHz (gain) | whole | 15 dB min | 24.16 | 23.89 | 24.63 | 24.12 |
+| Gain peak frequency (peak_band, own row) | whole | 2.40 to 2.48 GHz | 2.418 | 2.426 | 2.414 | 2.444 |
+| S11, worst in band (s11) | whole | -8 dB max | -11.28 | -11.27 | -11.23 | -10.29 |
+| Noise figure at 2.44 GHz (nf) | whole | 3.5 dB max | 1.13 | 1.41 | 0.84 | 0.90 |
+| Rollett K, least 0.5 to 8 GHz (k) | whole | 1 min | 7.74 | 7.54 | 8.30 | 9.94 |
+| abs(Delta), greatest 0.5 to 8 GHz (delta) | whole | 1 max | 0.975 | 0.978 | 0.978 | 0.974 |
 | Calibration time (cal_time) | whole | 1.2 us max | 0.965 | 0.965 | 0.965 | 0.965 |
-| Loss of the chosen code (cal_loss) | whole | 0.5 dB max | 0.06 | 0.00 | 0.10 | 0.00 |
+| Loss of the chosen code (cal_loss) | whole | 0.5 dB max | 0.01 | 0.00 | 0.10 | 0.00 |
 | Power while amplifying (power) | whole | 8.4 mW max, tt | 5.82 | 4.77 | 6.90 | 4.61 |
 | Detector drop at the peak code, Vpk (cal_swing, own row) | whole | 250 mV min | 357 | 371 | 343 | 288 |
-| Tank resonance at code 0 (code0_resonance, own row) | whole | 2.48 GHz min | 2.804 | 2.560 | 3.096 | 3.096 |
+| Tank resonance at code 0 (code0_resonance, own row) | whole | 2.48 GHz min | 2.816 | 2.572 | 3.104 | 3.112 |
 | Tank resonance at code 15 (code15_resonance, own row) | whole | 2.40 GHz max | 2.156 | 1.972 | 2.380 | 2.388 |
 | Core current before enable | whole | | 4.83 mA | 4.40 mA | 5.18 mA | 4.23 mA |
 | Tone at the tank during calibration | whole | | 155 mV | 167 mV | 147 mV | 133 mV |
 | Tone back at the RF pin during calibration | whole | | 15.5 mV | 17.6 mV | 13.9 mV | 14.4 mV |
-| Noise figure, stretch (nf_stretch) | whole | 2.5 dB max, tt | 1.05 | | | |
+| Noise figure, stretch (nf_stretch) | whole | 2.5 dB max, tt | 1.13 | | | |
 | Input IP3, stretch (iip3) | iip3 | -10 dBm min, tt | -1.27 | | | |
 | Offset, mean and 3 sigma of 16 samples (offset, own row) | offsets | within 5 mV | -4.00, 3.75 | -3.87, 3.60 | -4.16, 3.90 | -3.63, 3.29 |
 | Share kept by the swapped strobe, sample 1 | offsets | | 86.0 % | 86.9 % | 84.8 % | 84.2 % |
@@ -68,6 +72,18 @@ comes from the model yet.
 | Best-code gain of the core with mismatch, 8 samples (core_gain, own row) | core | 15 dB min | 22.8 to 23.2 | | | |
 | Detector swing at 150 mV input (detector_swing, own row) | detector | 250 mV min | 336 | 304 | 372 | 346 |
 | Detector settling to 2 % (detector_settle, own row) | detector | 60 ns max | 43.9 | 53.3 | 36.1 | 38.9 |
+| Gated clock edges after done (clock_gate, own row) | whole | 0 max | 0 | 0 | 0 | 0 |
+| Model gain against the whole circuit, worst code (model_agree) | model | 1 dB max | 0.12 | 0.15 | 0.14 | 0.14 |
+| Model calibration loss, 8 samples (model_cal_loss) | model | 0.5 dB max | 0.019 to 0.024 | | | |
+| Model calibration time, 8 samples (model_cal_time) | model | 1.2 us max | 0.97 | | | |
+| Model calibration loss with the end-code cases (model_cal_loss_corners, own row) | model | 0.5 dB max | 0.022 | 0.093 | 0.056 | 0.030 |
+| Model calibration time with the end-code cases (model_cal_time_corners, own row) | model | 1.2 us max | 0.97 | 0.97 | 0.97 | 0.97 |
+| Gain peak after the model's calibrations (model_peak_low, model_peak_high, own rows) | model | 2.40 to 2.48 GHz | 2.412 to 2.449 | 2.404 to 2.457 | 2.420 to 2.449 | 2.430 to 2.461 |
+| Failed checks of the logic bench (logic_bench) | logic | 0 max | 0 | | | |
+| Unknown outputs after reset (logic_reset) | logic | 0 max | 0 | | | |
+| Setup slack, slow and fast, 5 % derate (flow_setup) | flow | 0 ns min | 7.361 | | | |
+| Hold slack, slow and fast, 5 % derate (flow_hold) | flow | 0 ns min | 0.118 | | | |
+| Violations after detailed routing (flow_routed) | flow | 0 max | 0 | | | |
 
 Row detector_swing_hot holds the detector's swing at 85 C and 1.08 V on the
 ff_cold and ss_cold devices and passives, two crossings where the first
@@ -81,30 +97,38 @@ corners. `make rules` measures no LU.b or wide-metal spacing violation, with
 the farthest N+ 7.1 um from a substrate tie.
 
 The stretch rows are stated on the schematic. On the schematic at typical,
-`make nf-schematic` gives a noise figure of 1.08 dB and `make iip3` an input
-IP3 of -1.27 dBm (both run at commit 8be92ac). Note that the schematic
+`make nf-schematic` gives a noise figure of 1.15 dB (run on the sources of
+f16306f) and `make iip3` an input IP3 of -1.27 dBm (run at commit 8be92ac,
+whose circuit and two-tone deck are unchanged since). Note that the schematic
 without wire loads is no longer the tuned circuit. Lg is set for the extracted
-gate, and in that schematic run the gain peak sits at 2.524 GHz and S11 at
+gate, and in that schematic run the gain peak sits at 2.52 GHz and S11 at
 -7.6 dB.
 
-The model rows, the logic's sign-off bench and reset test, the flow, and the
-logic and model faults are not built yet and stand in `signoff/pending`. The
-corner crossings are recorded in `doc/crossings.md`.
+The corner crossings are recorded in `doc/crossings.md`. They were run at
+commit a80f1cf, before the clock gate and the mended AC deck, and were not run
+again, so their AC gains carry the old deck's 0.25 dB error. The model's
+calibration record is `doc/calibration_record.md`.
 
-Run times on this machine, one ngspice thread each: `whole` took 17.4 min
-(tt), 14.7 min (ss_hot), 14.3 min (ff_cold) and 15.0 min (ss_cold) with the
+Run times on this machine, one ngspice thread each: `whole` took 16.0 min
+(tt), 13.0 min (ss_hot), 13.2 min (ff_cold) and 13.6 min (ss_cold) with the
 four corners in parallel, above the architecture's 10 minutes a corner because
 the extracted core carries each finger as a device of its own (see the design
-notes). `bash .ci/run` on the fresh clone took 19 min 44 s, tests and both
-sign-off runs together. A later run on a fresh clone of f04c4ac, whose changes
-since 8be92ac touch no circuit or bench, gave the same figures and took
-21 min 54 s while `make crossings` shared the machine.
+notes). One `model` run takes about 2 min, and the flow about 2 min on two
+threads. `bash .ci/run` on the fresh clone of f16306f took 23 min 10 s, tests
+and both sign-off runs together.
 
 The planted circuit fault (`tests/faults/detector_coupling_unit.patch`) types
 the detector's coupling capacitor 1 um long instead of 10 um, and row
 detector_swing catches it. The planted layout fault
 (`tests/faults/bank_pattern_typo.patch`) puts the bit 0 unit of the bank
-pattern on bit 1, and LVS of `signoff/lna_core.toml` catches it.
+pattern on bit 1, and LVS of `signoff/lna_core.toml` catches it. The fault
+that moves a model figure (`tests/faults/load_inductor_spread.patch`) drops
+the spread factor from the load inductor in the naptune top, so the whole
+circuit keeps 1.2 nH while the core bench follows the corner, and row
+model_agree catches it at the corners whose inductors are spread. The logic
+fault (`tests/faults/search_lower_bound.patch`) moves the search's lower bound
+to the middle code instead of the one above it, so the search repeats a pair
+without end, and row logic_bench catches it.
 
 ## Getting started
 
@@ -142,8 +166,8 @@ logic and the layout of the core (`build/layout/lna_core.gds`). Other targets:
 | `make nf-schematic` | `whole` on the schematic at typical, for the noise figure stated there |
 | `make crossings` | the block benches at the corner crossings and two calibrations with mismatch, recorded in `doc/crossings.md` |
 | `make model-parameters` | the model bench at the four corners, whose fitted parameters go to `model/parameters/` |
-| `make calibration-record` | the model's calibrations over offsets, tank spread and peak position, recorded in `doc/calibration_record.md` |
-| `make datasheet` | `whole` and `model` at typical, and the datasheet's plots in `doc/plots/` |
+| `make calibration-record` | the model's calibrations over offsets, tank spread and peak position, recorded in `doc/calibration_record.md` (about 24 min) |
+| `make datasheet` | `whole` and `model` at typical, and the datasheet's plots in `doc/plots/` (about 18 min) |
 
 A plain bench deck also runs by hand at typical, for example
 `tclsh benches/run_deck.tcl benches/bank.sp`.
@@ -162,6 +186,7 @@ A plain bench deck also runs by hand at typical, for example
 | `naptune` | `spice/naptune.spice` | the core, Ls and Ld, detector, sampler, comparator, Cc (6.5 um cap_cmim) and 10 pF supply decoupling |
 | inductors | `spice/inductors.spice` | `ind_q10` and `ind_q30`, each an inductor with the series loss of its Q at 2.44 GHz and a small shunt capacitance |
 | `peak_search` | `rtl/peak_search.sv` | the calibration state machine, run in ngspice through d_cosim with Icarus |
+| `naptune_model` | `model/naptune_model.sv` | the real-number model of the analog path, with its parameters in `model/parameters/` |
 
 `lna`, `bias` and `detector` are hand-written xschem schematics. `bank` is
 hand-written apart from its 15 unit-capacitor lines and its four pull-up
