@@ -115,7 +115,10 @@ four corners in parallel, above the architecture's 10 minutes a corner because
 the extracted core carries each finger as a device of its own (see the design
 notes). One `model` run takes about 2 min, and the flow about 2 min on two
 threads. `bash .ci/run` on the fresh clone of f16306f took 23 min 10 s, tests
-and both sign-off runs together.
+and both sign-off runs together. The last run, on a fresh clone of d701faa
+(whose changes since f16306f are docs and one shared build procedure for the
+model image), gave the same figures, ended SIGNOFF PASS on both
+configurations and took 24 min 25 s.
 
 The planted circuit fault (`tests/faults/detector_coupling_unit.patch`) types
 the detector's coupling capacitor 1 um long instead of 10 um, and row
