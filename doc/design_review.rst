@@ -35,16 +35,16 @@ Every covering row is met in the sign-off run of commit f16306f, and
      - ``peak_search`` keeps the code whose held voltage is lower, with the
        comparator's order and swap stated in the RTL.
      - Row cal_loss at every corner. The Icarus test of ``peak_search`` runs
-       every peak position from 0 to 15. The locked logic bench around the
-       model is pending.
+       every peak position from 0 to 15, and row logic_bench runs the logic
+       bench around the model.
    * - DR-3
      - The tie rule of the plan sat above the largest difference that adjacent
        codes give, so a tie near a steep slope stopped the search 0.56 dB off.
      - serious
      - Replaced by the rule of R3-4: a 3-sigma offset below 0.02 Vpk at every
        corner.
-     - Rows offset and cal_swing at every corner, detector_swing. Row
-       model_cal_loss is pending with the model.
+     - Rows offset and cal_swing at every corner, detector_swing, and
+       model_cal_loss.
    * - DR-4
      - With the peak at an end code at ss_hot, the first comparison (codes 7
        and 8) falls in the resonance's tail and can tie, costing up to 5.9 dB.
@@ -53,8 +53,9 @@ Every covering row is met in the sign-off run of commit f16306f, and
        5 (design run of the tank alone), at the low end of the plan's 5 to 9,
        and the sign-off run's code sweep at ss_hot gives 0.070 Vpk between
        codes 7 and 8 (see case R2-1).
-     - Rows model_cal_loss and logic_bench, and the crossing runs, are
-       pending.
+     - Rows model_cal_loss_corners (ss_hot among the corners) and
+       logic_bench (end codes with ss_hot parameters), and ``make crossings``
+       (``doc/crossings.md``).
    * - DR-5
      - An S-parameter port's z0 loads its node in every analysis, so gain read
        on the port copy was about 6 dB low and DC flowed through Ld.

@@ -386,3 +386,24 @@ still recovering at the end of the first track window. The calibration
 still ended within 0.10 dB of the best code at every corner in the sign-off
 runs and in the crossings, but the model's first-order detector leaves this
 kick out, so the model's calibrations do not cover it. It is not mended.
+
+**A result name built in a loop.** The first edge count in `whole_tran.sp`
+looped over the two clock nodes and echoed `result ${node}_edges`, which
+ngspice printed as written, so both counts had one name and the bench's
+reader refused the log. The two counts are written out one after the other.
+
+**Two model runs in one folder.** The first `scripts/model_parameters.tcl`
+opened each `signoff sim` as a pipe with its output redirected, which Tcl
+refuses after it has started the first run. The second try then met that run
+still working in the same folder, and signoff stopped. The script now reads
+each pipe into its log, and it was run again once nothing else ran.
+
+**Tests that caught the fits.** The first `tests/model_test.tcl` found that a
+flat transconductance passed the input-stage fit with a Q of 3e-6, and that a
+printed `nan` was taken as a number. The fit now refuses a Q below 0.1, and the
+reader refuses nan and inf.
+
+**The datasheet script looked in the wrong folder.** `whole.tcl` runs both of
+its decks in the one run folder, while the plot script looked for the AC and
+transient files in folders of their own, so the first `make datasheet` stopped
+after 18 minutes of simulation. The paths now match `whole.tcl`.
