@@ -37,13 +37,14 @@ if {![regsub -line {^\.param code=\d+} $text ".param code=$code" text]} {
     error "whole_ac.sp has no code parameter"
 }
 set log [whole::run $folder whole_ac $text]
-set ac [whole::results $log {gain_db peak_ghz nf_db s11_db k_min delta_max code0_ghz code15_ghz}]
+set ac_names {gain_db peak_ghz nf_db s11_db k_min delta_max k_chosen delta_chosen code0_ghz code15_ghz}
+set ac [whole::results $log $ac_names]
 set loss [whole::cal_loss [whole::sweep $log] $code]
 
 foreach name {code cal_us tran_gain_db power_mw core_pre_ma cal_out_mv cal_pin_mv cal_swing_mv} {
     puts "$name = [dict get $tran $name]"
 }
-foreach name {gain_db peak_ghz nf_db s11_db k_min delta_max code0_ghz code15_ghz} {
+foreach name $ac_names {
     puts "$name = [dict get $ac $name]"
 }
 puts "cal_loss_db = [format %.4f $loss]"

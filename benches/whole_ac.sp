@@ -5,15 +5,17 @@
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.lib cornerDIO.lib dio_tt
 .param vdd=1.2 lspread=1.0
 .include ../spice/inductors.spice
+.include ../spice/rf_pad.spice
 .include sg13g2_stdcell.spice
 .include ../build/cells.spice
 * end of stand-alone set-up
 
 .include ../spice/naptune.spice
 .include mixer_pair.spice
-.param code=8 lg=8.7n
+.param code=8 lg=5.9n
 .option method=gear
 
 * supplies and bench reference
@@ -95,14 +97,18 @@ echo "result s11_db $&s11"
 sp lin 51 2.2G 2.7G
 let s11_curve = db(s_1_1)
 wrdata s11_curve s11_curve
+
+* stability at the chosen code
 sp lin 151 0.5G 8G
 let delta = mag(s_1_1*s_2_2 - s_1_2*s_2_1)
 let rollett = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + delta^2) / (2*mag(s_1_2*s_2_1))
-let kmin = minimum(rollett)
-let dmax = maximum(delta)
-echo "result k_min $&kmin"
-echo "result delta_max $&dmax"
-alter vsa acmag = 1
+let k_now = minimum(rollett)
+let delta_now = maximum(delta)
+set k_chosen = "$&k_now"
+set delta_chosen = "$&delta_now"
+echo "result k_chosen $k_chosen"
+echo "result delta_chosen $delta_chosen"
+destroy all
 
 * every code at 2.44 GHz
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -111,27 +117,44 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   ac lin 1 2.44G 2.44G
   let gk = db(v(out_a)/v(pin_a))
   echo "sweep $k $&gk"
+  destroy all
 end
 
-* Resonance of the end codes, the peak of the tank's impedance. reset reads
-* the deck again, so the sources are altered after it.
-alterparam code = 0
-reset
-alter vsa acmag = 0
-alter iprobe acmag = 1
-ac lin 376 1.8G 3.3G
-let response = mag(v(out_a))
-let at_top = response ge maximum(response)
-let resonance = mean(real(frequency) * at_top) / mean(at_top) / 1e9
-echo "result code0_ghz $&resonance"
-alterparam code = 15
-reset
-alter vsa acmag = 0
-alter iprobe acmag = 1
-ac lin 376 1.8G 3.3G
-let response = mag(v(out_a))
-let at_top = response ge maximum(response)
-let resonance = mean(real(frequency) * at_top) / mean(at_top) / 1e9
-echo "result code15_ghz $&resonance"
+* Stability and tank resonance of the end codes, the resonance as the peak of
+* the tank's impedance. reset reads the deck again, so the sources are
+* altered after it.
+foreach k 0 15
+  alterparam code = $k
+  reset
+  alter vsa acmag = 0
+  sp lin 151 0.5G 8G
+  let delta = mag(s_1_1*s_2_2 - s_1_2*s_2_1)
+  let rollett = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + delta^2) / (2*mag(s_1_2*s_2_1))
+  let k_now = minimum(rollett)
+  let delta_now = maximum(delta)
+  set k_code{$k} = "$&k_now"
+  set delta_code{$k} = "$&delta_now"
+  echo "stability code $k k $&k_now delta $&delta_now"
+  alter iprobe acmag = 1
+  ac lin 376 1.8G 3.3G
+  let response = mag(v(out_a))
+  let at_top = response ge maximum(response)
+  let resonance = mean(real(frequency) * at_top) / mean(at_top) / 1e9
+  echo "result code{$k}_ghz $&resonance"
+  destroy all
+end
+
+* least K and greatest abs(Delta) of the three codes
+setplot const
+compose k_codes values $k_chosen $k_code0 $k_code15
+compose delta_codes values $delta_chosen $delta_code0 $delta_code15
+if length(k_codes) = 3
+  if length(delta_codes) = 3
+    let k_least = vecmin(k_codes)
+    let delta_greatest = vecmax(delta_codes)
+    echo "result k_min $&k_least"
+    echo "result delta_max $&delta_greatest"
+  end
+end
 .endc
 .end

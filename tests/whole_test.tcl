@@ -67,13 +67,15 @@ set cases [file join $check::root tests cases]
 set stand_ins [dict create ../spice/naptune.spice [file join $cases passive_naptune.spice] \
     mixer_pair.spice [file join $cases open_mixer.spice]]
 set log [passive_run passive $stand_ins]
-set figures [whole::results $log {gain_db peak_ghz nf_db s11_db k_min delta_max code0_ghz code15_ghz}]
+set figures [whole::results $log {gain_db peak_ghz nf_db s11_db k_min delta_max k_chosen delta_chosen code0_ghz code15_ghz}]
 check::near "passive gain" [dict get $figures gain_db] -3.522 0.02
 check::near "passive peak" [dict get $figures peak_ghz] 2.44 0.005
 check::near "passive noise figure" [dict get $figures nf_db] 6.133 0.05
 check::near "passive S11" [dict get $figures s11_db] -12.04 0.15
-check::near "passive Rollett K" [dict get $figures k_min] 2.0 0.03
-check::near "passive Delta" [dict get $figures delta_max] 0.25 0.01
+check::near "passive Rollett K" [dict get $figures k_chosen] 2.0 0.03
+check::near "passive Delta" [dict get $figures delta_chosen] 0.25 0.01
+check::near "least K, at code 0" [dict get $figures k_min] 1.7 0.03
+check::near "greatest Delta, at code 15" [dict get $figures delta_max] 0.398 0.01
 check::near "passive tank, code 0" [dict get $figures code0_ghz] 2.44 0.0041
 check::near "passive tank, code 15" [dict get $figures code15_ghz] 2.44 0.0041
 check::near "passive code sweep" [whole::cal_loss [whole::sweep $log] 3] 0.0 1e-6
@@ -108,18 +110,56 @@ check::near "no tone without a path" [dict get $figures cal_out_mv] 0.0 0.01
 check::near "no tone back at the pin" [dict get $figures cal_pin_mv] 0.0 0.01
 check::near "detector drop" [dict get $figures cal_swing_mv] 150.0 2.0
 
-# the IP3 deck on a stand-in with a known cubic term
-set folder [file join $check::work cubic]
-file mkdir $folder
-set text [whole::compose [file join $check::root benches iip3.sp] \
-    [list ".param vdd=1.2 lspread=1.0" ".include \"[file join $check::root spice inductors.spice]\""] \
-    [dict create ../spice/naptune.spice [file join $cases cubic_naptune.spice] \
-        mixer_pair.spice [file join $cases open_mixer.spice]]]
-regsub -line {^\.param code=\d+ lg=\S+} $text ".param code=5 lg=1e-15" text
-whole::spiceinit $folder
-set status [catch {whole::run $folder cubic $text} log]
+# the IP3 deck on stand-ins with a known cubic term
+proc iip3_run {name stand_in} {
+    set folder [file join $check::work $name]
+    file mkdir $folder
+    set cases [file join $check::root tests cases]
+    set text [whole::compose [file join $check::root benches iip3.sp] \
+        [list ".param vdd=1.2 lspread=1.0" ".include \"[file join $check::root spice inductors.spice]\""] \
+        [dict create ../spice/naptune.spice [file join $cases $stand_in] \
+            mixer_pair.spice [file join $cases open_mixer.spice]]]
+    regsub -line {^\.param code=\d+ lg=\S+} $text ".param code=5 lg=1e-15" text
+    whole::spiceinit $folder
+    return [whole::run $folder $name $text]
+}
+
+# the deck prints 'name = value', read here as the bench's results
+proc iip3_figures {log} {
+    regsub -all -line {^(\w+) = } $log {result \1 } log
+    return [whole::results $log {code level1_dbm level1_iip3_dbm level2_dbm level2_iip3_dbm
+        level3_dbm level3_iip3_dbm im3_slope iip3_dbm}]
+}
+
+# expanding, so the lowest level gives the worst intercept
+set status [catch {iip3_run cubic cubic_naptune.spice} log]
 check::equal "cubic stand-in ran" $status 0
-set iip3 [regexp -inline -line {^iip3_dbm = (\S+)$} $log]
-check::near "known input IP3" [lindex $iip3 1] -9.872 0.02
+set figures [iip3_figures $log]
+check::equal "code of most gain" [dict get $figures code] 11
+check::equal "levels" [list [dict get $figures level1_dbm] [dict get $figures level2_dbm] \
+    [dict get $figures level3_dbm]] {-40 -35 -30}
+check::near "intercept at -40 dBm" [dict get $figures level1_iip3_dbm] -19.872 0.02
+check::near "intercept at -35 dBm" [dict get $figures level2_iip3_dbm] -19.606 0.02
+check::near "intercept at -30 dBm" [dict get $figures level3_iip3_dbm] -18.861 0.02
+check::near "third-order slope" [dict get $figures im3_slope] 3.0 0.05
+check::near "worst intercept, first level" [dict get $figures iip3_dbm] -19.872 0.02
+
+# compressing, so the highest level gives the worst intercept
+set status [catch {iip3_run cubic_compressive cubic_compressive_naptune.spice} compressive_log]
+check::equal "compressive stand-in ran" $status 0
+set figures [iip3_figures $compressive_log]
+check::near "compressive intercept at -40 dBm" [dict get $figures level1_iip3_dbm] -20.132 0.02
+check::near "compressive intercept at -30 dBm" [dict get $figures level3_iip3_dbm] -21.549 0.02
+check::near "compressive third-order slope" [dict get $figures im3_slope] 3.0 0.05
+check::near "worst intercept, last level" [dict get $figures iip3_dbm] -21.549 0.02
+
+# a run without a result, and a result that is missing or garbled
+check::fails "no path to out" {iip3_run open open_naptune.spice}
+check::fails "IP3 stand-in missing" {iip3_run missing no_such_file.spice}
+check::fails "intercept missing" {iip3_figures [regsub -line {^iip3_dbm = .*$} $log {}]}
+check::fails "intercept garbled" {iip3_figures [regsub -line {^iip3_dbm = .*$} $log {iip3_dbm = -1g.87}]}
+check::fails "intercept not finite" {iip3_figures [regsub -line {^iip3_dbm = .*$} $log {iip3_dbm = -inf}]}
+check::fails "slope missing" {iip3_figures [regsub -line {^im3_slope = .*$} $log {}]}
+check::fails "intercept printed twice" {iip3_figures "$log\niip3_dbm = -5.0\n"}
 
 check::summary
