@@ -31,6 +31,8 @@ layout:
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/lna_core.tcl </dev/null >build/layout/magic.log 2>&1
 	test -f build/layout/lna_core.gds || (cat build/layout/magic.log; exit 1)
+	# Magic still writes the GDS when its own checks leave feedback entries
+	! grep -q 'problems occurred' build/layout/magic.log || (grep -i problem build/layout/magic.log; rm -f build/layout/lna_core.gds; exit 1)
 	klayout -b -r layout/resistor_layers.py -rd gds=build/layout/lna_core.gds
 
 layout_png: layout

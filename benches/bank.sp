@@ -19,7 +19,7 @@ ibias vdd ibias 100u
 rs pin 0 50
 xlg pin rf_g ind_q30 l=8.7n
 xcore rf_g gate out src ibias code3 code2 code1 code0 vdd 0 lna_core
-xls src 0 ind_q10 l={0.36n*lspread} cp=5f
+xls src 0 ind_q10 l={0.8n*lspread} cp=5f
 xld vdd out ind_q10 l={1.2n*lspread} cp=20f
 xmix out vmix 0 mixer_pair
 

@@ -4,14 +4,16 @@
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.lib cornerDIO.lib dio_tt
 .param vdd=1.2 lspread=1.0
 .include ../spice/inductors.spice
+.include ../spice/rf_pad.spice
 .include sg13g2_stdcell.spice
 .include ../build/cells.spice
 * end of stand-alone set-up
 
 .include mixer_pair.spice
-.param code=0 lg=8.7n
+.param code=0 lg=5.7n
 .option method=gear
 
 * detector input, as the whole circuit loads out
@@ -38,7 +40,8 @@ rs rf_src pin 50 temp=-10.15
 xlg pin rf_g ind_q30 l={lg}
 
 xcore rf_g gate out src ibias code3 code2 code1 code0 vdd 0 lna_core
-xls src 0 ind_q10 l={0.36n*lspread} cp=5f
+xpad rf_g vdd 0 rf_pad
+xls src 0 ind_q10 l={0.8n*lspread} cp=5f
 xld vdd out ind_q10 l={1.2n*lspread} cp=20f
 cdet out 0 {cdet}
 xmix out vmix 0 mixer_pair

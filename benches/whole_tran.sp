@@ -5,8 +5,10 @@
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.lib cornerDIO.lib dio_tt
 .param vdd=1.2 lspread=1.0
 .include ../spice/inductors.spice
+.include ../spice/rf_pad.spice
 .include sg13g2_stdcell.spice
 .include ../build/cells.spice
 * end of stand-alone set-up
@@ -15,7 +17,7 @@
 .include ../spice/peak_search_if.spice
 .include mixer_pair.spice
 .model peak_search_rtl d_cosim simulation="ivlng" delay=50p sim_args=["peak_search.vvp"]
-.param lg=8.7n cal_amp=0.2 rf_amp=5m
+.param lg=5.7n cal_amp=0.2 rf_amp=5m
 .option method=gear
 
 * IP supply, ramped at power-up, and the mixer's own

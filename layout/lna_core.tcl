@@ -10,13 +10,14 @@ set switch_fingers {8 16 32 64}
 set pullup_w {0.5 0.5 1.0 2.0}
 set pullup_l {0.26 0.13 0.13 0.13}
 set cdc_side 44.5
+set cex_side 14.0
 set cdec_side 36.3
 set cf_side 36.0
 set unit_side 10.0
 set rb_w 0.5
 set rb_l 7.5
 set rq_w 4.0
-set rq_l 3.0
+set rq_l 5.0
 
 # Bank pattern by bit, bottom row first. D is the dummy unit, with both plates on out.
 set bank_rows {{2 3 3 2} {3 D 1 3} {3 1 0 3} {2 3 3 2}}
@@ -31,6 +32,8 @@ set cf_x [expr {$bank_x + $bank_side + 3.0}]
 set right_edge [expr {$cf_x + $cf_side + 1.2}]
 set caps_y 21.5
 set lna_x 44.0
+set cex_x [expr {$lna_x - 4.8 - $cex_side - 1.2}]
+set cex_y 0.2
 
 drc off
 snap internal
@@ -236,7 +239,7 @@ rect m2 $rb_x $rb_y [expr {$rb_x + 0.5}] [expr {$rb_y + 0.375}]
 set riser_x [expr {$mb_x + 0.15}]
 rect via1 [expr {$riser_x - 0.1}] [expr {$m1_y + 2.5}] [expr {$riser_x + 0.1}] [expr {$m1_y + 3.5}]
 rect m2 [expr {$riser_x - 0.12}] [expr {$m1_y + 2.45}] [expr {$riser_x + 0.12}] [expr {$ibias_y + 0.6}]
-set cdec_tower [expr {$cdec_x + $cdec_side - 3.0}]
+set cdec_tower [expr {$cex_x - 4.0}]
 rect m3 $cdec_tower $ibias_y [expr {$riser_x + 0.3}] [expr {$ibias_y + 0.6}]
 rect via2 [expr {$riser_x - 0.1}] [expr {$ibias_y + 0.1}] [expr {$riser_x + 0.1}] [expr {$ibias_y + 0.5}]
 rect via2 [expr {$rb_x + 0.1}] [expr {$rb_y + 0.05}] [expr {$rb_x + 0.4}] [expr {$rb_y + 0.32}]
@@ -247,6 +250,21 @@ rect via3 $rb_x [expr {$ibias_y + 0.1}] [expr {$rb_x + 0.5}] [expr {$ibias_y + 0
 rect m3 [expr {$cdec_tower - 0.1}] [expr {$ibias_y - 0.5}] [expr {$cdec_tower + 2.1}] [expr {$ibias_y + 0.7}]
 stack 3 6 $cdec_tower [expr {$ibias_y - 0.4}] [expr {$cdec_tower + 2.0}] [expr {$ibias_y + 0.6}]
 rect m6 [expr {$cdec_tower - 0.32}] [expr {$ibias_y - 0.72}] [expr {$cdec_tower + 2.32}] [expr {$caps_y + 2.0}]
+
+# Cex left of the input row. src takes the bottom plate, whose capacitance to
+# the substrate costs less there than on the gate.
+place cex cap_cmim $cex_x $cex_y w $cex_side l $cex_side
+set cex_edge [expr {$cex_x + $cex_side + 1.2}]
+set src_y1 [expr {$m1_y + $height / 2.0 + 0.15}]
+set src_y2 [expr {$m1_y + $height - 0.55}]
+rect m3 [expr {$cex_edge - 0.51}] $src_y1 $m1_left $src_y2
+via via3 [expr {$cex_edge - 0.45}] [expr {$src_y1 + 0.15}] [expr {$cex_edge - 0.15}] [expr {$src_y2 - 0.15}]
+rect via4 [expr {$cex_edge - 0.45}] [expr {$src_y1 + 0.15}] [expr {$cex_edge - 0.15}] [expr {$src_y2 - 0.15}]
+# Magic fits no TopVia1 in a 0.6 um stack and only notes it in its feedback, so this one is 0.9 um.
+set cex_gate_x [expr {$cex_edge + 0.45}]
+rect m3 [expr {$cex_gate_x - 0.06}] $gate_y1 [expr {$rb_x - 0.1}] $gate_y2
+stack 3 6 $cex_gate_x [expr {$gate_y1 - 0.05}] [expr {$cex_gate_x + 0.9}] [expr {$gate_y2 + 0.05}]
+rect m6 [expr {$cex_edge - 1.2}] [expr {$gate_y1 - 0.5}] [expr {$cex_gate_x + 1.22}] [expr {$gate_y2 + 0.5}]
 
 # Top tap to the vss trunk
 foreach offset {3.0 9.0} {
@@ -259,7 +277,7 @@ foreach offset {3.0 9.0} {
     via via4 $vx [expr {$trunk_y1 + 0.1}] [expr {$vx + 1.0}] [expr {$trunk_y1 + 0.4}]
 }
 
-# Output pull-up resistor
+# Output pull-up resistor: top head up to out, bottom head to the vdd rail
 set rq_x [expr {$tap_right + 2.0}]
 set rq_y 1.3
 set rq_height [expr {$rq_l + 0.86}]
@@ -269,6 +287,7 @@ set rq_x2 [expr {$rq_x + $rq_w - 0.4}]
 rect m3 [expr {$rq_x1 - 0.1}] [expr {$rq_y + $rq_height - 0.4}] [expr {$rq_x2 + 0.1}] [expr {$rq_y + $rq_height + 0.9}]
 rect via2 $rq_x1 [expr {$rq_y + $rq_height - 0.33}] $rq_x2 [expr {$rq_y + $rq_height - 0.05}]
 stack 3 6 $rq_x1 [expr {$rq_y + $rq_height + 0.1}] $rq_x2 [expr {$rq_y + $rq_height + 0.8}]
+rect m6 [expr {$rq_x1 - 0.32}] 1.5 [expr {$rq_x2 + 0.32}] [expr {$rq_y + $rq_height + 1.12}]
 rect m3 [expr {$rq_x1 - 0.1}] 0.5 [expr {$rq_x2 + 0.1}] [expr {$rq_y + 0.375}]
 rect via2 $rq_x1 [expr {$rq_y + 0.05}] $rq_x2 [expr {$rq_y + 0.33}]
 rect via3 $rq_x1 0.6 $rq_x2 1.2

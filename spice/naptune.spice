@@ -7,9 +7,10 @@ xsamp det track_a track_b swap inp inn vdd vss sampler
 xcomp inp inn strobe decide vdd vss comparator
 
 xcore rf_g gate out src ibias code3 code2 code1 code0 vdd vss lna_core
+xpad rf_g vdd vss rf_pad
 
 * on-chip inductors, outside the drawn core
-xls src vss ind_q10 l={0.36n*lspread} cp=5f
+xls src vss ind_q10 l={0.8n*lspread} cp=5f
 xld vdd out ind_q10 l={1.2n*lspread} cp=20f
 
 * calibration path

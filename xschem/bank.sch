@@ -105,7 +105,7 @@ T {fixed tank C, code 0 near 2.85 GHz with 100 fF of wiring to come} 900 190 0 0
 C {sg13g2_pr/cap_cmim.sym} 1000 300 0 0 {name=Cf model=cap_cmim w=36.0e-6 l=36.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 270 0 0 {name=l63 lab=out}
 C {lab_pin.sym} 1000 330 0 0 {name=l64 lab=vss}
-T {tank damping, loaded Q near 6} 1150 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 300 0 0 {name=Rq w=4e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {tank damping, about 340 ohm} 1150 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 300 0 0 {name=Rq w=4e-6 l=5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 270 0 0 {name=l65 lab=out}
 C {lab_pin.sym} 1200 330 0 0 {name=l66 lab=vdd}
