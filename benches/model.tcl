@@ -164,6 +164,17 @@ set printed [model::printed $offsets_log {offset_swap0_mv offset_swap1_mv hold_k
 lassign [model::offsets [dict get $printed offset_swap0_mv] [dict get $printed offset_swap1_mv]] comparator_offset sampler_shift
 set hold_share [expr {[dict get $printed hold_keep_pct] / 100.0}]
 
+# Held-level residues after each kind of code change the search makes, with
+# this sample's devices. A settles after the first code (0 to 7) and later
+# after a jump to the next step's lower code (8 to 3), B after a one-code
+# step (7 to 8, 3 to 4).
+lassign [run_deck settle [file join $benches settle.sp] {}] - settle_log
+set printed [model::printed $settle_log {residue_0to7_mv residue_7to8_mv residue_8to3_mv residue_3to4_mv}]
+set residue_first_a [expr {[dict get $printed residue_0to7_mv] / 1000.0}]
+set residue_first_b [expr {[dict get $printed residue_7to8_mv] / 1000.0}]
+set residue_jump [expr {[dict get $printed residue_8to3_mv] / 1000.0}]
+set residue_step [expr {[dict get $printed residue_3to4_mv] / 1000.0}]
+
 # the whole circuit's code sweep and noise figure, at the core's best code
 set ac_deck [file join $benches whole_ac.sp]
 set text [whole::compose $ac_deck [deck_setup $ac_deck] {}]
@@ -181,10 +192,11 @@ set noise_figure_db [dict get [whole::results $ac_log {nf_db}] nf_db]
 set parameters [file join $folder model_parameters.txt]
 set channel [open $parameters w]
 foreach name {l_tank r_tank c_par c_par_unit c_mim c_mim_unit g_loss g_loss_unit gm_peak f_input q_input
-        feedback_real feedback_imag tone_current detector_tau_ns hold_share sampler_shift comparator_offset noise_figure_db} \
+        feedback_real feedback_imag tone_current detector_tau_ns hold_share sampler_shift comparator_offset
+        residue_first_a residue_first_b residue_jump residue_step noise_figure_db} \
         value [list $load_inductance $load_resistance $c_par $c_par_unit $c_mim $c_mim_unit $g_loss $g_loss_unit \
         $gm_peak $f_input $q_input $feedback_real $feedback_imag $tone_current $detector_tau_ns $hold_share $sampler_shift $comparator_offset \
-        $noise_figure_db] {
+        $residue_first_a $residue_first_b $residue_jump $residue_step $noise_figure_db] {
     puts $channel [format "%s %.9e" $name $value]
 }
 foreach input $detector_inputs level $detector_levels {
@@ -243,6 +255,8 @@ foreach run $runs {
 }
 set worst [model::worst $runs]
 
+puts [format "residues: first A %+.3f mV, first B %+.3f mV, jump %+.3f mV, step %+.3f mV" \
+    [expr {$residue_first_a * 1e3}] [expr {$residue_first_b * 1e3}] [expr {$residue_jump * 1e3}] [expr {$residue_step * 1e3}]]
 puts [format "model parameters: c_par %.1f fF, c_mim %.1f fF, unit %.2f fF MIM and %.2f fF other, loss %.3f mS, gm %.1f mS at %.3f GHz, Q %.2f, feedback %.2f %+.2f j mS, tone %.3f mA, tau %.1f ns" \
     [expr {$c_par * 1e15}] [expr {$c_mim * 1e15}] [expr {$c_mim_unit * 1e15}] [expr {$c_par_unit * 1e15}] \
     [expr {$g_loss * 1e3}] [expr {$gm_peak * 1e3}] [expr {$f_input / 1e9}] $q_input \

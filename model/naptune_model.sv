@@ -3,8 +3,9 @@
 // and the input stage's transconductance from the pin give the gain at any
 // code and frequency. During calibration the tone's drain current sets the
 // level at out, the detector follows its measured transfer with a first-order
-// settling time, the holds keep what they tracked, and the comparator judges
-// the held difference against the sample's offset in each input order.
+// settling time, the holds keep what they tracked with the residue of the
+// code change before it, and the comparator judges the held difference
+// against the sample's offset in each input order.
 // Parameters come from block simulations at one corner, in a file of
 // 'name value' lines named by +model_params=FILE.
 
@@ -58,6 +59,14 @@ module naptune_model (
     real sampler_shift;     // V
     real comparator_offset; // V
 
+    // Held level less its settled value at the hold instant, by the code
+    // change before the track: the first pair from the settling code, then a
+    // jump to the next step's lower code and a one-code step up
+    real residue_first_a;   // V
+    real residue_first_b;   // V
+    real residue_jump;      // V
+    real residue_step;      // V
+
     real noise_figure_db;   // at 2.44 GHz, from .noise
 
     // Spread of the passives, for one calibration
@@ -101,6 +110,10 @@ module naptune_model (
         hold_share = UNSET;
         sampler_shift = UNSET;
         comparator_offset = UNSET;
+        residue_first_a = UNSET;
+        residue_first_b = UNSET;
+        residue_jump = UNSET;
+        residue_step = UNSET;
         noise_figure_db = UNSET;
 
         count = 0;
@@ -150,6 +163,14 @@ module naptune_model (
                     sampler_shift = value;
                 else if (name == "comparator_offset")
                     comparator_offset = value;
+                else if (name == "residue_first_a")
+                    residue_first_a = value;
+                else if (name == "residue_first_b")
+                    residue_first_b = value;
+                else if (name == "residue_jump")
+                    residue_jump = value;
+                else if (name == "residue_step")
+                    residue_step = value;
                 else if (name == "noise_figure_db")
                     noise_figure_db = value;
                 else if (name == "detector_input") begin
@@ -177,9 +198,11 @@ module naptune_model (
                 || f_input == UNSET || q_input == UNSET
                 || feedback_real == UNSET || feedback_imag == UNSET || tone_current == UNSET
                 || detector_tau_ns == UNSET || hold_share == UNSET || sampler_shift == UNSET
-                || comparator_offset == UNSET || noise_figure_db == UNSET)
+                || comparator_offset == UNSET || noise_figure_db == UNSET
+                || residue_first_a == UNSET || residue_first_b == UNSET
+                || residue_jump == UNSET || residue_step == UNSET)
             $fatal(1, "naptune_model: %s lacks a parameter", file_name);
-        if (count != 19 + 2 * DETECTOR_POINTS || input_count != DETECTOR_POINTS
+        if (count != 23 + 2 * DETECTOR_POINTS || input_count != DETECTOR_POINTS
                 || level_count != DETECTOR_POINTS)
             $fatal(1, "naptune_model: %s holds %0d values, not every parameter once", file_name, count);
         for (int index = 1; index < DETECTOR_POINTS; index++)
@@ -291,12 +314,14 @@ module naptune_model (
     real hold_a;
     real hold_b;
     real comparator_input;
+    int  pairs;
 
     initial begin
         load_parameters();
         detector = detector_transfer(0.0);
         hold_a = detector;
         hold_b = detector;
+        pairs = 0;
         decide = 1'b0;
     end
 
@@ -308,6 +333,18 @@ module naptune_model (
             hold_a = detector;
         if (track_b)
             hold_b = detector;
+    end
+
+    // Each hold keeps the detector's residue of the code change before its track
+    always @(posedge tone_on)
+        pairs = 0;
+
+    always @(negedge track_a)
+        hold_a = hold_a + (pairs == 0 ? residue_first_a : residue_jump);
+
+    always @(negedge track_b) begin
+        hold_b = hold_b + (pairs == 0 ? residue_first_b : residue_step);
+        pairs = pairs + 1;
     end
 
     // After the swap the comparator sees the reversed difference, less the

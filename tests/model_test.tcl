@@ -127,6 +127,38 @@ check::near "gain one code above" $above [expr {20 * log10(0.2 / hypot(0.01, 2 *
 set status [catch {exec vvp -N $image +model_params=[file join $cases model_ideal.txt] +peak_code=9 2>@1} output]
 check::equal "ideal calibration ran" $status 0
 check::equal "ideal calibration finds the peak" [regexp {code 9 best 9 } $output] 1
+# A residue is added to the hold it belongs to, with its sign. 0.2 V on the
+# hold of the better code turns the search away from the peak, and on the
+# other hold it only widens the difference.
+proc residue_run {name value peak} {
+    global cases folder image
+    set channel [open [file join $cases model_ideal.txt]]
+    set text [read $channel]
+    close $channel
+    if {![regsub -line "^$name 0.0$" $text "$name $value" text]} {
+        error "model_ideal.txt has no line $name"
+    }
+    set file [file join $folder residue_$name.txt]
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
+    exec vvp -N $image +model_params=$file +peak_code=$peak 2>@1
+}
+proc chosen {output} {
+    if {![regexp { code (\d+) best } $output -> code]} {
+        error "no chosen code in: $output"
+    }
+    return $code
+}
+check::equal "first B high, peak at 9" [expr {[chosen [residue_run residue_first_b 0.2 9]] < 8}] 1
+check::equal "first B low, peak at 9" [chosen [residue_run residue_first_b -0.2 9]] 9
+check::equal "first A high, peak at 6" [expr {[chosen [residue_run residue_first_a 0.2 6]] > 7}] 1
+check::equal "first A low, peak at 6" [chosen [residue_run residue_first_a -0.2 6]] 6
+check::equal "jump high, peak at 9" [expr {[chosen [residue_run residue_jump 0.2 9]] != 9}] 1
+# after the first pair every B reads worse, so the search keeps lowering hi
+check::equal "step high, peak at 9" [chosen [residue_run residue_step 0.2 9]] 8
+check::equal "step low, peak at 13" [expr {[chosen [residue_run residue_step -0.2 13]] != 13}] 1
+
 set status [catch {exec vvp -N $image +model_params=[file join $cases no_such_file.txt] +table 2>@1} output]
 check::equal "missing parameter file stops the model" [regexp {FATAL} $output] 1
 
