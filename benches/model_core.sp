@@ -13,7 +13,7 @@
 * end of stand-alone set-up
 
 .include mixer_pair.spice
-.param code=0 lg=5.5n
+.param code=0 lg=5.6n
 .option method=gear
 
 vdd vdd 0 {vdd}

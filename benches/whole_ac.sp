@@ -15,7 +15,7 @@
 
 .include ../spice/naptune.spice
 .include mixer_pair.spice
-.param code=8 lg=5.5n
+.param code=8 lg=5.6n
 .option method=gear
 
 * supplies and bench reference
