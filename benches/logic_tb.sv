@@ -150,7 +150,11 @@ module logic_tb;
         end else begin
             if ($isunknown(outputs))
                 protocol($sformatf("unknown output %b", outputs));
-            if (int'(track_a) + int'(track_b) + int'(strobe) > 1)
+            // both holds follow the first code together through the settling wait
+            if (int'(track_a) + int'(track_b) + int'(strobe) > 1
+                    && !(track_a && track_b && !strobe && strobes == 0
+                         && (!last_outputs[4] || code == held_a)
+                         && (!last_outputs[3] || code == held_b)))
                 protocol("track_a, track_b and strobe overlap");
             if (((track_a && last_outputs[4]) || (track_b && last_outputs[3]))
                     && code != last_outputs[8:5])
@@ -277,8 +281,8 @@ module logic_tb;
     // Reset in the middle of a search
     function automatic bit at_moment(input int moment);
         case (moment)
-            AT_TRACK_A: return track_a === 1'b1 && code != 0;
-            AT_TRACK_B: return track_b === 1'b1 && code != 0;
+            AT_TRACK_A: return track_a === 1'b1 && track_b === 1'b0 && code != 0;
+            AT_TRACK_B: return track_b === 1'b1 && track_a === 1'b0 && code != 0;
             AT_STROBE:  return strobe === 1'b1 && code != 0;
             AT_SWAP:    return swap === 1'b1 && code != 0;
             default:    return done === 1'b1 && code != 0;

@@ -342,10 +342,13 @@ module naptune_model (
     always @(negedge track_a)
         hold_a = hold_a + (pairs == 0 ? residue_first_a : residue_jump);
 
-    always @(negedge track_b) begin
-        hold_b = hold_b + (pairs == 0 ? residue_first_b : residue_step);
-        pairs = pairs + 1;
-    end
+    // B also follows the first code with A through the settling wait, and that
+    // hold is tracked again before it is compared
+    always @(negedge track_b)
+        if (!track_a) begin
+            hold_b = hold_b + (pairs == 0 ? residue_first_b : residue_step);
+            pairs = pairs + 1;
+        end
 
     // After the swap the comparator sees the reversed difference, less the
     // share lost to the swap's own nodes. Both thresholds were measured at det,

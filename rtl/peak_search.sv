@@ -1,4 +1,5 @@
-// Peak search for the tank bank code. After enable and a settling wait we
+// Peak search for the tank bank code. After enable and a settling wait, in which
+// both holds follow the first code, we
 // binary-search the slope of the gain curve: each step holds the detector level
 // of code m on A and of code m + 1 on B, then strobes the comparator once in each
 // input order. Two agreeing strobes move lo or hi toward the code with the lower
@@ -87,10 +88,16 @@ module peak_search (
             done         <= 1'b0;
         end else begin
             case (state)
+                // The first code goes out at enable and both holds track it
+                // through the wait, so the first pair starts from a settled
+                // level instead of from empty holds.
                 IDLE: begin
                     if (enable) begin
-                        state <= SETTLE;
-                        count <= '0;
+                        state   <= SETTLE;
+                        count   <= '0;
+                        code    <= middle;
+                        track_a <= 1'b1;
+                        track_b <= 1'b1;
                     end
                 end
 
@@ -98,8 +105,7 @@ module peak_search (
                     if (count == SETTLE_CYCLES - 4'd1) begin
                         state   <= HOLD_A;
                         count   <= '0;
-                        code    <= middle;
-                        track_a <= 1'b1;
+                        track_b <= 1'b0;
                     end else begin
                         count <= count + 4'd1;
                     end

@@ -9,7 +9,7 @@ set out build/crossings
 set page doc/crossings.md
 set cores 3
 set crossings {ss_cold_wcs ff_hot_1v08 ss_hot_bcs ff_cold_wcs}
-set block_benches {detector offsets bank core}
+set block_benches {detector offsets bank core settle}
 set offset_samples 4
 set calibration_corners {ss_hot ff_cold}
 set pick_samples 16

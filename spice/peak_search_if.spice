@@ -30,7 +30,14 @@ adrive [code3_d code2_d code1_d code0_d track_a_d track_b_d swap_d strobe_d done
 * nothing in the IP.
 aclock [clock_gated_d] [%vd(clock_gated vss)] peak_search_drive
 
-* Output buffers
+xbuffers code3_a code2_a code1_a code0_a track_a_a track_b_a swap_a strobe_a done_a
++ code3 code2 code1 code0 track_a track_b swap strobe done vdd vss peak_search_buffers
+
+.ends peak_search_if
+
+* Output buffers, apart so that a bench can drive them without the logic
+.subckt peak_search_buffers code3_a code2_a code1_a code0_a track_a_a track_b_a swap_a strobe_a done_a
++ code3 code2 code1 code0 track_a track_b swap strobe done vdd vss
 * code drives the bank switches and strobe the StrongARM clock, so they get the double strength
 xbuf_code3 code3 code3_a vdd vss sg13g2_buf_2
 xbuf_code2 code2 code2_a vdd vss sg13g2_buf_2
@@ -41,5 +48,4 @@ xbuf_track_b track_b track_b_a vdd vss sg13g2_buf_1
 xbuf_swap swap swap_a vdd vss sg13g2_buf_1
 xbuf_strobe strobe strobe_a vdd vss sg13g2_buf_2
 xbuf_done done done_a vdd vss sg13g2_buf_1
-
-.ends peak_search_if
+.ends peak_search_buffers

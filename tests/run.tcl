@@ -35,6 +35,8 @@ proc run_test {name command} {
 run_test "schematic netlister" [list tclsh tests/netlist_test.tcl]
 run_test "latch-up and wide-metal spacing checks" [list tclsh tests/rules_test.tcl]
 run_test "bench glue and small-signal deck" [list tclsh tests/whole_test.tcl]
+run_test "match bench: device descriptions and its deck" [list tclsh tests/match_test.tcl]
+run_test "settle bench's residue measurement" [list tclsh tests/settle_test.tcl]
 run_test "model fits and the model's gain" [list tclsh tests/model_test.tcl]
 run_test "logic bench's judging of its runs" [list tclsh tests/logic_test.tcl]
 run_test "peak_search in Icarus" [list sh tests/rtl/run.sh [file join $work rtl]]

@@ -93,6 +93,10 @@ set text [whole::compose [file join $check::root benches whole_tran.sp] \
     [dict create ../spice/naptune.spice [file join $cases passive_naptune_tran.spice] \
         mixer_pair.spice [file join $cases open_mixer.spice]]]
 regsub -line {^\.param lg=\S+} $text ".param lg=1e-15" text
+# the stand-in's detector is worked out for a 0.2 V tone
+if {![regsub -line {cal_amp=\S+} $text "cal_amp=0.2" text]} {
+    error "whole_tran.sp has no cal_amp"
+}
 file copy -force [file join $check::root build rtl peak_search.vvp] $folder
 whole::spiceinit $folder
 set status [catch {whole::run $folder passive_tran $text} log]

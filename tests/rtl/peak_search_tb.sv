@@ -74,6 +74,8 @@ module peak_search_tb;
     int  track_a_run;
     int  track_b_run;
     int  strobe_run;
+    bit  a_from_wait;
+    bit  b_from_wait;
     logic [3:0] code_last;
     real offset_choice[3] = '{0.0, OFFSET, -OFFSET};
 
@@ -90,7 +92,8 @@ module peak_search_tb;
                 errors++;
                 $display("  output unknown at %0t", $time);
             end
-            if ((track_a + track_b + strobe) > 1) begin
+            // both holds follow the first code together through the settling wait
+            if ((track_a + track_b + strobe) > 1 && !(track_a && track_b && !strobe)) begin
                 errors++;
                 $display("  track_a, track_b and strobe overlap at %0t", $time);
             end
@@ -104,10 +107,15 @@ module peak_search_tb;
                 $display("  held codes %0d and %0d are not adjacent", code_a, code_b);
             end
 
+            if (track_a && track_a_run == 0)
+                a_from_wait = track_b;
+            if (track_b && track_b_run == 0)
+                b_from_wait = track_a;
             track_a_run = track_a ? track_a_run + 1 : 0;
             track_b_run = track_b ? track_b_run + 1 : 0;
             strobe_run  = strobe ? strobe_run + 1 : 0;
-            if (track_a_run > 3 || track_b_run > 3 || strobe_run > 1) begin
+            if (track_a_run > (a_from_wait ? 11 : 3) || track_b_run > (b_from_wait ? 8 : 3)
+                    || strobe_run > 1) begin
                 errors++;
                 $display("  pulse too long at %0t", $time);
             end

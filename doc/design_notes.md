@@ -299,6 +299,102 @@ configuration now holds the block rows of `signoff/naptune.toml` that apply at
 every corner, signoff judges them, and the driver only collects what signoff
 prints and picks the largest-offset sample.
 
+## Input pad and device descriptions
+
+These were met while putting the RF pad and its ESD diodes on `rf_g` and
+making the match and the gain peak hold under the four descriptions of the
+core's devices (architecture, section Device descriptions). Design runs are
+AC runs of the whole circuit's gain and S-parameter copies on the extracted
+core, and the `match` runs are `signoff sim` of that bench, which puts (b),
+(c) and (d) together from the extracted core and the schematics.
+
+**The pad and the diodes cost 8 dB at a 50 ohm match.** The kit's
+`diodevss_2kv` and `diodevdd_2kv` and the pad's own 31 fF put about 86 fF on
+`rf_g`. Beside a gate branch that is itself capacitive, a shunt capacitance
+scales the real part seen from the source by about (Xpad / (Xpad + Xgate))^2,
+0.67 here. With the pad in place and Lg 7.0 nH, Re(Zin) fell from 30 to
+21 ohm at Ls 0.36 nH, and a match to 50 ohm needed Ls 1.86 nH and Lg 9.0 nH
+and left 16.0 dB of gain at typical (design runs). The signed-off circuit was
+matched to about 30 ohm (S11 near -11 dB), which gives more voltage gain from
+the pin, so the new input network is matched to 30 ohm again. Lg 7.7 nH and
+Ls 0.63 nH gave 22.3 dB, but the peak of (c) sat 54 MHz above that of (a).
+
+**The gain peak followed the description of M1.** In the signed-off circuit
+the extracted fingers in the kit's RF model (c) peaked 58 to 78 MHz above
+the same fingers in the default model (a), out of the band at every corner
+(`match` on the circuit before this change). The default model gives every
+extracted finger its full fringe capacitance (cfrw is 2e-16/ng), the RF
+model nearly none, and the schematic's multi-finger devices get theirs back
+through `pre_layout=1`. Against (a), (c) has 27 fF less gate capacitance and
+38 fF less from gate to the cascode node on M1. The peak moves about 2.4 MHz
+for each fF between M1's gate and `mid`, and hardly at all for the same
+capacitance from the gate to ground or on `out`, because the cascode feeds
+`out` back to the gate through that capacitance. A gate-source capacitor,
+Cex, lowers the input network's Q and makes M1's own capacitances a smaller
+share of the gate's, so the same difference moves the peak less. Design runs
+at typical, each re-centred for about 30 ohm:
+
+| Cex | (c) peak above (a) | Gain (a) | NF (a) |
+|---|---|---|---|
+| none | 54 MHz | 22.3 dB | 1.16 dB |
+| 8 um | 34 MHz | 21.0 dB | 1.24 dB |
+| 12 um | 22 MHz | 19.9 dB | 1.39 dB |
+| 14 um | 16 MHz | 19.2 dB | 1.52 dB |
+| 16 um | 10 MHz | 18.4 dB | 1.68 dB |
+
+Cex is 14 um a side (about 300 fF). Rq went from 3 to 5 um (about 210 to
+340 ohm), which won back 1.4 dB and raised the tank's loaded Q a little. Ls
+is 0.8 nH.
+
+**One gate resistance for 50 fingers.** In the RF model the kit applies its
+fixed gate resistance (rgo, 40 ohm) once per instance, so the schematic's
+50-finger M1 carried 40 ohm in (d) and lost 4 dB of gain, while the 50
+extracted fingers of (c) carry 0.8 ohm. The layout draws M1 as two halves of
+25 fingers around the mirror finger, so the schematic now has the same two
+devices, M1a and M1b, and LVS merges them as before. (d) now gives 19.7 to
+20.5 dB and a noise figure of 2.8 dB at worst (`match`).
+
+**The calibration tone fell to half.** Cex and the pad load the gate, so the
+6.5 um coupling capacitor brought only 61 to 70 mV of tone to the tank and the
+detector dropped by 69 to 86 mV at ss_hot and ss_cold, against 250 mV in row
+cal_swing (`whole` at those corners). The bench tone went from 0.2 to 0.45 V,
+which gives 131 to 159 mV at the tank and a drop of 280 to 345 mV. The tone
+that leaves through the RF pin rose with it, to about 20 to 23 mV peak.
+
+**Code 15 on the row's limit.** The longer Rq moved the tank's resonance at
+code 15 up to 2.400 GHz at ss_cold, the limit of row code15_resonance (`whole`
+at ss_cold). The fixed tank capacitor went from 36.0 to 36.4 um, which gives
+2.388 GHz at the cold corners and still 2.58 GHz at code 0 at ss_hot.
+
+**The peak's window is as wide as a code step and the corners' spread.**
+Calibration keeps the code with the most gain at 2.44 GHz, so the peak lands
+within half a step of where a continuous bank would put it, and a tie between
+two codes can keep either. At ss_hot the chosen codes are 1 and 2, where a
+step is about 50 MHz, and at ss_cold codes 12 and 13, about 30 MHz. The
+response's own tilt also moves with the corner (the on-chip Ls spreads with
+Ld, and the input's Q with temperature), so that a continuous bank would
+peak about 15 MHz low at ss_hot and 20 MHz high at ss_cold. With Lg 5.9 nH
+ss_hot kept code 2 and peaked at 2.398 GHz, with Lg 5.5 nH ss_cold kept code
+12 on a 0.02 dB tie and peaked at 2.476 GHz (design runs of `whole` and
+`match`). Lg 5.6 nH puts ss_hot at 2.448 GHz (code 1) and ss_cold at
+2.470 GHz (code 12), on the edge of row peak_band.
+
+**(c) stays 26 to 44 MHz above (a) at some corners.** Cex brought the shift
+of (c) within 20 MHz at ff_cold and at most spreads, but not at ss_hot (38 to
+44 MHz, where (a) keeps code 2 and (c) code 2 as well) and not at ss_cold with
+the corner's own spread (26 to 30 MHz). At the same code the tank itself of
+(c) sits 15 to 28 MHz higher, because the bank's off switches and M2 lose
+their fringe capacitance in the RF model too, and a code step is 30 to
+50 MHz, so whenever (a) and (c) keep the same code their peaks differ by the
+tank's shift plus what is left of the input's. Recorded attempts, all design
+runs: a 50 ohm and then a 30 ohm match with the pad alone (54 MHz at
+typical); Cex of 8, 12, 14 and 16 um (34 to 10 MHz at typical, 32 to 36 MHz
+at ss_cold for 12 and 14 um); Rq at 5 and 8 um with Cex 14 um (26 and
+28 MHz at the cold corners); a cascode of 24 fingers instead of 40 (38 to
+48 MHz at tt and ss_hot); and Cex raised by another 160 fF (24 MHz at
+ss_cold, 2 dB more noise at ss_hot). Row match_shift_rf stays in
+`signoff/pending` with its best figure.
+
 ## Layout
 
 These were met while drawing `lna_core` and running its configuration.
