@@ -5,8 +5,8 @@ The plan was reviewed once before design work, by reading and hand calculation
 against the specification, the architecture and the locked limits. A second set
 of cases came later from reading the plan. The table keeps each failing case,
 its severity, what was done about it, and the test or run that covers it.
-Every covering row is met in the sign-off run of commit f16306f, and
-``signoff/pending`` is empty.
+Rows still missed stand in ``signoff/pending`` with their best figures, and
+the README gives the sign-off run behind each figure.
 
 .. list-table::
    :header-rows: 1
@@ -255,7 +255,114 @@ Every covering row is met in the sign-off run of commit f16306f, and
        still recovering at the end of the first track window. The model's
        first-order detector leaves this out.
      - minor
-     - None. The transistor calibrations, which include it, end within
-       0.10 dB of the best code at every corner. The datasheet lists it as not
-       covered by the model.
-     - Rows cal_loss and main at every corner, and the crossings.
+     - The model adds the residue that ``settle`` measures after each kind
+       of code change to the hold it belongs to, with its sign (see R4-2).
+     - Rows settle, cal_loss and main at every corner, the model's
+       calibration rows, and the crossings.
+   * - R4-1
+     - The match and the gain peak rested on one description of the devices.
+       The extracted fingers in the kit's RF model peaked at 2.484 to
+       2.504 GHz, out of the band at every corner, and the schematic's
+       50-finger M1 in the RF model carried 40 ohm of gate resistance and
+       lost 4 dB.
+     - serious
+     - Bench ``match`` builds descriptions (b), (c) and (d) from the extracted
+       core and the schematics. A gate-source capacitor Cex (14 um) lowers the
+       input network's Q, M1 is written as its two drawn halves, and the
+       input is re-centred with the pad (Lg 5.6 nH, Ls 0.8 nH). The shift of
+       (c) from (a) stays above 20 MHz at ss_hot and ss_cold, where a code
+       step is 30 to 50 MHz and the tank of (c) itself sits 15 to 28 MHz
+       higher. That row is pending with its attempts in the design notes.
+     - Rows match_s11_*, match_peak_*, match_gain_*, match_nf_* and
+       match_shift_* at every corner.
+   * - R4-2
+     - Held levels were read before the detector had settled, and the tie
+       rule counted the offset only.
+     - serious
+     - Bench ``settle`` prints the signed residue of each kind of code change.
+       Its cause is mostly the holds' history through the transmission gate,
+       not the code lines' kick. Both holds now follow the first code through
+       the settling wait (no cycle added), which took the first pair from
+       -14 to -101 mV down to 3.4 mV or less. The later steps still leave up
+       to 27 mV at ss_hot. A wider transmission gate with a stronger detector
+       met 1 mV in design runs, but was not taken in before its offset and
+       whole-circuit runs. The model applies the measured residues to A and
+       B with their signs.
+     - Row settle (pending with its best figure), and the model's
+       calibrations (model_cal_loss_corners with the end-code cases).
+   * - R4-3
+     - The gain peak landed 14 to 44 MHz inside the band, on the edge in the
+       model's record.
+     - serious
+     - Lg and the fixed tank capacitor were set so that the peak of the
+       chosen code lies within 2.41 to 2.47 GHz. The window left is about as
+       wide as a code step at ss_hot plus the corners' spread of the
+       response's tilt (design notes).
+     - Row peak_band (2.41 to 2.47 GHz) at every corner, rows
+       model_peak_low and model_peak_high tightened to the same window, and
+       ``make calibration-record``.
+   * - R4-4
+     - Stability was shown at the chosen code only.
+     - minor
+     - ``whole_ac.sp`` sweeps 0.5 to 8 GHz at code 0, the chosen code and
+       code 15, and ``k_min`` and ``delta_max`` are the worst of the three.
+     - Rows k and delta, and the passive stand-in test with its worst at the
+       end codes.
+   * - R4-5
+     - The README's offset row showed the two 3-sigma tails as mean and
+       3 sigma.
+     - minor
+     - Named as the low and high 3-sigma tails.
+     - The README.
+   * - R4-6
+     - The area was the core's bounding box alone, and the crossings record
+       was old.
+     - minor
+     - The datasheet gives an area for every block, drawn or estimated, and
+       the logic's die. ``make crossings`` runs the settle bench too.
+     - The datasheet, and ``doc/crossings.md``.
+   * - R4-7
+     - The AC deck's code loop kept every plot, about 5 GB a corner.
+     - minor
+     - Every loop destroys its plots once its figures are read. A design run
+       of ``whole_ac.sp`` fell from 0.83 to 0.23 GB.
+     - CI with every bench at four corners at once.
+   * - R4-8
+     - The input IP3 was read at one tone level, 3.5 dB above the worst.
+     - minor
+     - ``iip3`` picks its own best code and runs -40, -35 and -30 dBm a tone,
+       prints the slope of the third-order products and reports the worst
+       intercept.
+     - Row iip3, and the cubic stand-ins in ``tests/whole_test.tcl``.
+   * - P4-1
+     - Waiting out the residue would take the search past 1.2 us.
+     - serious
+     - No cycle was added. The search stays at 49 cycles.
+     - Rows cal_time and settle.
+   * - P4-2
+     - The tie rule was built on old figures and left the residue out.
+     - serious
+     - The model takes the residues from ``settle`` at its corner and adds
+       them to A and B, and its end-code calibrations at plus and minus
+       3 sigma judge the rule.
+     - Rows model_cal_loss_corners and model_cal_time_corners, and the
+       model's residue tests in ``tests/model_test.tcl``.
+   * - P4-3
+     - Centring alone could not put (a) and (c) in their windows together.
+     - serious
+     - Cex makes the peak depend less on M1's description, and (c) also runs
+       at inductors of 0.9 and 1.1 times.
+     - Rows match_peak_rf and match_shift_rf.
+   * - P4-5
+     - No time budget for the new benches.
+     - serious
+     - The README gives each bench's minutes a corner and the CI time.
+     - The README.
+   * - RF pad
+     - The RF pad and its ESD diodes were left out of the input network.
+     - serious
+     - ``spice/rf_pad.spice`` puts the kit's diodevss_2kv and diodevdd_2kv and
+       a 31 fF pad capacitance on ``rf_g``, and the input network is centred
+       with them in place, matched to about 30 ohm.
+     - Every row of ``whole`` and ``match``, and the datasheet's figures for
+       the pad's cost.

@@ -9,10 +9,11 @@ code that gives the most gain at 2.44 GHz, so the spread of the inductors
 supply is 1.08 to 1.32 V and the temperature range is -40 to 85 C.
 
 ```
- RF pin --Lg 8.7 nH (off-chip, Q 30)-- rf_g --||Cdc 3 pF--+------------- gate of M1
- (50 ohm)                                                  |  cal_in --||-- Cc 65 fF
+ RF pin --Lg 5.6 nH (off-chip, Q 30)-- rf_g --||Cdc 3 pF--+------------- gate of M1
+ (50 ohm)                                 |                |  cal_in --||-- Cc 65 fF
+                  pad 31 fF, ESD diodes --+                +--||Cex 0.3 pF-- source of M1
          ibias 100 uA --> [bias: 1:50 mirror] --R_B 24.5k--+
-                                                           M1 220/0.13 um, source -- Ls 0.36 nH (Q 10)
+                                                           M1 2 x 110/0.13 um, source -- Ls 0.8 nH (Q 10)
  vdd --Ld 1.2 nH (Q 10)--+-- M2 176/0.13 um drain = out --> mixer input pair
                          |-- [bank: 15 x 152 fF + 2.0 pF fixed] <-- code[3:0]
                          +-- [detector] --> [sampler A/B + swap] --> [StrongARM + SR latch] --> decide
@@ -179,14 +180,15 @@ A plain bench deck also runs by hand at typical, for example
 
 | Block | Source | Contents |
 |---|---|---|
-| `lna` | `xschem/lna.sch` | Cdc 3.0 pF, M1 220/0.13 um in 50 fingers of 4.4 um, cascode M2 176/0.13 um with its gate at vdd |
+| `lna` | `xschem/lna.sch` | Cdc 3.0 pF, M1 220/0.13 um as two halves of 25 fingers of 4.4 um (as drawn), Cex 14 um cap_cmim from gate to source, cascode M2 176/0.13 um with its gate at vdd |
 | `bias` | `xschem/bias.sch` | one 4.4 um finger of M1 as the mirror diode (1:50), 2 pF decoupling, R_B 24.5 kohm (rhigh) to the gate |
-| `bank` | `xschem/bank.sch` | 15 units of 152 fF in bits of 1, 2, 4 and 8, switches of 40 um per unit, pMOS pull-ups on the off drains driven by the code bit (about 2 kohm for bit 3), 2.0 pF fixed, 210 ohm rppd damping |
+| `bank` | `xschem/bank.sch` | 15 units of 152 fF in bits of 1, 2, 4 and 8, switches of 40 um per unit, pMOS pull-ups on the off drains driven by the code bit (about 2 kohm for bit 3), 36.4 um fixed capacitor (2.0 pF), 340 ohm rppd damping |
 | `lna_core` | `spice/lna_core.spice`, `layout/lna_core.tcl` | `lna`, `bias` and `bank`, the drawn block |
 | `detector` | `xschem/detector.sch` | 16/0.13 um square-law nMOS biased near threshold, 151 fF input coupling, 15.5 kohm rppd load to vdd |
 | `sampler` | `xschem/sampler.sch` | two 1.0 pF holds through transmission gates with half-size dummies, swap network with break-before-make |
 | `comparator` | `xschem/comparator.sch` | StrongARM with a 32/1 um input pair and a NAND SR latch |
-| `naptune` | `spice/naptune.spice` | the core, Ls and Ld, detector, sampler, comparator, Cc (6.5 um cap_cmim) and 10 pF supply decoupling |
+| `naptune` | `spice/naptune.spice` | the core, the RF pad, Ls and Ld, detector, sampler, comparator, Cc (6.5 um cap_cmim) and 10 pF supply decoupling |
+| `rf_pad` | `spice/rf_pad.spice` | the kit's diodevss_2kv and diodevdd_2kv on `rf_g`, and 31 fF for an 80 um TopMetal2 pad, estimated from the kit's Magic extraction figures (3.23 aF/um2 and 31.2 aF/um of edge), because the kit's bondpad model is empty |
 | inductors | `spice/inductors.spice` | `ind_q10` and `ind_q30`, each an inductor with the series loss of its Q at 2.44 GHz and a small shunt capacitance |
 | `peak_search` | `rtl/peak_search.sv` | the calibration state machine, run in ngspice through d_cosim with Icarus |
 | `naptune_model` | `model/naptune_model.sv` | the real-number model of the analog path, with its parameters in `model/parameters/` |
@@ -206,14 +208,16 @@ script is hand-written.
 
 `lna_core` is drawn by one Magic Tcl script that places the kit's devices
 through Magic's IHP generators and wires them by painting. Its bounding box
-is 13,215 um2, about 179.6 x 73.6 um. The capacitors sit in one band (Cdec,
-Cdc, the bank and Cf, left to right) and the transistors in a band below. M1 is split
+is 13,244 um2 (signoff's area figure). The capacitors sit in one band (Cdec,
+Cdc, the bank and Cf, left to right) and the transistors in a band below, with
+Cex left of the input row under Cdec. M1 is split
 into two 25-finger halves with the bias finger MB between them and dummy
 fingers at both ends of the row, so MB sits on M1's centroid. The bank's 15
 units and one dummy form a 4x4 common-centroid array (rows 2332, 3D13, 3103
 and 2332 from the bottom, D the dummy), and each bit's switch and pull-up sit
 below it. `out` runs on TopMetal1 from the cascode over the bank to Cf. The
-inductors and pads are not drawn, and the extracted core (capacitance only)
+inductors, the pad and its ESD diodes are not drawn (Magic extracts no ESD
+diode), and the extracted core (capacitance only)
 is simulated with Lg, Ls and Ld put back as lumped models.
 
 ![lna_core layout](doc/lna_core_layout.png)
@@ -224,8 +228,8 @@ its inductors and the mixer pair, at the four corners). `make rules` measures
 LU.b and the wide-metal spacing with the project's own script, which has its
 own tests on small layouts that break each rule by a known margin. The
 extraction (`signoff extract signoff/lna_core.toml lna_core`, every extracted
-capacitor on the net summed) adds 134 fF on `out` and 43, 73, 110 and 197 fF
-on the drains of bits 0 to 3.
+capacitor on the net summed) adds 134 fF on `out`, 66 fF on `gate`, 90 fF on
+`src` and 43, 73, 110 and 197 fF on the drains of bits 0 to 3.
 
 ## Model
 
@@ -244,15 +248,18 @@ cap_cmim part for the tank spread, and F is the feedback from `out` to the
 input through the cascode, which makes the transconductance higher where the
 tank is inductive. During calibration the tone's drain current sets the level
 at `out`, the detector follows its measured transfer with a first-order time
-constant, the holds keep what they tracked, and the comparator judges the held
-difference against the sample's offset in both input orders.
+constant, the holds keep what they tracked plus the residue that the `settle`
+bench measured for the code change before that track (the first pair, a jump
+to the next step's lower code, and a one-code step), and the comparator
+judges the held difference against the sample's offset in both input orders.
 
 The `model` bench (`benches/model.tcl`) fits every parameter at the corner and
 seed that signoff gives it. It runs the core with its inductors, detector and
 mixer pair over every code (`benches/model_core.sp`, twice, the second time
 with the MIM area capacitance 10 % up to split the cap_cmim part from the
 rest), the detector bench for the transfer and settling, the offset bench for
-the two thresholds and the hold share, and `whole_ac.sp` for the whole
+the two thresholds and the hold share, `settle.sp` for the signed residues,
+and `whole_ac.sp` for the whole
 circuit's code sweep and noise figure. It then prints the largest gain error
 of the 16 codes against that sweep, and the worst loss, time and gain peak of
 17 calibrations: the inductance at 0.9, 1.0 and 1.1 times with cap_cmim at
@@ -267,7 +274,10 @@ quarter code of peak position, and writes `doc/calibration_record.md`.
 
 ## Logic
 
-`peak_search` gates its own clock through the kit's sg13g2_lgcp_1 once `done`
+At enable `peak_search` puts out the first code (7) and both holds follow it
+through the 8-cycle settling wait, so that the first comparison starts from
+settled holds rather than from empty ones. `peak_search` gates its own clock
+through the kit's sg13g2_lgcp_1 once `done`
 is set, because the 48th and 49th harmonics of 50 MHz fall at 2.40 and
 2.45 GHz, and reset starts it again. In `whole` the gated clock is brought
 out of the co-simulation and its edges after `done` are counted.
@@ -312,8 +322,10 @@ transistor level.
 
 | Bench | What it runs |
 |---|---|
-| `whole` (`benches/whole.tcl`) | The calibration transient from power-up with the logic (`benches/whole_tran.sp`), with a 2.44 GHz tone into `cal_in` until `done` and a 5 mV RF tone at the pin after it. Then `benches/whole_ac.sp` at the chosen code: gain and noise on a copy loaded only by the mixer pair with a 290 K source resistor, S-parameters on a second copy with a DC-blocked output port, a frequency sweep for the gain peak, a sweep of all 16 codes and the tank resonance of codes 0 and 15. The transient also gives the detector's drop at the peak code and the calibration tone at the tank and back at the pin. The code reaches the bank through the logic's buffers in both decks. |
-| `iip3` (`benches/iip3.sp`) | Two tones at 2.40 and 2.41 GHz, -30 dBm each, at the code chosen at typical |
+| `whole` (`benches/whole.tcl`) | The calibration transient from power-up with the logic (`benches/whole_tran.sp`), with a 2.44 GHz tone into `cal_in` until `done` and a 5 mV RF tone at the pin after it. Then `benches/whole_ac.sp` at the chosen code: gain and noise on a copy loaded only by the mixer pair with a 290 K source resistor, S-parameters on a second copy with a DC-blocked output port, a frequency sweep for the gain peak, a sweep of all 16 codes, the tank resonance of codes 0 and 15, and K and abs(Delta) at codes 0, the chosen code and 15. The transient also gives the detector's drop at the peak code and the calibration tone at the tank and back at the pin. The code reaches the bank through the logic's buffers in both decks. |
+| `iip3` (`benches/iip3.sp`) | A 16-code sweep for its own code of most gain at 2.44 GHz, then two tones at 2.40 and 2.41 GHz at -40, -35 and -30 dBm each; it prints each intercept and the slope of the third-order products, and reports the lowest intercept |
+| `match` (`benches/match.tcl`) | The input match, gain peak, gain and noise figure under four descriptions of the core's devices: (a) the extracted fingers in the kit's default MOS model, (b) the schematic's devices with the extracted wiring, (c) and (d) the same two in the kit's RF model (`rfmode=1`). Each takes its own code of most gain at 2.44 GHz; (a) and (c) also run with the on-chip inductors at 0.9 and 1.1 times |
+| `settle` (`benches/settle.sp`) | The IP with its inductors, tone and the logic's buffers driven at the logic's timing: the held level after each kind of code change of the search (the first code, 7 to 8, 8 to 3, 3 to 4) against the same hold after a long track at the same tone phase, signed |
 | `detector` (`benches/detector.sp`) | Detector level against input amplitude, settling and ripple, with a 1.0 pF hold |
 | `offsets` (`benches/offsets.sp`) | Offset of sampler and comparator in both orders, swap charge sharing and comparator input capacitance |
 | `bank` (`benches/bank.sp`) | The bank's drains after each of seven code changes, through the logic's buffers, with the core biased |

@@ -395,6 +395,134 @@ at ss_cold for 12 and 14 um); Rq at 5 and 8 um with Cex 14 um (26 and
 ss_cold, 2 dB more noise at ss_hot). Row match_shift_rf stays in
 `signoff/pending` with its best figure.
 
+## Held levels
+
+**Held levels read before they settle.** The `settle` bench holds the
+detector level of codes 7, 8, 3 and 4 after the code changes of the first two
+search steps (7 and 8 after the settling wait, then 8 to 3 and 3 to 4) and
+compares each with the same hold after 160 ns of tracking the same code, at
+the same phase of the tone. On the circuit before this change (extracted
+core, Lg 8.7 nH, a 0.2 V tone; tt and ss_hot through `signoff sim`, ff_cold
+and ss_cold by hand on the same netlist) the held levels were off by:
+
+| Code change (hold), mV | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| first code, 7 (A) | -10.99 | -70.29 | -5.86 | -91.46 |
+| 7 to 8 (B) | -14.56 | -72.84 | -5.77 | -101.29 |
+| 8 to 3 (A) | -2.24 | +18.30 | -1.10 | -5.91 |
+| 3 to 4 (B) | +0.28 | +12.24 | -1.04 | -6.25 |
+
+The error is mostly the holds' history, not the kick of the code change.
+Both holds started empty after power-up, because the logic kept them open
+until the first code, so the first step moved each by 0.5 to 0.65 V. Every
+later hold starts from the level of the previous comparison. A hold follows
+`det` through the sampler's transmission gate, and at the detector's levels
+(0.45 to 0.9 V) neither device of the gate has much overdrive, so the hold's
+time constant was about 17 ns at tt and above 20 ns at the slow corners. The
+dip of `det` at a code change (to about 0.1 V within 1 ns at 7 to 8)
+recovers in the same way, but the one-code step 3 to 4 left only 0.28 mV at
+tt.
+
+Attempts, design runs of the detector and the sampler with a stepped tone
+(schematic) unless named otherwise:
+- A detector three times stronger (M1 48/0.13 um in 24 fingers, 5.2 kohm load,
+  17 um coupling, 7 um filter) cut the first track's error from -11.9 to
+  -1.6 mV at tt but only to -14.9 mV at ss_hot and -28.2 mV at ss_cold,
+  because the transmission gate then sets the time constant. Six times left
+  -10.2 mV at ss_hot.
+- With the gate's devices eight times wider as well, and both holds tracking
+  during the settling wait, the bench run by hand on the extracted core read
+  0.99 mV at worst (ss_hot). That detector kept its own rows and the offset
+  at tt (-4.00 to 3.72 mV over 16 samples), but its ripple at `det` rose
+  from 9 to 23 mV and its supply current to 230 uA, and neither the offsets
+  at the other corners nor the whole circuit were run with it. It is not in
+  the circuit.
+- Tracking alone: the logic now puts the first code out at enable and both
+  holds follow it through the 8-cycle wait, then B is opened and tracks the
+  next code. It adds no cycle. With the present circuit (Lg 5.6 nH, 0.45 V
+  tone) the `settle` bench gives:
+
+| Code change (hold), mV | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| first code, 7 (A) | +0.18 | -0.78 | -0.01 | -0.23 |
+| 7 to 8 (B) | -1.17 | -3.39 | +0.49 | +1.19 |
+| 8 to 3 (A) | -2.43 | +27.08 | -1.06 | -2.19 |
+| 3 to 4 (B) | +0.79 | +15.02 | -1.06 | -1.73 |
+
+The later steps still miss 1 mV, worst at ss_hot, where the level moves by
+190 mV between codes 8 and 3. Row settle stays in `signoff/pending`, and the
+model adds each measured residue to its hold with its sign, so the model's
+calibrations at the corners carry it.
+
+**The hold carries the tone's ripple.** In a design run of the calibration
+timing on the extracted core at typical, hold A carried 2.1 mV peak to peak
+at 2.44 GHz while tracking, and `det` 183 mV. Holds A and B are taken
+146.4 tone periods apart, so they meet the tone 0.4 of a period apart and
+the comparison carries part of that ripple beside the offset. The `settle`
+bench compares each hold with its settled value at the same phase, so it
+does not count this.
+
+**The settle bench takes 8 minutes a corner.** It runs 1.34 us of the whole
+IP with the extracted core at a fortieth of the carrier period (0.42 s per
+ns), against the 3 minutes budgeted, and the model bench runs it again for
+every sample. A run at twice the step read 3.4 mV instead of 0.8 mV for the
+3 to 4 step at tt, so the step stays.
+
+## Benches for the margins
+
+**Input IP3 read at one level.** The two-tone deck ran at -30 dBm a tone
+only. On the extracted core at typical the third-order products do not rise
+3 dB per dB over -40 to -20 dBm, because they partly cancel near -25 dBm, so
+that one level read 3.5 dB above the worst of five. The deck now picks its
+own code of most gain at 2.44 GHz, runs -40, -35 and -30 dBm a tone, prints
+the intercept at each and the slope of the products, and reports the lowest.
+The cubic stand-ins of the tests pin the worst with it at the first level
+and at the last.
+
+**Stability held at the chosen code only.** The AC deck now also sweeps
+0.5 to 8 GHz at code 0 and code 15. In a design run at typical (code 5, before
+the pad) K was 7.58, 7.78 and 7.87 at codes 0, 5 and 15 and abs(Delta) 0.973,
+0.975 and 0.979, so both limits came from the end codes.
+
+**The AC deck kept every plot.** Each `reset` in a loop keeps the plot of
+the run before it. The loops now end with `destroy all`, and what later lines
+need is carried across as text. A design run of `whole_ac.sp` on the
+extracted core peaked at 0.83 GB before and 0.23 GB after.
+
+**The match bench ran 388 s at tt.** Its S-parameter copy doubled the (c)
+circuit for every code point. The copy now sits behind `.if (ports == 1)` and
+is read in only for S11, which brought tt to 106 s with the same figures.
+
+**signoff reads standard error too.** A first probe of the match bench that
+printed the SIGNOFF variables as `name=value` got them judged as figures. The
+bench prints only its figures in that form.
+
+**A stand-in tank that did not tune.** ngspice's switch element is open in AC
+whatever its state, so the match test's stand-in switches its units with
+resistors whose value follows the code line.
+
+**A passive test read the new tone.** The passive stand-in of the calibration
+transient works out its detector drop for a 0.2 V tone, and read 759 mV once
+the deck's tone went to 0.45 V. The test now sets the tone it was worked out
+for.
+
+## Kit and tools, second round
+
+- In a `.control` block, `{$k}` ends a variable's name inside a word
+  (`code{$k}_ghz`), while `$&vec[1]` does not substitute at all.
+- `log10(0)` gives -inf without an error, while `db(0)` is an error.
+- A `meas ... integ` whose window lies after the end of the run returns 0
+  instead of failing, so the IP3 deck checks that each run reached its end.
+- `vector(n)` holds 0 to n-1, not zeros.
+- `destroy all` also removes the vectors made with `let`, so a figure read
+  after it must be kept as text with `set`.
+- Magic writes the GDS even when its own checks leave feedback entries (a
+  via stack of 0.6 um too short for TopVia1), so `make layout` now fails on
+  "problems occurred" in its log.
+- `make crossings` rebuilds the layout, which deletes the GDS first, and the
+  model benches started beside it found no layout. Layout builds and runs
+  that read the GDS must not overlap.
+
 ## Layout
 
 These were met while drawing `lna_core` and running its configuration.
@@ -422,6 +550,12 @@ These were met while drawing `lna_core` and running its configuration.
   between two wide lines, so the check turns shielding off. A test case whose
   N+ area landed 15.9 um from its tie instead of 21 um came from `DTrans(5, 0)`
   read as a rotation code; the cases shift with a vector.
+
+- The layout fault's patch carried `set rq_l 3.0` as a context line, and
+  once Rq went to 5 um it applied only with fuzz. Its hunk was written again
+  with the same slip.
+- At 3 um, Rq's top head reached the `out` strip on TopMetal1 by 0.03 um.
+  At 5 um it sits 2 um higher, so TopMetal1 is drawn over Rq up to the head.
 
 ## Model and logic
 
@@ -481,7 +615,8 @@ switched in at 0.56 us, and again when code 8 follows at 0.62 us, and it is
 still recovering at the end of the first track window. The calibration
 still ended within 0.10 dB of the best code at every corner in the sign-off
 runs and in the crossings, but the model's first-order detector leaves this
-kick out, so the model's calibrations do not cover it. It is not mended.
+kick out, so the model's calibrations did not cover it. The model now adds
+the residues of the `settle` bench to its holds (section Held levels).
 
 **A result name built in a loop.** The first edge count in `whole_tran.sp`
 looped over the two clock nodes and echoed `result ${node}_edges`, which
