@@ -49,49 +49,74 @@ The bench ran 4 mismatch samples (seeds 1 to 4) at each crossing, and each cell 
 
 | Figure | ss_cold_wcs | ff_hot_1v08 | ss_hot_bcs | ff_cold_wcs |
 |---|---|---|---|---|
-| early | 5.9287e-10..1.0801 | 4.57e-08..1.0793 | 1.9659e-09..1.08 | 4.0013e-08..1.32 |
-| late | 8.3893e-10..1.08 | 4.6315e-08..1.0793 | 2.5973e-09..1.08 | 4.0249e-08..1.32 |
-| settle_mv | 2.069 | 0.016 | 1.421 | 0.001 |
+| early | 6.6674e-10..1.0801 | 4.5807e-08..1.0793 | 2.076e-09..1.08 | 4.0085e-08..1.32 |
+| late | 8.5752e-10..1.08 | 4.6314e-08..1.0793 | 2.5972e-09..1.08 | 4.0269e-08..1.32 |
+| settle_mv | 2.067 | 0.016 | 1.422 | 0.001 |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| bank drains, worst distance from their final level 20 ns after a code change | at most 10 | 2.069 | mV | ss_cold_wcs | 0.001 | 2.069 | met on the schematic |
+| bank drains, worst distance from their final level 20 ns after a code change | at most 10 | 2.067 | mV | ss_cold_wcs | 0.001 | 2.067 | met on the schematic |
 
 ### core
 
 | Figure | ss_cold_wcs | ff_hot_1v08 | ss_hot_bcs | ff_cold_wcs |
 |---|---|---|---|---|
-| best_gain_db | 23.395 | 22.292 | 21.442 | 23.386 |
-| code0_ghz | 2.564 | 3.08 | 3.08 | 2.548 |
-| code15_ghz | 1.972 | 2.372 | 2.376 | 1.968 |
+| best_gain_db | 19.894 | 19.757 | 19.497 | 19.381 |
+| code0_ghz | 2.572 | 3.068 | 3.072 | 2.564 |
+| code15_ghz | 1.964 | 2.38 | 2.38 | 1.964 |
 | monotonic | 1 | 1 | 1 | 1 |
-| step_max_pct | 2.3962 | 2.53 | 2.5266 | 2.3548 |
+| step_max_pct | 2.3885 | 2.2667 | 2.3968 | 2.3962 |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| best-code gain of the core with its inductors and the mixer pair | at least 15 | 21.442 | dB | ss_hot_bcs | 21.442 | 23.395 | met on the schematic |
+| best-code gain of the core with its inductors and the mixer pair | at least 15 | 19.381 | dB | ff_cold_wcs | 19.381 | 19.894 | met on the schematic |
 | every code lowers the tank resonance | at least 1 | 1 |  | ss_cold_wcs | 1 | 1 | met on the schematic |
+
+### settle
+
+| Figure | ss_cold_wcs | ff_hot_1v08 | ss_hot_bcs | ff_cold_wcs |
+|---|---|---|---|---|
+| short | 0.55323..0.73449 | 0.58205..0.65256 | 0.66094..0.72607 | 0.54723..0.79857 |
+| long | 0.45704..0.7418 | 0.58163..0.65334 | 0.66013..0.72758 | 0.54009..0.80096 |
+| det_idle | 0.93076 | 0.72636 | 0.80067 | 1.0299 |
+| tone_s | 2.7147e-9 | 4.3269e-9 | 4.0998e-9 | 2.9293e-9 |
+| tone_c | -4.9059e-9 | 2.6665e-9 | 2.6665e-9 | -5.1339e-9 |
+| residue_0to7_mv | -3.3036 | 0.0089 | -0.0485 | -0.0741 |
+| residue_7to8_mv | -7.3121 | 0.4154 | 0.8027 | -2.3901 |
+| residue_8to3_mv | 96.193 | -0.7801 | -1.5162 | 7.1465 |
+| residue_3to4_mv | 42.622 | -0.6795 | -1.1908 | 4.5723 |
+| residue_mv | 96.193 | 0.7801 | 1.5162 | 7.1465 |
+| held_7_mv | 696.05 | 601.27 | 677.34 | 748.28 |
+| held_8_mv | 741.8 | 581.63 | 660.13 | 800.96 |
+| held_3_mv | 457.04 | 653.34 | 727.58 | 540.09 |
+| held_4_mv | 552.21 | 640.46 | 715.69 | 587.49 |
+| det_idle_mv | 930.76 | 726.36 | 800.67 | 1029.9 |
+| tone_mv | 112.14 | 101.65 | 97.814 | 118.22 |
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| held detector level against its settled value at the hold instant, worst kind of code change | at most 1 | 96.193 | mV | ss_cold_wcs | 0.7801 | 96.193 | missed on the schematic |
 
 Gain from the pin to `out` at 2.44 GHz (dB) and tank resonance (GHz) of every code:
 
 | Code | ss_cold_wcs | ff_hot_1v08 | ss_hot_bcs | ff_cold_wcs |
 |---|---|---|---|---|
-| 0 | 23.02 / 2.564 | 16.26 / 3.080 | 15.36 / 3.080 | 23.11 / 2.548 |
-| 1 | 23.40 / 2.504 | 16.83 / 3.004 | 15.92 / 3.008 | 23.39 / 2.488 |
-| 2 | 23.38 / 2.444 | 17.49 / 2.928 | 16.57 / 2.932 | 23.35 / 2.432 |
-| 3 | 23.02 / 2.400 | 18.04 / 2.868 | 17.12 / 2.872 | 23.00 / 2.388 |
-| 4 | 22.33 / 2.348 | 18.68 / 2.804 | 17.75 / 2.808 | 22.43 / 2.340 |
-| 5 | 21.50 / 2.304 | 19.32 / 2.748 | 18.38 / 2.756 | 21.67 / 2.296 |
-| 6 | 20.57 / 2.264 | 19.98 / 2.696 | 19.04 / 2.704 | 20.84 / 2.256 |
-| 7 | 19.73 / 2.228 | 20.54 / 2.652 | 19.61 / 2.660 | 20.05 / 2.220 |
-| 8 | 18.66 / 2.184 | 21.20 / 2.600 | 20.25 / 2.608 | 19.06 / 2.176 |
-| 9 | 17.85 / 2.148 | 21.65 / 2.560 | 20.73 / 2.572 | 18.29 / 2.140 |
-| 10 | 17.02 / 2.112 | 22.06 / 2.520 | 21.15 / 2.532 | 17.51 / 2.108 |
-| 11 | 16.37 / 2.084 | 22.24 / 2.492 | 21.37 / 2.500 | 16.87 / 2.080 |
-| 12 | 15.69 / 2.056 | 22.29 / 2.456 | 21.44 / 2.464 | 16.24 / 2.048 |
-| 13 | 15.05 / 2.024 | 22.18 / 2.428 | 21.37 / 2.436 | 15.62 / 2.020 |
-| 14 | 14.44 / 1.996 | 21.92 / 2.396 | 21.15 / 2.404 | 15.02 / 1.992 |
-| 15 | 13.92 / 1.972 | 21.56 / 2.372 | 20.82 / 2.376 | 14.51 / 1.968 |
+| 0 | 19.32 / 2.572 | 12.94 / 3.068 | 12.68 / 3.072 | 18.85 / 2.564 |
+| 1 | 19.83 / 2.512 | 13.52 / 3.000 | 13.27 / 3.004 | 19.28 / 2.504 |
+| 2 | 19.89 / 2.452 | 14.19 / 2.932 | 13.94 / 2.932 | 19.38 / 2.444 |
+| 3 | 19.54 / 2.404 | 14.77 / 2.876 | 14.52 / 2.880 | 19.08 / 2.396 |
+| 4 | 18.80 / 2.352 | 15.47 / 2.820 | 15.21 / 2.820 | 18.50 / 2.348 |
+| 5 | 17.87 / 2.304 | 16.15 / 2.764 | 15.90 / 2.768 | 17.68 / 2.300 |
+| 6 | 16.86 / 2.260 | 16.87 / 2.716 | 16.62 / 2.716 | 16.78 / 2.256 |
+| 7 | 15.95 / 2.224 | 17.49 / 2.672 | 17.25 / 2.676 | 15.93 / 2.220 |
+| 8 | 14.81 / 2.180 | 18.24 / 2.620 | 17.99 / 2.624 | 14.86 / 2.176 |
+| 9 | 13.95 / 2.144 | 18.80 / 2.580 | 18.55 / 2.584 | 14.03 / 2.140 |
+| 10 | 13.08 / 2.108 | 19.32 / 2.540 | 19.06 / 2.544 | 13.20 / 2.104 |
+| 11 | 12.39 / 2.080 | 19.59 / 2.508 | 19.35 / 2.508 | 12.52 / 2.076 |
+| 12 | 11.66 / 2.048 | 19.76 / 2.472 | 19.50 / 2.472 | 11.83 / 2.044 |
+| 13 | 11.01 / 2.020 | 19.69 / 2.440 | 19.44 / 2.440 | 11.19 / 2.016 |
+| 14 | 10.37 / 1.992 | 19.45 / 2.404 | 19.19 / 2.408 | 10.57 / 1.988 |
+| 15 | 9.84 / 1.964 | 19.08 / 2.380 | 18.83 / 2.380 | 10.04 / 1.964 |
 
 ## Calibration with mismatch
 
@@ -120,32 +145,35 @@ At ss_hot and ff_cold the offsets bench ran 16 samples (logs under `build/crossi
 
 | Figure | ss_hot seed 12 | ff_cold seed 12 |
 |---|---|---|
-| code | 1 | 12 |
-| cal_us | 0.965203 | 0.965163 |
-| tran_gain_db | 23.0505 | 23.748 |
-| power_mw | 4.39284 | 6.31138 |
-| core_pre_ma | 4.06509 | 4.73957 |
-| cal_out_mv | 161.025 | 141.088 |
-| cal_pin_mv | 17.6981 | 14.0273 |
-| cal_swing_mv | 342.467 | 316.135 |
-| gain_db | 24.5171 | 25.0368 |
-| peak_ghz | 2.424 | 2.428 |
-| nf_db | 1.28442 | 0.784933 |
-| s11_db | -11.412 | -11.3551 |
-| k_min | 7.34463 | 8.27521 |
-| delta_max | 0.979297 | 0.977683 |
-| code0_ghz | 2.56 | 3.096 |
-| code15_ghz | 1.972 | 2.376 |
-| cal_loss_db | 0.0 | 0.0 |
+| code | 1 | 13 |
+| cal_us | 0.965202 | 0.965163 |
+| tran_gain_db | 19.442 | 20.172 |
+| power_mw | 4.26948 | 6.12885 |
+| core_pre_ma | 3.93582 | 4.59576 |
+| cal_out_mv | 155.763 | 141.463 |
+| cal_pin_mv | 23.4297 | 20.2955 |
+| cal_swing_mv | 324.187 | 317.676 |
+| gain_db | 19.9133 | 20.8033 |
+| peak_ghz | 2.446 | 2.44 |
+| nf_db | 1.9775 | 1.04203 |
+| s11_db | -11.1621 | -11.3465 |
+| k_min | 14.0248 | 16.8282 |
+| delta_max | 0.980726 | 0.978221 |
+| k_chosen | 15.9757 | 17.7928 |
+| delta_chosen | 0.97882 | 0.977266 |
+| code0_ghz | 2.58 | 3.08 |
+| code15_ghz | 1.968 | 2.384 |
+| cal_loss_db | 0.0429 | 0.0 |
+| clock_edges | 0 | 0 |
 
 ## Failures
 
-Every run finished and printed its figures.
+- settle: signoff sim exited non-zero: child process exited abnormally
 
 ## Run
 
 | Date | Command | Tree | Run time |
 |---|---|---|---|
-| 2026-12-24 06:44 UTC | `make crossings` | commit 3ccef2d with uncommitted changes in crossings/crossings.toml | 28 min 58 s |
+| 2026-12-24 18:51 UTC | `make crossings` | commit 82e2c39 | 35 min 31 s |
 
-At most 3 ngspice runs went at once, each on one thread. The whole runs took 13 min (ss_hot) and 13 min (ff_cold).
+At most 3 ngspice runs went at once, each on one thread. The whole runs took 10 min (ss_hot) and 10 min (ff_cold).
