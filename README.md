@@ -35,91 +35,120 @@ wait take 49 clock cycles (0.98 us).
 The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 The figures below come from the `signoff run` of `bash .ci/run` on a fresh
-clone of commit f16306f with an empty HOME (2026-12-24), at the four corners of
-the locked limits: tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C, inductors x1.1),
-ff_cold (1.32 V, -40 C, x0.9) and ss_cold (1.08 V, -40 C, x0.9). Every `whole`
-figure comes from the extracted core (`lna_core` drawn in Magic, capacitance
-only, Lg, Ls and Ld put back as lumped models), with the detector, sampler,
-comparator and the logic's buffers as schematics. The `detector` and `offsets`
-figures are schematic, and the `bank` and `core` figures extracted. The
-`model` figures come from the model, fitted at each corner to block runs on
-the extracted core, and `logic` and `flow` from the RTL. Both configurations
-end SIGNOFF PASS, and `signoff/pending` is empty.
+clone of commit 680cad2 with an empty HOME (2026-12-24), at the four corners
+of the locked limits: tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C, inductors
+x1.1), ff_cold (1.32 V, -40 C, x0.9) and ss_cold (1.08 V, -40 C, x0.9), unless
+a row names another run. Every `whole`, `match` and `settle` figure comes
+from the extracted core (`lna_core` drawn in Magic, capacitance only, Lg, Ls
+and Ld put back as lumped models, the RF pad and its ESD diodes as the kit's
+models), with the detector, sampler, comparator and the logic's buffers as
+schematics. The `model` figures come from the model, fitted at each corner to
+block runs on the extracted core, and `logic` and `flow` from the RTL. Rows
+still missed are listed in `signoff/pending` with their best figures, so the
+naptune configuration ends SIGNOFF OPEN, and `signoff/lna_core.toml` ends
+SIGNOFF PASS.
 
 | Row | Bench | Limit | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|---|---|
 | Code chosen by calibration | whole | | 6 | 1 | 13 | 12 |
-| Transient gain after calibration (main, main_tt) | whole | 15 dB min | 23.49 | 23.29 | 23.87 | 23.49 |
-| Voltage gain at 2.44 GHz (gain) | whole | 15 dB min | 24.16 | 23.89 | 24.63 | 24.12 |
-| Gain peak frequency (peak_band, own row) | whole | 2.40 to 2.48 GHz | 2.418 | 2.426 | 2.414 | 2.444 |
-| S11, worst in band (s11) | whole | -8 dB max | -11.28 | -11.27 | -11.23 | -10.29 |
-| Noise figure at 2.44 GHz (nf) | whole | 3.5 dB max | 1.13 | 1.41 | 0.84 | 0.90 |
-| Rollett K, least 0.5 to 8 GHz (k) | whole | 1 min | 7.74 | 7.54 | 8.30 | 9.94 |
-| abs(Delta), greatest 0.5 to 8 GHz (delta) | whole | 1 max | 0.975 | 0.978 | 0.978 | 0.974 |
+| Transient gain after calibration (main, main_tt) | whole | 15 dB min | 20.00 | 19.62 | 20.39 | 20.06 |
+| Voltage gain at 2.44 GHz (gain) | whole | 15 dB min | 20.42 | 19.98 | 20.87 | 20.48 |
+| Gain peak frequency (peak_band, own row) | whole | 2.41 to 2.47 GHz | 2.442 | 2.448 | 2.440 | 2.470 |
+| S11, worst in band (s11) | whole | -8 dB max | -11.38 | -10.90 | -11.12 | -10.25 |
+| Noise figure at 2.44 GHz (nf) | whole | 3.5 dB max | 1.46 | 1.94 | 1.02 | 1.11 |
+| Rollett K, least over codes 0, chosen and 15 (k) | whole | 1 min | 15.4 | 14.3 | 17.3 | 16.9 |
+| abs(Delta), greatest over the same codes (delta) | whole | 1 max | 0.977 | 0.981 | 0.978 | 0.974 |
 | Calibration time (cal_time) | whole | 1.2 us max | 0.965 | 0.965 | 0.965 | 0.965 |
-| Loss of the chosen code (cal_loss) | whole | 0.5 dB max | 0.01 | 0.00 | 0.10 | 0.00 |
-| Power while amplifying (power) | whole | 8.4 mW max, tt | 5.82 | 4.77 | 6.90 | 4.61 |
-| Detector drop at the peak code, Vpk (cal_swing, own row) | whole | 250 mV min | 357 | 371 | 343 | 288 |
-| Tank resonance at code 0 (code0_resonance, own row) | whole | 2.48 GHz min | 2.816 | 2.572 | 3.104 | 3.112 |
-| Tank resonance at code 15 (code15_resonance, own row) | whole | 2.40 GHz max | 2.156 | 1.972 | 2.380 | 2.388 |
-| Core current before enable | whole | | 4.83 mA | 4.40 mA | 5.18 mA | 4.23 mA |
-| Tone at the tank during calibration | whole | | 155 mV | 167 mV | 147 mV | 133 mV |
-| Tone back at the RF pin during calibration | whole | | 15.5 mV | 17.6 mV | 13.9 mV | 14.4 mV |
-| Noise figure, stretch (nf_stretch) | whole | 2.5 dB max, tt | 1.13 | | | |
-| Input IP3, stretch (iip3) | iip3 | -10 dBm min, tt | -1.27 | | | |
-| Offset, mean and 3 sigma of 16 samples (offset, own row) | offsets | within 5 mV | -4.00, 3.75 | -3.87, 3.60 | -4.16, 3.90 | -3.63, 3.29 |
-| Share kept by the swapped strobe, sample 1 | offsets | | 86.0 % | 86.9 % | 84.8 % | 84.2 % |
-| Bank drains 20 ns after a code change (bank_settle, own row) | bank | 10 mV max | 0.045 | 4.56 | 0.000 | 0.56 |
-| Best-code gain of the core with mismatch, 8 samples (core_gain, own row) | core | 15 dB min | 22.8 to 23.2 | | | |
+| Loss of the chosen code (cal_loss) | whole | 0.5 dB max | 0.00 | 0.04 | 0.00 | 0.02 |
+| Power while amplifying (power) | whole | 8.4 mW max, tt | 5.61 | 4.61 | 6.66 | 4.46 |
+| Detector drop at the peak code, Vpk (cal_swing, own row) | whole | 250 mV min | 340 | 345 | 339 | 288 |
+| Tank resonance at code 0 (code0_resonance, own row) | whole | 2.48 GHz min | 2.808 | 2.580 | 3.080 | 3.088 |
+| Tank resonance at code 15 (code15_resonance, own row) | whole | 2.40 GHz max | 2.156 | 1.968 | 2.384 | 2.388 |
+| Core current before enable | whole | | 4.64 mA | 4.24 mA | 4.98 mA | 4.08 mA |
+| Tone at the tank during calibration | whole | | 150 mV | 160 mV | 146 mV | 133 mV |
+| Tone back at the RF pin during calibration | whole | | 21.8 mV | 23.4 mV | 20.2 mV | 20.5 mV |
+| Noise figure, stretch (nf_stretch) | whole | 2.5 dB max, tt | 1.46 | | | |
+| Gated clock edges after done (clock_gate, own row) | whole | 0 max | 0 | 0 | 0 | 0 |
+| Held level against settled, worst kind (settle, own row, pending) | settle | 1 mV max | 2.43 | 27.08 | 1.06 | 2.19 |
+| Model gain against the whole circuit, worst code (model_agree) | model | 1 dB max | 0.13 | 0.14 | 0.12 | 0.11 |
+| Model calibration loss with the end-code cases (model_cal_loss_corners, own row) | model | 0.5 dB max | 0.057 | 0.147 | 0.000 | 0.051 |
+| Model calibration time with the end-code cases (model_cal_time_corners, own row) | model | 1.2 us max | 0.97 | 0.97 | 0.97 | 0.97 |
+| Gain peak after the model's calibrations (model_peak_low, model_peak_high, own rows, pending) | model | 2.41 to 2.47 GHz | 2.413 to 2.464 | 2.402 to 2.436 | 2.440 to 2.465 | 2.438 to 2.478 |
 | Detector swing at 150 mV input (detector_swing, own row) | detector | 250 mV min | 336 | 304 | 372 | 346 |
 | Detector settling to 2 % (detector_settle, own row) | detector | 60 ns max | 43.9 | 53.3 | 36.1 | 38.9 |
-| Gated clock edges after done (clock_gate, own row) | whole | 0 max | 0 | 0 | 0 | 0 |
-| Model gain against the whole circuit, worst code (model_agree) | model | 1 dB max | 0.12 | 0.15 | 0.14 | 0.14 |
-| Model calibration loss, 8 samples (model_cal_loss) | model | 0.5 dB max | 0.019 to 0.024 | | | |
-| Model calibration time, 8 samples (model_cal_time) | model | 1.2 us max | 0.97 | | | |
-| Model calibration loss with the end-code cases (model_cal_loss_corners, own row) | model | 0.5 dB max | 0.022 | 0.093 | 0.056 | 0.030 |
-| Model calibration time with the end-code cases (model_cal_time_corners, own row) | model | 1.2 us max | 0.97 | 0.97 | 0.97 | 0.97 |
-| Gain peak after the model's calibrations (model_peak_low, model_peak_high, own rows) | model | 2.40 to 2.48 GHz | 2.412 to 2.449 | 2.404 to 2.457 | 2.420 to 2.449 | 2.430 to 2.461 |
+| Input IP3, worst of -40, -35 and -30 dBm a tone, stretch (iip3) | iip3 | -10 dBm min, tt | -7.42 | | | |
 | Failed checks of the logic bench (logic_bench) | logic | 0 max | 0 | | | |
 | Unknown outputs after reset (logic_reset) | logic | 0 max | 0 | | | |
-| Setup slack, slow and fast, 5 % derate (flow_setup) | flow | 0 ns min | 7.361 | | | |
-| Hold slack, slow and fast, 5 % derate (flow_hold) | flow | 0 ns min | 0.118 | | | |
-| Violations after detailed routing (flow_routed) | flow | 0 max | 0 | | | |
 
-Row detector_swing_hot holds the detector's swing at 85 C and 1.08 V on the
-ff_cold and ss_cold devices and passives, two crossings where the first
-detector missed: 257 and 269 mV. Row core_monotonic holds every code below the
-one before it in tank resonance in all 8 samples. Power is held to its limit at
-typical only, as the specification states, and its figures at the other
-corners are printed for information. The comparator's input capacitance is
-56 fF. The core's own configuration, `signoff/lna_core.toml`, ends SIGNOFF PASS:
-zero DRC errors, LVS match, and a best-code gain of 22.7 to 23.7 dB at the four
-corners. `make rules` measures no LU.b or wide-metal spacing violation, with
-the farthest N+ 7.1 um from a substrate tie.
+The settle figures are from `signoff sim signoff/naptune.toml settle` at the
+four corners on the sources of 82e2c39, whose circuit and deck are those of
+680cad2. The signed residues per kind of code change are in the design notes
+(section Held levels). The rows of the offset, detector, bank, core, iip3 and
+flow benches, and the model's rows with 8 mismatch samples, are judged in the
+same sign-off run.
 
-The stretch rows are stated on the schematic. On the schematic at typical,
-`make nf-schematic` gives a noise figure of 1.15 dB (run on the sources of
-f16306f) and `make iip3` an input IP3 of -1.27 dBm (run at commit 8be92ac,
-whose circuit and two-tone deck are unchanged since). Note that the schematic
-without wire loads is no longer the tuned circuit. Lg is set for the extracted
-gate, and in that schematic run the gain peak sits at 2.52 GHz and S11 at
--7.6 dB.
+The `match` bench runs four descriptions of the core's devices, each at its
+own code of most gain at 2.44 GHz: (a) the extracted fingers in the kit's
+default MOS model, which is what `whole` simulates, (b) the schematic's
+multi-finger devices with the extracted wiring, (c) the extracted fingers in
+the kit's RF model, and (d) the schematic's devices in the RF model. The
+figures below are from `signoff sim signoff/naptune.toml match` at the four
+corners on the sources of 5d4b402, whose circuit is that of 680cad2, at each
+corner's own inductor spread ((a) and (c) also run at 0.9 and 1.1, and the
+ranges include them).
 
-The corner crossings are recorded in `doc/crossings.md`. They were run at
-commit a80f1cf, before the clock gate and the mended AC deck, and were not run
-again, so their AC gains carry the old deck's 0.25 dB error. The model's
-calibration record is `doc/calibration_record.md`.
+| Figure | Limit | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|---|
+| S11 worst in band, (a) | | -12.3 to -10.4 | -10.9 to -9.1 | -12.5 to -11.1 | -11.7 to -10.3 |
+| S11 worst in band, (b) | -8 dB max | -11.5 | -11.2 | -11.2 | -10.3 |
+| S11 worst in band, (c) | -8 dB max | -12.0 to -10.5 | -11.5 to -9.7 | -11.5 to -10.7 | -11.1 to -10.0 |
+| Gain peak, (a) | | 2.428 to 2.442 | 2.408 | 2.440 to 2.458 | 2.446 to 2.462 |
+| Gain peak, (b) | 2.40 to 2.48 GHz | 2.454 | 2.424 | 2.448 | 2.454 |
+| Gain peak, (c) | 2.40 to 2.48 GHz | 2.444 to 2.466 | 2.446 to 2.452 | 2.458 to 2.466 | 2.464 to 2.474 |
+| Gain at 2.44 GHz, (b), (c) and (d) | 15 dB min | 19.9 to 20.6 | 19.7 to 20.4 | 19.5 to 20.8 | 19.6 to 20.5 |
+| Noise figure, (b), (c) and (d) | 3.5 dB max | 1.39 to 2.24 | 1.85 to 2.79 | 1.00 to 1.69 | 1.08 to 1.76 |
+| Peak of (b) from (a) | 20 MHz | 12 | 16 | 8 | 8 |
+| Peak of (c) from (a) (match_shift_rf, pending) | 20 MHz | 4 to 38 | 38 to 44 | 0 to 26 | 2 to 28 |
+| Peak of (d) from (a) | 20 MHz | 6 | 12 | 0 | 2 |
 
-Run times on this machine, one ngspice thread each: `whole` took 16.0 min
-(tt), 13.0 min (ss_hot), 13.2 min (ff_cold) and 13.6 min (ss_cold) with the
-four corners in parallel, above the architecture's 10 minutes a corner because
-the extracted core carries each finger as a device of its own (see the design
-notes). One `model` run takes about 2 min, and the flow about 2 min on two
-threads. `bash .ci/run` on the fresh clone of f16306f took 23 min 10 s, tests
-and both sign-off runs together. The last run, on a fresh clone of d701faa
-(whose changes since f16306f are docs and one shared build procedure for the
-model image), gave the same figures, ended SIGNOFF PASS on both
-configurations and took 24 min 25 s.
+Every match row holds except match_shift_rf, which is pending with its
+attempts. The shift rows count each description at its own best code, so
+they include the code step (30 to 50 MHz) whenever two descriptions keep
+different codes.
+
+The RF pad and its diodes cost 0.08 dB of noise figure at typical (1.45
+against 1.37 dB with them taken out of the same network, code 6, a design run
+of the AC deck on the extracted core). The input network is tuned with them:
+taken out, Zin at 2.44 GHz moves from 29.5 - j2.7 to 37.3 - j14.8 ohm and S11
+from -11.4 to -12.0 dB. Against the circuit signed off before the pad (NF
+0.84 to 1.41 dB, gain 23.9 to 24.6 dB), the pad, Cex and the new match cost
+0.2 to 0.5 dB of noise figure and about 4 dB of gain, which buys the peak's
+independence of the device description.
+
+The stretch rows are stated on the schematic. `iip3` now reports the worst of
+three tone levels. On the extracted core at typical it keeps code 6 and reads
+-2.97, -7.42 and +1.02 dBm at -40, -35 and -30 dBm a tone, with the
+third-order products rising 2.27 dB per dB, so the worst, -7.42 dBm, is
+2.6 dB inside the stretch limit. `make iip3` on the schematic at typical read -3.81 dBm
+(worst of -2.33, -3.81 and -1.25 dBm, slope 2.88 dB per dB, code 8) on the
+sources before the pad (commit cb0b1ac's circuit), and was not run again for
+this circuit. `make nf-schematic` was not run again either. Its last figure,
+1.15 dB on the sources of f16306f, belongs to the earlier input network.
+
+The corner crossings are recorded in `doc/crossings.md` (`make crossings` on
+the sources of 3e39b13), where the settle bench misses its 1 mV at the
+crossings as it does at the corners. The model's calibration record is
+`doc/calibration_record.md` (`make calibration-record` on the parameters of
+3e39b13).
+
+CI time is budgeted per bench, one ngspice thread each. Measured on this
+machine with four corners at once: `whole` 13 to 16 min a corner, `settle`
+about 8 min, `match` about 2 min, `model` about 11 min a run (3 min of fits and
+model runs and the 8 min settle deck for the residues), the flow about 2 min.
+The model bench runs twelve times (8 samples at typical and the four corners)
+and four more times under its planted fault, which puts the sign-off well
+above the 30 minutes that CI aims at. `bash .ci/run` on the fresh clone of
+680cad2 took CI_TIME.
 
 The planted circuit fault (`tests/faults/detector_coupling_unit.patch`) types
 the detector's coupling capacitor 1 um long instead of 10 um, and row

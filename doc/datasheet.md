@@ -11,10 +11,11 @@ pair directly.
 ## Block diagram
 
 ```
- RF pin --Lg 8.7 nH (off-chip)-- rf_g --||Cdc--+----------------- M1 gate
-                                               |  cal_in --||Cc-- (calibration tone)
+ RF pin --Lg 5.6 nH (off-chip)-- rf_g --||Cdc--+----------------- M1 gate
+                                  |            |  cal_in --||Cc-- (calibration tone)
+                pad and ESD diodes+            +--||Cex-- M1 source
  ibias 100 uA --> [bias 1:50] --R_B------------+
-                                                M1, source -- Ls 0.36 nH
+                                                M1, source -- Ls 0.8 nH
  vdd --Ld 1.2 nH--+-- M2 (cascode) drain = out --> mixer input pair
                   +-- [bank: 15 units + fixed] <-- code[3:0]
                   +-- [detector] --> [sampler A/B, swap] --> [StrongARM, SR latch] --> decide
@@ -22,8 +23,10 @@ pair directly.
                        clk 50 MHz --> [peak_search, clock gated after done] <-------------+
 ```
 
-The core (M1, M2, the bias and the bank) is drawn and extracted. The inductors
-are lumped models: Lg off-chip with Q 30, Ls and Ld on-chip with Q 10.
+The core (M1, M2, Cex, the bias and the bank) is drawn and extracted. The
+inductors are lumped models: Lg off-chip with Q 30, Ls and Ld on-chip with
+Q 10. `rf_g` is a bond pad with the kit's 2 kV ESD diodes to vss and vdd and
+an estimated 31 fF of pad capacitance, none of them drawn.
 
 ## Pins
 
@@ -54,7 +57,9 @@ code m + 1 on hold B for 3 cycles, and strobes the comparator twice with its
 inputs in both orders (4 cycles). Two agreeing decisions halve the range, and
 two that disagree stop the search as a tie. `done` rises at most 49 cycles
 (0.98 us) after `enable`, the code holds, the logic stops its own clock, and
-the tone must be switched off. A new calibration needs a reset.
+the tone must be switched off. A new calibration needs a reset. The first
+code (7) goes out at enable, and both holds follow it through the settling
+wait.
 
 | Step | Cycles | Time at 50 MHz |
 |---|---|---|
@@ -67,37 +72,35 @@ the tone must be switched off. A new calibration needs a reset.
 ## Electrical characteristics
 
 Every figure below comes from the sign-off run of `bash .ci/run` on a fresh
-clone of commit f16306f (2026-12-24), unless its source says otherwise. Min
+clone of commit 680cad2 (2026-12-24), unless its source says otherwise. Min
 and max are taken over the four corners of the locked limits: tt (1.20 V,
 27 C), ss_hot (1.08 V, 85 C, on-chip inductors x1.1), ff_cold (1.32 V, -40 C,
 x0.9) and ss_cold (1.08 V, -40 C, x0.9). Typ is tt. "Extracted" means the
 drawn core extracted with capacitance only, with the inductors as lumped
-models and the detector, sampler, comparator and the logic's buffers as
-schematics.
+models, the RF pad and its ESD diodes as the kit's models, and the detector,
+sampler, comparator and the logic's buffers as schematics.
 
 | Parameter | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
 | Supply voltage | 1.08 | 1.20 | 1.32 | V | specification |
 | Temperature | -40 | 27 | 85 | C | specification |
-| Voltage gain at 2.44 GHz, RF pin to the mixer-loaded output | 23.89 | 24.16 | 24.63 | dB | `whole`, AC at the chosen code, extracted |
-| Voltage gain after calibration, transient | 23.29 | 23.49 | 23.87 | dB | `whole`, transient with the logic, extracted |
-| Gain peak frequency after calibration | 2.414 | 2.418 | 2.444 | GHz | `whole`, extracted |
-| S11, worst from 2.40 to 2.48 GHz | -11.28 | -11.28 | -10.29 | dB | `whole`, extracted |
-| Noise figure at 2.44 GHz | 0.84 | 1.13 | 1.41 | dB | `whole`, `.noise`, extracted |
-| Noise figure at 2.44 GHz, schematic | | 1.15 | | dB | `make nf-schematic` on the sources of f16306f, schematic (its gain peak sits at 2.52 GHz) |
-| Rollett K, least from 0.5 to 8 GHz | 7.54 | 7.74 | 9.94 | | `whole`, extracted |
-| abs(Delta), greatest from 0.5 to 8 GHz | 0.974 | 0.975 | 0.978 | | `whole`, extracted |
-| Input IP3, 2.40 and 2.41 GHz tones | | -1.27 | | dBm | `iip3`, extracted, and `make iip3` on the schematic at commit 8be92ac (same figure) |
-| Supply power while amplifying, mixer excluded | 4.61 | 5.82 | 6.90 | mW | `whole`, extracted |
-| Core current before enable | 4.23 | 4.83 | 5.18 | mA | `whole`, extracted |
+| Voltage gain at 2.44 GHz, RF pin to the mixer-loaded output | 19.98 | 20.42 | 20.87 | dB | `whole`, AC at the chosen code, extracted |
+| Voltage gain after calibration, transient | 19.62 | 20.00 | 20.39 | dB | `whole`, transient with the logic, extracted |
+| Gain peak frequency after calibration | 2.440 | 2.442 | 2.470 | GHz | `whole`, extracted |
+| S11, worst from 2.40 to 2.48 GHz | -11.38 | -11.38 | -10.25 | dB | `whole`, extracted |
+| Noise figure at 2.44 GHz | 1.02 | 1.46 | 1.94 | dB | `whole`, `.noise`, extracted |
+| Rollett K, least from 0.5 to 8 GHz at codes 0, chosen and 15 | 14.3 | 15.4 | 17.3 | | `whole`, extracted |
+| abs(Delta), greatest from 0.5 to 8 GHz at the same codes | 0.974 | 0.977 | 0.981 | | `whole`, extracted |
+| Input IP3, worst of three levels, 2.40 and 2.41 GHz tones | | -7.42 | | dBm | `iip3`, extracted |
+| Supply power while amplifying, mixer excluded | 4.46 | 5.61 | 6.66 | mW | `whole`, extracted |
+| Core current before enable | 4.08 | 4.64 | 4.98 | mA | `whole`, extracted |
 | Calibration time from enable | 0.965 | 0.965 | 0.965 | us | `whole`, extracted with the logic |
-| Gain of the chosen code below the best code | 0.00 | 0.01 | 0.10 | dB | `whole`, extracted |
+| Gain of the chosen code below the best code | 0.00 | 0.00 | 0.04 | dB | `whole`, extracted |
 | Chosen code | 1 | 6 | 13 | | `whole` (ss_hot 1, ff_cold 13, ss_cold 12) |
-| Detector drop at the peak code with the tone | 288 | 357 | 371 | mV | `whole`, extracted |
-| Sampler and comparator offset, 3 sigma of 16 samples | -4.16 | -4.00 to 3.75 | 3.90 | mV | `offsets`, schematic |
-| Tank resonance at code 0 | 2.572 | 2.816 | 3.112 | GHz | `whole`, extracted |
-| Tank resonance at code 15 | 1.972 | 2.156 | 2.388 | GHz | `whole`, extracted |
-| Core area (bounding box) | | 13,215 | | um2 | layout |
+| Detector drop at the peak code with the tone | 288 | 340 | 345 | mV | `whole`, extracted |
+| Tank resonance at code 0 | 2.580 | 2.808 | 3.088 | GHz | `whole`, extracted |
+| Tank resonance at code 15 | 1.968 | 2.156 | 2.388 | GHz | `whole`, extracted |
+| Held level against settled, worst kind of code change | 1.06 | 2.43 | 27.1 | mV | `settle`, extracted (signoff sim on 82e2c39) |
 
 The specification's limits are at least 15 dB of gain, S11 of -8 dB or
 better, a noise figure of 3.5 dB or less, K above 1 with abs(Delta) below 1,
@@ -105,19 +108,61 @@ calibration within 1.2 us with a loss of 0.5 dB or less, and 8.4 mW or less at
 typical. The stretch limits are a noise figure of 2.5 dB on the schematic at
 typical and an input IP3 of -10 dBm.
 
+## Input pad and device descriptions
+
+`rf_g` carries the kit's diodevss_2kv and diodevdd_2kv and 31 fF for an 80 um
+TopMetal2 pad (20.7 fF of area and 10.0 fF of edge at the kit's Magic
+extraction figures of 3.23 aF/um2 and 31.2 aF/um). At typical the pad and the
+diodes cost 0.08 dB of noise figure (1.45 against 1.37 dB with them taken out
+of the same network, code 6). The input network is tuned with them in place:
+taken out, Zin at 2.44 GHz moves from 29.5 - j2.7 to 37.3 - j14.8 ohm and S11
+from -11.4 to -12.0 dB (design run of the AC deck on the extracted core).
+
+The kit describes the same devices in four ways that disagree on their
+capacitances and gate resistance, and the match and the gain peak are held
+under each, every description at its own code of most gain at 2.44 GHz
+(`match`, `signoff sim` on the sources of 5d4b402, same circuit):
+
+| Description | S11 worst (dB) | Gain peak (GHz) | Gain (dB) | NF (dB) |
+|---|---|---|---|---|
+| (a) extracted fingers, default model | -12.5 to -9.1 | 2.408 to 2.462 | 19.8 to 20.9 | 1.02 to 1.94 |
+| (b) schematic devices with the extracted wiring | -11.5 to -10.3 | 2.424 to 2.454 | 20.2 to 20.8 | 1.01 to 1.90 |
+| (c) extracted fingers, RF model | -12.0 to -9.7 | 2.444 to 2.474 | 19.5 to 20.6 | 1.00 to 1.85 |
+| (d) schematic devices, RF model | -11.5 to -10.5 | 2.420 to 2.448 | 19.7 to 20.5 | 1.69 to 2.79 |
+
+The ranges run over the four corners and, for (a) and (c), the on-chip
+inductors at the corner's spread and at 0.9 and 1.1 times. The peak of (c)
+sits 38 to 44 MHz above that of (a) at ss_hot and up to 38 MHz at tt,
+against the project's own 20 MHz (pending).
+
+## Area
+
+| Block | Area (um2) | Source |
+|---|---|---|
+| `lna_core` (M1, M2, Cex, Cdc, bias, bank, Cf, Rq) | 13,244 | drawn, bounding box |
+| Supply decoupling, 10 pF cap_cmim | about 7,000 | estimated, 81 um square plate with its border |
+| Sampler, two 1 pF holds and switches | about 2,200 | estimated, device areas with 30 % for wiring |
+| Detector | about 1,100 | estimated, device areas doubled for wiring |
+| Comparator | about 600 | estimated, device areas doubled for wiring |
+| Calibration coupling Cc | about 80 | estimated |
+| `peak_search`, placed and routed | 16,512 | the flow's 128.5 um square die, 4,558 um2 of cells |
+| RF pad, 80 um square | 6,400 | pad only, ESD diodes not estimated |
+
+The IP without the pad is about 40,700 um2, of which only the core is drawn.
+
 ## Calibration tone at the RF pin
 
 The calibration tone reaches the RF pin through the M1 gate and the gate
 inductor for the 1 us of calibration. Its level at the pin, with the pin
 terminated in 50 ohm, over the last comparison of the calibration
-(`whole`, extracted):
+(`whole`, extracted, 0.45 V bench tone):
 
 | Corner | Tone at the pin (mV peak) | Power into 50 ohm (dBm) | Tone at `out` (mV peak) |
 |---|---|---|---|
-| tt | 15.5 | -26.2 | 155 |
-| ss_hot | 17.6 | -25.1 | 167 |
-| ff_cold | 13.9 | -27.2 | 147 |
-| ss_cold | 14.4 | -26.8 | 133 |
+| tt | 21.8 | -23.2 | 150 |
+| ss_hot | 23.4 | -22.6 | 160 |
+| ff_cold | 20.2 | -23.9 | 146 |
+| ss_cold | 20.5 | -23.8 | 133 |
 
 The receiver must tolerate this, or the antenna path must be isolated during
 calibration. The tone is switched off at `done`, and the logic's own clock
@@ -135,18 +180,17 @@ offsets of plus and minus 5 mV.
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | Limit |
 |---|---|---|---|---|---|
-| Largest gain error of the 16 codes (dB) | 0.12 | 0.15 | 0.14 | 0.14 | 1 |
-| Worst calibration loss (dB) | 0.022 | 0.093 | 0.056 | 0.030 | 0.5 |
+| Largest gain error of the 16 codes (dB) | 0.13 | 0.14 | 0.12 | 0.11 | 1 |
+| Worst calibration loss (dB) | 0.057 | 0.147 | 0.000 | 0.051 | 0.5 |
 | Worst calibration time (us) | 0.97 | 0.97 | 0.97 | 0.97 | 1.2 |
-| Gain peak after calibration (GHz) | 2.412 to 2.449 | 2.404 to 2.457 | 2.420 to 2.449 | 2.430 to 2.461 | 2.40 to 2.48 |
-| Noise figure parameter (dB) | 1.13 | 1.41 | 0.84 | 0.90 | |
+| Gain peak after calibration (GHz) | 2.413 to 2.464 | 2.402 to 2.436 | 2.440 to 2.465 | 2.438 to 2.478 | 2.41 to 2.47 (pending) |
+| Noise figure parameter (dB) | 1.46 | 1.94 | 1.02 | 1.10 | |
 
-With the 8 mismatch samples at typical, each with its measured offsets, the
-worst loss is 0.019 to 0.024 dB. `make calibration-record` runs the model over
-many more cases (offsets from -6 to 6 mV, inductance from 0.85 to 1.15, every
-quarter code of peak position). Its record, `doc/calibration_record.md`,
-shows no miss, a worst loss of 0.095 dB and gain peaks from 2.404 to
-2.480 GHz where the bank can reach the band.
+Each calibration also carries the held-level residues that the `settle`
+bench measured at that corner, added to hold A or B with their signs.
+`make calibration-record` runs the model over many more cases (offsets from
+-6 to 6 mV, inductance from 0.85 to 1.15, every quarter code of peak
+position), and its record is `doc/calibration_record.md`.
 
 ## Logic
 
@@ -162,9 +206,11 @@ and the reset test finds no unknown output.
 ## Plots
 
 The plots come from `make datasheet` at typical on the extracted core, run on
-the sources of commit f16306f: the model bench's core runs for the gain at
-every code, and `whole` for the noise figure, S11 and the calibration. The
-calibration plot averages the detector over 2 ns.
+the sources of commit f16306f, before the RF pad, Cex and the new input
+network. They were not made again for this circuit and show the earlier
+one's curves: the model bench's core runs for the gain at every code, and
+`whole` for the noise figure, S11 and the calibration. The calibration plot
+averages the detector over 2 ns.
 
 ![Gain at every code](plots/gain_codes.png)
 
@@ -181,13 +227,17 @@ calibration plot averages the detector over 2 ns.
   simulated beyond the gated clock's edge count.
 - The detector, sampler and comparator are schematics with estimated wire
   loads. Only the core is drawn, and its extraction carries capacitance only.
-- The inductors, pads, ESD and the package are lumped models or left out.
+- The inductors, the RF pad, its ESD diodes and the package are lumped
+  models or left out. The pad's capacitance is an estimate from the kit's
+  Magic extraction figures, because the kit's bondpad model is empty.
 - The logic's layout from the flow is not checked by LVS, because the flow's
   own `make lvs` fails as installed, and it is not merged with the core.
-- The model's detector settles to first order. The detector's dip when the
-  bank code changes (about 0.5 V at typical, see the calibration plot) is not
-  in the model, so the model's calibrations do not cover it. The transistor
-  calibrations at the four corners include it.
+- The model's detector settles to first order, and each hold carries the
+  residue that the `settle` bench measures for the code change before its
+  track. The held levels after the later steps still miss the 1 mV budget
+  (row settle, pending), by up to 27 mV at ss_hot.
+- The hold's ripple at the tone (about 2 mV peak to peak at typical) is not in
+  the model or in the settle bench's residue.
 - IIP3 is simulated at typical only, on the schematic and on the extracted
   core.
 - Calibration restarts only through reset. A supply or temperature change
