@@ -136,7 +136,7 @@ this circuit. `make nf-schematic` was not run again either. Its last figure,
 1.15 dB on the sources of f16306f, belongs to the earlier input network.
 
 The corner crossings are recorded in `doc/crossings.md` (`make crossings` on
-the sources of 3e39b13), where the settle bench misses its 1 mV at the
+commit 82e2c39, whose circuit is that of 680cad2), where the settle bench misses its 1 mV at the
 crossings as it does at the corners. The model's calibration record is
 `doc/calibration_record.md` (`make calibration-record` on the parameters of
 3e39b13).
