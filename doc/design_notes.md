@@ -501,6 +501,10 @@ bench prints only its figures in that form.
 whatever its state, so the match test's stand-in switches its units with
 resistors whose value follows the code line.
 
+**One loop keeps its plots.** The detector bench's level sweep still keeps
+its nine plots, because its result vectors are filled across them. They hold
+the detector schematic alone, a few MB, so it was left as it is.
+
 **A passive test read the new tone.** The passive stand-in of the calibration
 transient works out its detector drop for a 0.2 V tone, and read 759 mV once
 the deck's tone went to 0.45 V. The test now sets the tone it was worked out
