@@ -148,12 +148,10 @@ model runs and the 8 min settle deck for the residues), the flow about 2 min.
 The model bench runs twelve times (8 samples at typical and the four corners)
 and four more times under its planted fault, which puts the sign-off well
 above the 30 minutes that CI aims at. `bash .ci/run` on a fresh clone of
-680cad2 with an empty HOME passed its tests (390 of 390), and signoff ended
-SIGNOFF PASS on `signoff/lna_core.toml` and judged every row of
-`signoff/naptune.toml` (45 of 49 met, the other four pending) in 34 min of
-spec runs. Its planted faults were still running 55 minutes after the start
-when this README was written, so the run's total time and its last line were
-not seen in this session.
+680cad2 with an empty HOME passed its tests (390 of 390), ended SIGNOFF PASS
+on `signoff/lna_core.toml` and SIGNOFF OPEN on `signoff/naptune.toml` (45 of
+49 rows met, the other four pending, all three planted faults caught), and
+took 56 min 50 s, against the 30 minutes that CI aims at.
 
 The planted circuit fault (`tests/faults/detector_coupling_unit.patch`) types
 the detector's coupling capacitor 1 um long instead of 10 um, and row
