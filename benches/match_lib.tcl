@@ -489,3 +489,84 @@ proc match::figures {log spreads} {
     }
     return $result
 }
+
+# Description (a) for transient runs: the extracted subcircuit with the
+# parallel fingers of each MOS device joined. Fingers on the same four nets
+# (drain and source either way round) with the same width, length and
+# other parameters become one finger with m set to their count and the mean
+# of their junction areas and perimeters, which the kit's device passes to
+# the model as its multiplier. The junction charges are linear in area and
+# perimeter, so the circuit is the same, and a transient of the whole IP
+# runs about twice as fast. Joining them as one device of ng fingers would
+# not be: the model then splits the perimeters its own way, and a drain
+# carried about a quarter less capacitance. Dummies and devices with ng or m
+# already given stay as they are, and so does a finger with no partner.
+proc match::joined_fingers {lines} {
+    set out {}
+    set groups [dict create]
+    set order {}
+    foreach line $lines {
+        set element [match::element $line]
+        set kind [dict get $element kind]
+        if {$kind eq "ends"} {
+            foreach key $order {
+                set members [dict get $groups $key]
+                set count [llength $members]
+                if {$count == 1} {
+                    lappend out [dict get [lindex $members 0] line]
+                    continue
+                }
+                lassign $key model gate drain source bulk width length others
+                set sums [dict create ad 0.0 as 0.0 pd 0.0 ps 0.0]
+                foreach member $members {
+                    foreach parameter {ad as pd ps} {
+                        dict set sums $parameter [expr {[dict get $sums $parameter] + [dict get $member $parameter]}]
+                    }
+                }
+                set joined [list [dict get [lindex $members 0] name] $drain $gate $source $bulk $model \
+                    w=[format %.6e $width] l=[format %.6e $length] m=$count]
+                foreach parameter {ad as pd ps} {
+                    lappend joined $parameter=[format %.6e [expr {[dict get $sums $parameter] / $count}]]
+                }
+                lappend out [join [concat $joined $others] " "]
+            }
+            lappend out $line
+            continue
+        }
+        if {$kind ne "mos"} {
+            lappend out $line
+            continue
+        }
+        lassign [dict get $element nets] drain gate source bulk
+        set params [dict get $element params]
+        if {$drain eq $source || [dict exists $params ng] || [dict exists $params m]} {
+            lappend out $line
+            continue
+        }
+        set member [dict create name [dict get $element name] line $line]
+        foreach parameter {ad as pd ps} {
+            if {![dict exists $params $parameter]} {
+                error "finger without $parameter: '$line'"
+            }
+            dict set member $parameter [match::number [dict get $params $parameter]]
+        }
+        lassign [match::group $element] model gate first second bulk
+        if {$drain ne $first} {
+            set member [dict merge $member [dict create as [dict get $member ad] ad [dict get $member as] \
+                ps [dict get $member pd] pd [dict get $member ps]]]
+        }
+        set others {}
+        foreach parameter [lsort [dict keys $params]] {
+            if {$parameter ni {w l ad as pd ps}} {
+                lappend others $parameter=[dict get $params $parameter]
+            }
+        }
+        set key [list $model $gate $first $second $bulk [match::number [dict get $params w]] \
+            [match::number [dict get $params l]] $others]
+        if {![dict exists $groups $key]} {
+            lappend order $key
+        }
+        dict lappend groups $key $member
+    }
+    return $out
+}

@@ -2,6 +2,7 @@
 # Whole-circuit bench: calibration transient from power-up, then the small-signal deck at the chosen code
 
 source [file join [file dirname [file normalize [info script]]] whole_lib.tcl]
+source [file join [file dirname [file normalize [info script]]] match_lib.tcl]
 
 set root [pwd]
 set benches [file join $root benches]
@@ -9,15 +10,15 @@ set benches [file join $root benches]
 # signoff supplies the corner's header and the cells; by hand we run typical
 if {[info exists env(SIGNOFF_HEADER)]} {
     set folder $env(SIGNOFF_DIR)
-    set setup [list ".include \"$env(SIGNOFF_HEADER)\"" ".include \"$env(SIGNOFF_NETLIST)\""]
-    set ac_setup $setup
+    file mkdir $folder
+    set ac_setup [list ".include \"$env(SIGNOFF_HEADER)\"" ".include \"$env(SIGNOFF_NETLIST)\""]
+    set setup [list ".include \"$env(SIGNOFF_HEADER)\"" ".include \"[whole::joined_netlist $env(SIGNOFF_NETLIST) $folder]\""]
 } else {
     set folder [file join $root build whole tt]
     set setup [whole::standalone [file join $benches whole_tran.sp]]
     set ac_setup [whole::standalone [file join $benches whole_ac.sp]]
+    file mkdir $folder
 }
-file mkdir $folder
-
 whole::spiceinit $folder
 
 # d_cosim lower-cases its path, so the image sits in the run folder

@@ -174,3 +174,41 @@ proc whole::run {folder name text} {
     }
     return $log
 }
+
+
+# The cells for a transient run, with the drawn core's parallel fingers
+# joined (match::joined_fingers), written into the run folder. Returns the
+# file's path.
+proc whole::joined_netlist {netlist folder} {
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+    lassign [match::subckt $text lna_core] before lines after
+    set path [file join $folder cells_joined.spice]
+    set channel [open $path w]
+    puts $channel [join [list $before {*}[match::joined_fingers $lines] $after] \n]
+    close $channel
+    return $path
+}
+
+# Figures 'name = number' of a plain deck's log, as signoff reads them. Any
+# ngspice error, or a figure that is missing or not a number, fails.
+proc whole::figures {log names} {
+    foreach line [split $log \n] {
+        if {[regexp {^Error|^ERROR|failed!|no such vector|[Tt]imestep too small} $line]} {
+            error "ngspice reported: [string trim $line]"
+        }
+    }
+    set found [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^(\w+) = (.*)$} $line -> name value]} {
+            dict set found $name [string trim $value]
+        }
+    }
+    foreach name $names {
+        if {![dict exists $found $name] || ![string is double -strict [dict get $found $name]]} {
+            error "no number for $name"
+        }
+    }
+    return $found
+}

@@ -252,4 +252,40 @@ foreach tank_code {3 12} {
     }
 }
 
+# fingers joined for transient runs: three of one device, one drawn the
+# other way round, beside a lone finger, dummies, a multi-finger device, a
+# pMOS on the same nets and a capacitor
+set fingers [split [string trim {
+.subckt core d g s vss
+x1 d g s vss sg13_lv_nmos w=4.4u l=0.13u ad=0.8p as=1.5p pd=4.8u ps=9.5u
+x2 s g d vss sg13_lv_nmos w=4.4u l=0.13u ad=0.9p as=0.7p pd=4.7u ps=4.6u
+x3 d g s vss sg13_lv_nmos w=4.4u l=0.13u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+x4 d g s vss sg13_lv_nmos w=2u l=0.13u ad=0.4p as=0.4p pd=2.8u ps=2.8u
+x5 vss vss vss vss sg13_lv_nmos w=4.4u l=0.13u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+x6 vss vss vss vss sg13_lv_nmos w=4.4u l=0.13u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+x7 d g s vss sg13_lv_nmos w=8.8u l=0.13u ng=2 ad=0.8p as=0.8p pd=4.8u ps=4.8u
+x8 d g s vss sg13_lv_pmos w=4.4u l=0.13u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+c1 d vss 1f
+.ends
+}] \n]
+set joined [match::joined_fingers $fingers]
+check::equal "joined fingers, line count" [llength $joined] 9
+set devices [dict create]
+foreach line $joined {
+    set element [match::element $line]
+    if {[dict get $element kind] eq "mos"} {
+        dict set devices [dict get $element name] $element
+    }
+}
+check::equal "joined fingers, devices kept" [lsort [dict keys $devices]] {x1 x4 x5 x6 x7 x8}
+set device [dict get $devices x1]
+check::equal "joined fingers, nets" [dict get $device nets] {d g s vss}
+set expected {w 4.4e-6 m 3 ad [expr {2.3e-12 / 3}] as [expr {3.2e-12 / 3}] pd [expr {14.2e-6 / 3}] ps [expr {19.0e-6 / 3}] l 0.13e-6}
+foreach {parameter value} [subst $expected] {
+    check::near "joined fingers, $parameter" [match::number [dict get $device params $parameter]] $value [expr {1e-6 * $value}]
+}
+check::equal "lone finger as it was" [expr {[lsearch -exact $joined [lindex $fingers 4]] >= 0}] 1
+check::fails "finger without a junction area" {match::joined_fingers [lreplace $fingers 1 1 "x1 d g s vss sg13_lv_nmos w=4.4u l=0.13u ad=0.8p pd=4.8u ps=9.5u"]}
+check::fails "finger with a garbled area" {match::joined_fingers [lreplace $fingers 1 1 "x1 d g s vss sg13_lv_nmos w=4.4u l=0.13u ad=0.8q as=1.5p pd=4.8u ps=9.5u"]}
+
 check::summary

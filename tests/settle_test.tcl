@@ -6,28 +6,6 @@ source [file join [file dirname [file normalize [info script]]] check.tcl]
 set cases [file join $check::root tests cases]
 set deck [file join $check::root benches settle.sp]
 
-# Figures 'name = number' of a run, as signoff reads them. Any ngspice error
-# or a figure that is missing or not a number fails.
-proc figures {log names} {
-    foreach line [split $log \n] {
-        if {[regexp {^Error|^ERROR|failed!|no such vector|[Tt]imestep too small} $line]} {
-            error "ngspice reported: [string trim $line]"
-        }
-    }
-    set found [dict create]
-    foreach line [split $log \n] {
-        if {[regexp {^(\w+) = (.*)$} $line -> name value]} {
-            dict set found $name [string trim $value]
-        }
-    }
-    foreach name $names {
-        if {![dict exists $found $name] || ![string is double -strict [dict get $found $name]]} {
-            error "no number for $name"
-        }
-    }
-    return $found
-}
-
 # The bench on the stand-in, with its det levels and hold B's resistor
 proc settle_run {name top step rb stand_in} {
     set folder [file join $check::work $name]
@@ -76,7 +54,7 @@ set stand_in [file join $cases settle_naptune.spice]
 # High levels: the third kind is the worst, about -19.8 mV against -0.14,
 # +4.8 and -19.5 mV
 set log [settle_run high 1.3 0.1 20k $stand_in]
-set figures [figures $log $names]
+set figures [whole::figures $log $names]
 set expected [hand 1.3 0.1 20e-9]
 dict for {name value} $expected {
     check::near "high levels, $name" [dict get $figures $name] $value [expr {0.02 * abs($value)}]
@@ -89,7 +67,7 @@ check::near "tone at the tank" [dict get $figures tone_mv] 200.0 1.0
 # Low levels and a slower hold B: the last kind is the worst, about -34.8 mV
 # against -0.13, +8.4 and -19.8 mV
 set log [settle_run low 0.9 0.1 25k $stand_in]
-set figures [figures $log $names]
+set figures [whole::figures $log $names]
 set expected [hand 0.9 0.1 25e-9]
 dict for {name value} $expected {
     check::near "low levels, $name" [dict get $figures $name] $value [expr {0.02 * abs($value)}]
@@ -105,7 +83,7 @@ close $channel
 set channel [open $broken w]
 puts $channel [regsub -all -line {^\S+_b .*$} $text ""]
 close $channel
-check::fails "hold B missing" {figures [settle_run no_hold_b 1.3 0.1 20k $broken] $names}
-check::fails "netlist missing" {figures [settle_run no_netlist 1.3 0.1 20k [file join $cases no_such_file.spice]] $names}
+check::fails "hold B missing" {whole::figures [settle_run no_hold_b 1.3 0.1 20k $broken] $names}
+check::fails "netlist missing" {whole::figures [settle_run no_netlist 1.3 0.1 20k [file join $cases no_such_file.spice]] $names}
 
 check::summary
