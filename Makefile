@@ -84,8 +84,17 @@ datasheet: all layout_png
 unit: all
 	tclsh tests/run.tcl
 
-test: unit rules
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+# Each configuration's sign-off, by name (make signoff-naptune)
+SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
+.PHONY: $(SIGNOFF_RUNS)
+$(SIGNOFF_RUNS): signoff-%: all
+	signoff run signoff/$*.toml
+
+# The tests, the rule checks and both sign-offs side by side, because the
+# drawn core's sign-off and the tests run mostly on one core each. Every one
+# runs to its end, and any failure fails the target.
+test:
+	status=0; $(MAKE) -k -j4 --output-sync=target unit rules $(SIGNOFF_RUNS) || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:

@@ -642,3 +642,38 @@ reader refuses nan and inf.
 its decks in the one run folder, while the plot script looked for the AC and
 transient files in folders of their own, so the first `make datasheet` stopped
 after 18 minutes of simulation. The paths now match `whole.tcl`.
+
+## CI time
+
+**The calibration transient took 12 to 29 minutes a corner.** A clean clone
+of the margins' landing ran 57 minutes on this machine and more than two
+hours on another one, where `whole` at ff_cold and one model sample passed
+their 30-minute time-outs. The extracted core has 215 single-finger
+transistors (50 for M1, 40 for M2 and 120 for the bank's switches), and each
+is its own PSP instance, so almost all of each time step went into
+evaluating devices. A step twice as long (T/20) gained only 18 % in a 500 ns
+design run of `whole_tran.sp` at typical, because the step is also held by
+the truncation error (ngspice lowers trtol to 1 when a deck holds XSPICE
+devices), and the KLU solver gained nothing. The transient benches
+(`whole_tran.sp` and `settle`) now join the extracted core's parallel
+fingers before the run: fingers on the same four nets with the same width
+and length become one instance with m set to their count and the mean of
+their junction areas and perimeters (`match::joined_fingers`), which leaves
+15 instances in the core. With `signoff sim` at typical, `whole` went from
+13.0 to 4.9 minutes and `settle` from about 8 to 4.0 minutes, with the same
+figures to the last printed digit (settle residues +0.1761, -1.169, -2.4337
+and +0.7889 mV both ways, cal_swing_mv 340.27 against 340.23). At ff_cold
+`whole` took 5.2 minutes. The AC decks keep every finger, so the small-signal
+figures are still those of the extracted fingers as drawn.
+
+**Fingers joined with ng were another circuit.** The first join made one
+device of ng fingers with the summed areas. The kit's model then splits the
+drain and source perimeters its own way, and in a design run of four 5 um
+fingers against one 20 um device of four fingers the drain carried 12.7 fF
+against 9.7 fF. In the core's AC sweep at typical the calibration tone at the
+tank rose from 345 to 382 mV at code 7, and `settle` read 4.45 mV for the
+8-to-3 step instead of 2.43 mV. With m and the mean areas the same design run
+gives 12.7 fF both ways and the AC sweep agrees to six digits, so the join uses
+m. The kit's device declares m itself and passes it to the model as its
+multiplier, so ngspice does not drop it the way it can on a project
+subcircuit.
