@@ -670,10 +670,10 @@ figures are still those of the extracted fingers as drawn.
 device of ng fingers with the summed areas. The kit's model then splits the
 drain and source perimeters its own way, and in a design run of four 5 um
 fingers against one 20 um device of four fingers the drain carried 12.7 fF
-against 9.7 fF. In the core's AC sweep of the model bench at typical, the tank's
-response to the calibration input at code 7 rose from 0.345 to 0.382 V per volt, and `settle` read 4.45 mV for the
-8-to-3 step instead of 2.43 mV. With m and the mean areas the same design run
-gives 12.7 fF both ways and the AC sweep agrees to six digits, so the join uses
-m. The kit's device declares m itself and passes it to the model as its
-multiplier, so ngspice does not drop it the way it can on a project
-subcircuit.
+against 9.7 fF. In the core's AC sweep of the model bench at typical, the
+tank's response to the calibration input at code 7 rose from 0.345 to 0.382 V
+per volt, and `settle` read 4.45 mV for the 8-to-3 step instead of 2.43 mV.
+With m and the mean areas the same design run gives 12.7 fF both ways and the
+AC sweep agrees to six digits, so the join uses m. The kit's device declares m
+itself and passes it to the model as its multiplier, so ngspice does not drop
+it the way it can on a project subcircuit.
