@@ -297,3 +297,554 @@ proc model::worst {runs} {
     }
     return [dict create cal_loss_db $loss cal_us $time peak_low_ghz $low peak_high_ghz $high]
 }
+
+# The chain deck's wrdata file: time, det, hold A and hold B on an even grid,
+# as {step times dets as bs}
+proc model::chain_read {text} {
+    set rows [model::columns $text 4]
+    if {[llength $rows] < 100} {
+        error "the chain file has only [llength $rows] rows"
+    }
+    set step [expr {[lindex $rows 1 0] - [lindex $rows 0 0]}]
+    if {$step <= 0.0} {
+        error "the chain file's time does not rise"
+    }
+    set columns {{} {} {} {}}
+    set index 0
+    foreach row $rows {
+        if {abs([lindex $row 0] - $index * $step) > 0.01 * $step} {
+            error "the chain file's time is off its grid at row $index"
+        }
+        for {set column 0} {$column < 4} {incr column} {
+            lset columns $column end+1 [lindex $row $column]
+        }
+        incr index
+    }
+    return [list $step {*}$columns]
+}
+
+# Averages over whole carrier periods of one column from start to end, as
+# {times averages} with each time at the middle of its period
+proc model::period_averages {step values start end period} {
+    set points [expr {int(round($period / $step))}]
+    if {$points < 4 || abs($points * $step - $period) > 0.01 * $step} {
+        error "the grid does not hold a whole number of points in a carrier period"
+    }
+    set first [expr {int(round($start / $step))}]
+    set last [expr {int(round($end / $step))}]
+    if {$first < 0 || $last >= [llength $values] || $last - $first < $points} {
+        error "the window from $start to $end s is not inside the run"
+    }
+    set times {}
+    set averages {}
+    for {set index $first} {$index + $points <= $last} {incr index $points} {
+        set sum 0.0
+        foreach value [lrange $values $index [expr {$index + $points - 1}]] {
+            set sum [expr {$sum + $value}]
+        }
+        lappend times [expr {($index + $points / 2.0) * $step}]
+        lappend averages [expr {$sum / $points}]
+    }
+    return [list $times $averages]
+}
+
+# A hold at the end of its track: the average over the last carrier period
+# before the instant, and the value it keeps once its switch is open
+proc model::held_level {step values instant period {after 2e-9}} {
+    lassign [model::period_averages $step $values [expr {$instant - $period}] $instant $period] - averages
+    set index [expr {int(round(($instant + $after) / $step))}]
+    if {$index >= [llength $values]} {
+        error "the run ends before the held value at [expr {$instant * 1e9}] ns"
+    }
+    return [list [lindex $averages end] [lindex $values $index]]
+}
+
+# Start and final level of the best v = level + size exp(-t / tau) through
+# one window, as {level size}
+proc model::pole_window {times values tau} {
+    lassign {0.0 0.0 0.0 0.0 0.0} n se see sv sev
+    foreach time $times value $values {
+        set e [expr {exp(-$time / $tau)}]
+        set n [expr {$n + 1.0}]
+        set se [expr {$se + $e}]
+        set see [expr {$see + $e * $e}]
+        set sv [expr {$sv + $value}]
+        set sev [expr {$sev + $e * $value}]
+    }
+    set determinant [expr {$n * $see - $se * $se}]
+    if {$determinant <= 1e-12 * $n * $see} {
+        return [list [expr {$sv / $n}] 0.0]
+    }
+    set size [expr {($n * $sev - $se * $sv) / $determinant}]
+    return [list [expr {($sv - $size * $se) / $n}] $size]
+}
+
+# Squared error of that fit summed over the windows
+proc model::pole_error {windows tau} {
+    set total 0.0
+    foreach window $windows {
+        lassign $window times values
+        lassign [model::pole_window $times $values $tau] level size
+        foreach time $times value $values {
+            set total [expr {$total + ($value - $level - $size * exp(-$time / $tau)) ** 2}]
+        }
+    }
+    return $total
+}
+
+# The final level of each window at one time constant
+proc model::pole_levels {windows tau} {
+    set levels {}
+    foreach window $windows {
+        lassign $window times values
+        lappend levels [lindex [model::pole_window $times $values $tau] 0]
+    }
+    return $levels
+}
+
+# One pole shared by every window, each window with its own start and final
+# level. Windows are {times values}, times from the start of the track. A
+# scan on a log grid from 0.1 ns to 1 us finds the valley and golden
+# sections refine it. Returns {tau rms}.
+proc model::pole_fit {windows} {
+    if {[llength $windows] == 0} {
+        error "the pole fit has no window"
+    }
+    set count 0
+    foreach window $windows {
+        lassign $window times values
+        if {[llength $times] < 4 || [llength $times] != [llength $values]} {
+            error "a window of the pole fit has fewer than four points"
+        }
+        foreach time $times value $values {
+            if {![string is double -strict $time] || ![string is double -strict $value]} {
+                error "the pole fit's window holds '$time $value'"
+            }
+        }
+        incr count [llength $times]
+    }
+    set low [expr {log(1e-10)}]
+    set high [expr {log(1e-6)}]
+    set steps 80
+    set best 0
+    set best_error ""
+    for {set index 0} {$index <= $steps} {incr index} {
+        set error [model::pole_error $windows [expr {exp($low + ($high - $low) * $index / $steps)}]]
+        if {$best_error eq "" || $error < $best_error} {
+            set best $index
+            set best_error $error
+        }
+    }
+    if {$best == 0 || $best == $steps} {
+        error "the pole fit found no time constant between 0.1 ns and 1 us"
+    }
+    set a [expr {$low + ($high - $low) * ($best - 1) / $steps}]
+    set b [expr {$low + ($high - $low) * ($best + 1) / $steps}]
+    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    for {set pass 0} {$pass < 40} {incr pass} {
+        set c [expr {$b - $ratio * ($b - $a)}]
+        set d [expr {$a + $ratio * ($b - $a)}]
+        if {[model::pole_error $windows [expr {exp($c)}]] < [model::pole_error $windows [expr {exp($d)}]]} {
+            set b $d
+        } else {
+            set a $c
+        }
+    }
+    set tau [expr {exp(($a + $b) / 2.0)}]
+    set largest 0.0
+    foreach window $windows {
+        lassign $window times values
+        set largest [expr {max($largest, abs([lindex [model::pole_window $times $values $tau] 1]))}]
+    }
+    if {$largest < 1e-5} {
+        error "the pole fit's windows show no step"
+    }
+    return [list $tau [expr {sqrt([model::pole_error $windows $tau] / $count)}]]
+}
+
+# The hold chain's pole moves with the level it passes, because the
+# sampler's switch has least overdrive near mid-rail, so tau is
+# tau_ref + slope (v - 0.6 V) at the hold's level v. One track toward level,
+# as the model steps it, and its squared error. The track starts from the
+# window's first average, or from an empty hold at the window's time zero.
+proc model::chain_error {times values level tau_ref slope scale {empty 0}} {
+    if {$empty} {
+        set held 0.0
+        set previous 0.0
+        set first 0
+    } else {
+        set held [lindex $values 0]
+        set previous [lindex $times 0]
+        set first 1
+    }
+    set total 0.0
+    foreach time [lrange $times $first end] value [lrange $values $first end] {
+        set tau [expr {max(1e-9, $scale * ($tau_ref + $slope * ($held - 0.6)))}]
+        set held [expr {$level + ($held - $level) * exp(-($time - $previous) / $tau)}]
+        set total [expr {$total + ($held - $value) ** 2}]
+        set previous $time
+    }
+    return $total
+}
+
+# Golden sections of a one-dimensional function between a and b
+proc model::golden {function a b passes} {
+    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    set c [expr {$b - $ratio * ($b - $a)}]
+    set d [expr {$a + $ratio * ($b - $a)}]
+    set fc [{*}$function $c]
+    set fd [{*}$function $d]
+    for {set pass 0} {$pass < $passes} {incr pass} {
+        if {$fc < $fd} {
+            set b $d
+            set d $c
+            set fd $fc
+            set c [expr {$b - $ratio * ($b - $a)}]
+            set fc [{*}$function $c]
+        } else {
+            set a $c
+            set c $d
+            set fc $fd
+            set d [expr {$a + $ratio * ($b - $a)}]
+            set fd [{*}$function $d]
+        }
+    }
+    return [expr {($a + $b) / 2.0}]
+}
+
+# Each window's final level for the chain, and the summed squared error
+proc model::chain_levels {windows tau_ref slope scale {empty 0}} {
+    set levels {}
+    set total 0.0
+    foreach window $windows {
+        lassign $window times values
+        set start [lindex $values 0]
+        set end [lindex $values end]
+        set spread [expr {max(5e-3, 0.5 * abs($end - $start))}]
+        set level [model::golden [list model::chain_error_at $times $values {} $tau_ref $slope $scale $empty] \
+            [expr {$end - $spread}] [expr {$end + $spread}] 30]
+        lappend levels $level
+        set total [expr {$total + [model::chain_error $times $values $level $tau_ref $slope $scale $empty]}]
+    }
+    return [list $levels $total]
+}
+
+# chain_error with the level last, for golden
+proc model::chain_error_at {times values - tau_ref slope scale empty level} {
+    return [model::chain_error $times $values $level $tau_ref $slope $scale $empty]
+}
+
+# Fit of tau_ref and slope to the one-hold windows by Nelder and Mead's
+# simplex, from the one-pole fit. The both-hold windows start with the holds
+# empty, from 0 V, where the switch passes far more than at the levels of the
+# single tracks, so the line would not hold there. They get a fixed pole of
+# their own, fitted from empty holds as the model starts them, on their
+# second half, whose level carries into the search.
+# Returns {tau_ref slope pair_tau rms pair_rms levels}.
+proc model::chain_fit {single_windows pair_windows} {
+    lassign [model::pole_fit $single_windows] tau
+    set count 0
+    foreach window $single_windows {
+        incr count [expr {[llength [lindex $window 0]] - 1}]
+    }
+    set cost {{point} {
+        lassign $point tau_ref slope
+        if {$tau_ref <= 0.0} {
+            return 1e300
+        }
+        return [lindex [model::chain_levels $::model::fit_windows $tau_ref $slope 1.0] 1]
+    }}
+    set ::model::fit_windows $single_windows
+    set simplex [list [list $tau 0.0] [list [expr {1.2 * $tau}] 0.0] [list $tau [expr {-30.0 * $tau}]]]
+    set costs {}
+    foreach point $simplex {
+        lappend costs [apply $cost $point]
+    }
+    for {set pass 0} {$pass < 60} {incr pass} {
+        set order [lsort -real -indices $costs]
+        set simplex [list [lindex $simplex [lindex $order 0]] [lindex $simplex [lindex $order 1]] [lindex $simplex [lindex $order 2]]]
+        set costs [list [lindex $costs [lindex $order 0]] [lindex $costs [lindex $order 1]] [lindex $costs [lindex $order 2]]]
+        lassign $simplex best good worst
+        set centre [list [expr {([lindex $best 0] + [lindex $good 0]) / 2.0}] [expr {([lindex $best 1] + [lindex $good 1]) / 2.0}]]
+        set mirror [list [expr {2.0 * [lindex $centre 0] - [lindex $worst 0]}] [expr {2.0 * [lindex $centre 1] - [lindex $worst 1]}]]
+        set mirror_cost [apply $cost $mirror]
+        if {$mirror_cost < [lindex $costs 0]} {
+            set far [list [expr {3.0 * [lindex $centre 0] - 2.0 * [lindex $worst 0]}] [expr {3.0 * [lindex $centre 1] - 2.0 * [lindex $worst 1]}]]
+            set far_cost [apply $cost $far]
+            if {$far_cost < $mirror_cost} {
+                lset simplex 2 $far
+                lset costs 2 $far_cost
+            } else {
+                lset simplex 2 $mirror
+                lset costs 2 $mirror_cost
+            }
+        } elseif {$mirror_cost < [lindex $costs 1]} {
+            lset simplex 2 $mirror
+            lset costs 2 $mirror_cost
+        } else {
+            set inner [list [expr {([lindex $centre 0] + [lindex $worst 0]) / 2.0}] [expr {([lindex $centre 1] + [lindex $worst 1]) / 2.0}]]
+            set inner_cost [apply $cost $inner]
+            if {$inner_cost < [lindex $costs 2]} {
+                lset simplex 2 $inner
+                lset costs 2 $inner_cost
+            } else {
+                foreach index {1 2} {
+                    set point [lindex $simplex $index]
+                    set point [list [expr {([lindex $best 0] + [lindex $point 0]) / 2.0}] [expr {([lindex $best 1] + [lindex $point 1]) / 2.0}]]
+                    lset simplex $index $point
+                    lset costs $index [apply $cost $point]
+                }
+            }
+        }
+    }
+    set best [lindex $simplex [lindex [lsort -real -indices $costs] 0]]
+    lassign $best tau_ref slope
+    lassign [model::chain_levels $single_windows $tau_ref $slope 1.0] levels total
+
+    set pair_count 0
+    foreach window $pair_windows {
+        incr pair_count [llength [lindex $window 0]]
+    }
+    set pair_tau [expr {exp([model::golden [list apply {{windows logarithm} {
+        lindex [model::chain_levels $windows [expr {exp($logarithm)}] 0.0 1.0 1] 1
+    }} $pair_windows] [expr {log(1e-9)}] [expr {log(300e-9)}] 40])}]
+    set pair_total [lindex [model::chain_levels $pair_windows $pair_tau 0.0 1.0 1] 1]
+    return [list $tau_ref $slope $pair_tau [expr {sqrt($total / $count)}] [expr {sqrt($pair_total / $pair_count)}] $levels]
+}
+
+# Codes of a search without offset or residue on the tone levels of the 16
+# codes, as peak_search runs it: four pairs {m m+1}
+proc model::search_path {levels} {
+    if {[llength $levels] != 16} {
+        error "the search path needs the tone of 16 codes"
+    }
+    set lo 0
+    set hi 15
+    set pairs {}
+    while {$lo < $hi} {
+        set middle [expr {($lo + $hi) / 2}]
+        lappend pairs [list $middle [expr {$middle + 1}]]
+        if {[lindex $levels [expr {$middle + 1}]] > [lindex $levels $middle]} {
+            set lo [expr {$middle + 1}]
+        } else {
+            set hi $middle
+        }
+    }
+    return $pairs
+}
+
+# Held-level transfer: the detector's staircase, moved onto the levels that
+# the holds settle to. held is a list of {input level} pairs from the track
+# windows. Between their inputs the staircase is moved by the held level's
+# distance from it, interpolated. Below them the distance falls in proportion
+# to the input, because without a tone det carries no ripple for the switch
+# to rectify and the hold settles on det itself. Above them it stays at the
+# last one. The held levels themselves join the points, and a stair within
+# 2 mV of input of one of them is left out.
+proc model::held_transfer {inputs levels held} {
+    if {[llength $held] == 0} {
+        error "the held transfer needs one or more settled holds"
+    }
+    set merged [dict create]
+    foreach pair [lsort -real -index 0 $held] {
+        lassign $pair input level
+        set key [format %.4f $input]
+        dict lappend merged $key $level
+    }
+    set anchors {}
+    foreach key [dict keys $merged] {
+        set values [dict get $merged $key]
+        set sum 0.0
+        foreach value $values {
+            set sum [expr {$sum + $value}]
+        }
+        set level [expr {$sum / [llength $values]}]
+        lappend anchors [list $key $level [expr {$level - [model::interpolate $inputs $levels $key]}]]
+    }
+    set points {}
+    foreach input $inputs level $levels {
+        set near 0
+        foreach anchor $anchors {
+            if {abs($input - [lindex $anchor 0]) < 2e-3} {
+                set near 1
+            }
+        }
+        if {!$near} {
+            lappend points [list $input [expr {$level + [model::anchor_shift $anchors $input]}]]
+        }
+    }
+    foreach anchor $anchors {
+        lappend points [lrange $anchor 0 1]
+    }
+    set points [lsort -real -index 0 $points]
+    set new_inputs {}
+    set new_levels {}
+    foreach point $points {
+        lappend new_inputs [expr {double([lindex $point 0])}]
+        lappend new_levels [lindex $point 1]
+    }
+    return [list $new_inputs $new_levels]
+}
+
+# Linear between points, along the end segments beyond them
+proc model::interpolate {inputs levels input} {
+    set count [llength $inputs]
+    if {$count < 2 || $count != [llength $levels]} {
+        error "interpolation needs two or more points"
+    }
+    set segment 0
+    while {$segment < $count - 2 && $input > [lindex $inputs [expr {$segment + 1}]]} {
+        incr segment
+    }
+    set x0 [lindex $inputs $segment]
+    set x1 [lindex $inputs [expr {$segment + 1}]]
+    set y0 [lindex $levels $segment]
+    set y1 [lindex $levels [expr {$segment + 1}]]
+    return [expr {$y0 + ($input - $x0) * ($y1 - $y0) / ($x1 - $x0)}]
+}
+
+proc model::anchor_shift {anchors input} {
+    lassign [lindex $anchors 0] first - first_shift
+    if {$input <= $first} {
+        return [expr {$first > 0.0 ? $first_shift * max($input, 0.0) / $first : $first_shift}]
+    }
+    if {[llength $anchors] == 1} {
+        return $first_shift
+    }
+    if {$input >= [lindex $anchors end 0]} {
+        return [lindex $anchors end 2]
+    }
+    set inputs {}
+    set shifts {}
+    foreach anchor $anchors {
+        lappend inputs [lindex $anchor 0]
+        lappend shifts [lindex $anchor 2]
+    }
+    return [model::interpolate $inputs $shifts $input]
+}
+
+# Lines 'stair INPUT START END LATE' of the chain deck, inputs rising, as
+# {input start end} in volts and seconds
+proc model::stairs {log count} {
+    set stairs {}
+    foreach line [split $log \n] {
+        if {[regexp {^stair\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> input start end late]} {
+            foreach value [list $input $start $end $late] {
+                if {![string is double -strict $value]} {
+                    error "garbled stair line: '$line'"
+                }
+            }
+            if {[llength $stairs] > 0 && $input <= [lindex $stairs end 0]} {
+                error "stair inputs do not rise at '$line'"
+            }
+            if {$end <= $start} {
+                error "a stair ends before it starts: '$line'"
+            }
+            lappend stairs [list $input $start $end]
+        }
+    }
+    if {[llength $stairs] != $count} {
+        error "the chain deck has [llength $stairs] stairs, not $count"
+    }
+    return $stairs
+}
+
+# The chain check's 'held A 13 0.61' lines, as a dict by hold and cycle
+proc model::held_lines {text} {
+    set held [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^held\s+([AB])\s+(\d+)\s+(\S+)\s*$} $line -> hold cycle value]} {
+            if {![string is double -strict $value]} {
+                error "garbled held line: '$line'"
+            }
+            dict set held "$hold $cycle" $value
+        }
+    }
+    return $held
+}
+
+# The chain check with the logic's timing, in one Icarus image
+proc model::build_chain {root image} {
+    if {[catch {exec iverilog -g2012 -s naptune_chain -o $image \
+            [file join $root model naptune_chain.sv] [file join $root model naptune_model.sv] 2>@1} message]} {
+        error "iverilog failed on the chain check: $message"
+    }
+}
+
+# Window of one column from a track's start plus a lead to its end, with
+# times from the track's start, in averages over a number of whole periods
+proc model::track_window {step values begin end period {lead 2e-9} {periods 1}} {
+    lassign [model::period_averages $step $values [expr {$begin + $lead}] $end [expr {$periods * $period}]] times averages
+    set relative {}
+    foreach time $times {
+        lappend relative [expr {$time - $begin}]
+    }
+    return [list $relative $averages]
+}
+
+# Everything the model takes from the chain deck: its log, its wrdata file,
+# the nine tone levels it ran, the start of the search part and the stair
+# count. The stairs give det's transfer, each stair's end fitted with one
+# pole. Both holds track the first code from cycle 2 to 10, and one at a time
+# after each later code change, which give the chain's pole with one hold
+# and the pole with both on det. The stairs are fitted from 2 ns into each,
+# once det has shared its charge with the hold and the envelope has moved.
+# The single tracks are fitted from 10 ns on, on averages over two periods,
+# because the hold's own fit starts from its first average and det's lag of
+# a few nanoseconds would read as a slower hold. The both-hold tracks are
+# fitted over the second half of the settling wait. The deck's holds at the eight hold instants (A at the end of
+# each step's first track, B at its second) and the A-B difference of what
+# each keeps beyond its average come last.
+proc model::chain_analysis {log holds amplitudes start period stairs} {
+    set cycle 20e-9
+    if {[llength $amplitudes] != 9} {
+        error "the chain deck runs nine tone levels, not [llength $amplitudes]"
+    }
+    lassign [model::chain_read $holds] step - det hold_a hold_b
+
+    set stair_inputs {}
+    set stair_windows {}
+    foreach stair [model::stairs $log $stairs] {
+        lassign $stair input begin end
+        lappend stair_inputs $input
+        lappend stair_windows [model::track_window $step $det $begin $end $period]
+    }
+    lassign [model::pole_fit $stair_windows] stair_tau stair_rms
+    set stair_levels [model::pole_levels $stair_windows $stair_tau]
+
+    set pair_windows {}
+    foreach values [list $hold_a $hold_b] {
+        lappend pair_windows [model::track_window $step $values [expr {$start + 2 * $cycle}] \
+            [expr {$start + 10 * $cycle}] $period 80e-9 2]
+    }
+    set single_windows {}
+    set single_inputs {}
+    foreach {hold on off index} {a 10 13 1 b 13 16 2 a 20 23 3 b 23 26 4 a 30 33 5 b 33 36 6 a 40 43 7 b 43 46 8} {
+        lappend single_windows [model::track_window $step [set hold_$hold] [expr {$start + $on * $cycle}] \
+            [expr {$start + $off * $cycle}] $period 10e-9 2]
+        lappend single_inputs [lindex $amplitudes $index]
+    }
+    lassign [model::chain_fit $single_windows $pair_windows] chain_tau chain_slope chain_tau_pair \
+        chain_rms chain_pair_rms single_levels
+    set held {}
+    foreach input $single_inputs level $single_levels {
+        lappend held [list $input $level]
+    }
+    lassign [model::held_transfer $stair_inputs $stair_levels $held] detector_inputs detector_levels
+
+    set deck_levels [dict create]
+    set ripple_ab 0.0
+    foreach a_cycle {13 23 33 43} b_cycle {16 26 36 46} {
+        lassign [model::held_level $step $hold_a [expr {$start + $a_cycle * $cycle}] $period] average_a kept_a
+        lassign [model::held_level $step $hold_b [expr {$start + $b_cycle * $cycle}] $period] average_b kept_b
+        dict set deck_levels "A $a_cycle" $average_a
+        dict set deck_levels "B $b_cycle" $average_b
+        set ripple_ab [expr {max($ripple_ab, abs(($kept_a - $average_a) - ($kept_b - $average_b)))}]
+    }
+
+    return [dict create chain_tau $chain_tau chain_slope $chain_slope chain_tau_pair $chain_tau_pair \
+        chain_rms $chain_rms chain_pair_rms $chain_pair_rms stair_tau $stair_tau stair_rms $stair_rms \
+        stair_inputs $stair_inputs stair_levels $stair_levels \
+        detector_inputs $detector_inputs detector_levels $detector_levels \
+        deck_levels $deck_levels ripple_ab $ripple_ab]
+}

@@ -2,9 +2,11 @@
 // tank (L with its series loss, C_par + code x C_unit, and a loss conductance)
 // and the input stage's transconductance from the pin give the gain at any
 // code and frequency. During calibration the tone's drain current sets the
-// level at out, the detector follows its measured transfer with a first-order
-// settling time, the holds keep what they tracked with the residue of the
-// code change before it, and the comparator judges the held difference
+// level at out, and each hold follows the level that the measured transfer
+// gives through one pole, the detector's output resistance and the sampler's
+// switch into the hold capacitor, whose time constant follows the level the
+// switch passes. A hold thus carries the part of each step that its track
+// leaves. The comparator judges the held difference
 // against the sample's offset in each input order.
 // Parameters come from block simulations at one corner, in a file of
 // 'name value' lines named by +model_params=FILE.
@@ -24,7 +26,7 @@ module naptune_model (
     localparam real PI = 3.141592653589793;
     localparam real TONE_HZ = 2.44e9;
     localparam real STEP_NS = 0.25;
-    localparam int  DETECTOR_POINTS = 9;
+    localparam int  DETECTOR_POINTS = 32;
     localparam real UNSET = -1.0e300;
 
     // Tank
@@ -49,23 +51,21 @@ module naptune_model (
     // Calibration tone: peak drain current into the tank
     real tone_current;      // A
 
-    // Detector transfer at 2.44 GHz: level against peak input, and settling
+    // Held level at 2.44 GHz against peak input at out, settled
     real detector_input[DETECTOR_POINTS];   // V peak at out
     real detector_level[DETECTOR_POINTS];   // V
-    real detector_tau_ns;
+    int  detector_points;
+
+    // Hold chain: the pole with one hold tracking at a held level of 0.6 V and
+    // its change with the level, and the pole with both holds on det
+    real chain_tau_ns;
+    real chain_slope_ns;    // ns per V
+    real chain_tau_pair_ns;
 
     // Sampler and comparator, referred to the A-B difference at det
     real hold_share;        // of the held difference, kept at the swap
     real sampler_shift;     // V
     real comparator_offset; // V
-
-    // Held level less its settled value at the hold instant, by the code
-    // change before the track: the first pair from the settling code, then a
-    // jump to the next step's lower code and a one-code step up
-    real residue_first_a;   // V
-    real residue_first_b;   // V
-    real residue_jump;      // V
-    real residue_step;      // V
 
     real noise_figure_db;   // at 2.44 GHz, from .noise
 
@@ -106,14 +106,12 @@ module naptune_model (
         feedback_real = UNSET;
         feedback_imag = UNSET;
         tone_current = UNSET;
-        detector_tau_ns = UNSET;
+        chain_tau_ns = UNSET;
+        chain_slope_ns = UNSET;
+        chain_tau_pair_ns = UNSET;
         hold_share = UNSET;
         sampler_shift = UNSET;
         comparator_offset = UNSET;
-        residue_first_a = UNSET;
-        residue_first_b = UNSET;
-        residue_jump = UNSET;
-        residue_step = UNSET;
         noise_figure_db = UNSET;
 
         count = 0;
@@ -155,22 +153,18 @@ module naptune_model (
                     feedback_imag = value;
                 else if (name == "tone_current")
                     tone_current = value;
-                else if (name == "detector_tau_ns")
-                    detector_tau_ns = value;
+                else if (name == "chain_tau_ns")
+                    chain_tau_ns = value;
+                else if (name == "chain_slope_ns")
+                    chain_slope_ns = value;
+                else if (name == "chain_tau_pair_ns")
+                    chain_tau_pair_ns = value;
                 else if (name == "hold_share")
                     hold_share = value;
                 else if (name == "sampler_shift")
                     sampler_shift = value;
                 else if (name == "comparator_offset")
                     comparator_offset = value;
-                else if (name == "residue_first_a")
-                    residue_first_a = value;
-                else if (name == "residue_first_b")
-                    residue_first_b = value;
-                else if (name == "residue_jump")
-                    residue_jump = value;
-                else if (name == "residue_step")
-                    residue_step = value;
                 else if (name == "noise_figure_db")
                     noise_figure_db = value;
                 else if (name == "detector_input") begin
@@ -197,19 +191,21 @@ module naptune_model (
                 || g_loss == UNSET || g_loss_unit == UNSET || gm_peak == UNSET
                 || f_input == UNSET || q_input == UNSET
                 || feedback_real == UNSET || feedback_imag == UNSET || tone_current == UNSET
-                || detector_tau_ns == UNSET || hold_share == UNSET || sampler_shift == UNSET
-                || comparator_offset == UNSET || noise_figure_db == UNSET
-                || residue_first_a == UNSET || residue_first_b == UNSET
-                || residue_jump == UNSET || residue_step == UNSET)
+                || chain_tau_ns == UNSET || chain_slope_ns == UNSET || chain_tau_pair_ns == UNSET
+                || hold_share == UNSET
+                || sampler_shift == UNSET || comparator_offset == UNSET || noise_figure_db == UNSET)
             $fatal(1, "naptune_model: %s lacks a parameter", file_name);
-        if (count != 23 + 2 * DETECTOR_POINTS || input_count != DETECTOR_POINTS
-                || level_count != DETECTOR_POINTS)
+        if (input_count < 4 || level_count != input_count)
+            $fatal(1, "naptune_model: %s holds %0d detector inputs and %0d levels", file_name,
+                input_count, level_count);
+        detector_points = input_count;
+        if (count != 21 + 2 * detector_points)
             $fatal(1, "naptune_model: %s holds %0d values, not every parameter once", file_name, count);
-        for (int index = 1; index < DETECTOR_POINTS; index++)
+        for (int index = 1; index < detector_points; index++)
             if (detector_input[index] <= detector_input[index - 1])
                 $fatal(1, "naptune_model: detector inputs must rise");
-        if (l_tank <= 0.0 || gm_peak <= 0.0 || f_input <= 0.0 || detector_tau_ns <= 0.0
-                || hold_share <= 0.0)
+        if (l_tank <= 0.0 || gm_peak <= 0.0 || f_input <= 0.0 || chain_tau_ns <= 0.0
+                || chain_tau_pair_ns <= 0.0 || hold_share <= 0.0)
             $fatal(1, "naptune_model: a parameter that must be positive is not");
 
         // the spread of this run, and an offset that replaces the sample's
@@ -301,7 +297,7 @@ module naptune_model (
         int segment;
 
         segment = 0;
-        while (segment < DETECTOR_POINTS - 2 && amplitude > detector_input[segment + 1])
+        while (segment < detector_points - 2 && amplitude > detector_input[segment + 1])
             segment++;
         return detector_level[segment] + (amplitude - detector_input[segment])
             * (detector_level[segment + 1] - detector_level[segment])
@@ -314,41 +310,45 @@ module naptune_model (
     real hold_a;
     real hold_b;
     real comparator_input;
-    int  pairs;
 
+    // A tone level that replaces the tank's, set by the chain check; negative
+    // leaves the tank in charge
+    real forced_amplitude;
+
+    // The holds start empty, as after power-up
     initial begin
+        forced_amplitude = -1.0;
         load_parameters();
-        detector = detector_transfer(0.0);
-        hold_a = detector;
-        hold_b = detector;
-        pairs = 0;
+        hold_a = 0.0;
+        hold_b = 0.0;
         decide = 1'b0;
     end
 
+    // The hold's pole at its own level. The switch has least overdrive near
+    // mid-rail, so the pole slows there; it is held above 1 ns where the
+    // fitted line would run out.
+    function automatic real chain_step(input real level);
+        real tau;
+
+        tau = chain_tau_ns + chain_slope_ns * (level - 0.6);
+        return 1.0 - $exp(-STEP_NS / (tau > 1.0 ? tau : 1.0));
+    endfunction
+
+    // det itself settles within a few nanoseconds, so the one pole is the hold's
     always #(STEP_NS) begin
-        tone_amplitude = tone_on ? tone_current * tank_response(real'(code), TONE_HZ) : 0.0;
-        detector = detector + (detector_transfer(tone_amplitude) - detector)
-            * (1.0 - $exp(-STEP_NS / detector_tau_ns));
-        if (track_a)
-            hold_a = detector;
-        if (track_b)
-            hold_b = detector;
+        if (forced_amplitude >= 0.0)
+            tone_amplitude = forced_amplitude;
+        else
+            tone_amplitude = tone_on ? tone_current * tank_response(real'(code), TONE_HZ) : 0.0;
+        detector = detector_transfer(tone_amplitude);
+        if (track_a && track_b) begin
+            hold_a = hold_a + (detector - hold_a) * (1.0 - $exp(-STEP_NS / chain_tau_pair_ns));
+            hold_b = hold_b + (detector - hold_b) * (1.0 - $exp(-STEP_NS / chain_tau_pair_ns));
+        end else if (track_a)
+            hold_a = hold_a + (detector - hold_a) * chain_step(hold_a);
+        else if (track_b)
+            hold_b = hold_b + (detector - hold_b) * chain_step(hold_b);
     end
-
-    // Each hold keeps the detector's residue of the code change before its track
-    always @(posedge tone_on)
-        pairs = 0;
-
-    always @(negedge track_a)
-        hold_a = hold_a + (pairs == 0 ? residue_first_a : residue_jump);
-
-    // B also follows the first code with A through the settling wait, and that
-    // hold is tracked again before it is compared
-    always @(negedge track_b)
-        if (!track_a) begin
-            hold_b = hold_b + (pairs == 0 ? residue_first_b : residue_step);
-            pairs = pairs + 1;
-        end
 
     // After the swap the comparator sees the reversed difference, less the
     // share lost to the swap's own nodes. Both thresholds were measured at det,

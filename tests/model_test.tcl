@@ -109,6 +109,101 @@ check::fails "calibration garbled" {model::calibrations "calibration code x loss
 check::fails "calibration lacks a figure" {model::worst [model::calibrations "calibration code 3 loss_db 0.1\n"]}
 check::fails "no reachable calibration" {model::worst [model::calibrations "calibration loss_db 0 cal_us 1 peak_ghz 2.6 reachable 0\n"]}
 
+# One pole through windows of known time constant, each with its own start
+# and end, sampled once a period
+proc exponential_window {tau level start length} {
+    set times {}
+    set values {}
+    for {set time 2e-9} {$time < $length} {set time [expr {$time + 0.41e-9}]} {
+        lappend times $time
+        lappend values [expr {$level + ($start - $level) * exp(-$time / $tau)}]
+    }
+    return [list $times $values]
+}
+set windows [list [exponential_window 17e-9 0.75 0.60 60e-9] [exponential_window 17e-9 0.58 0.72 60e-9] \
+    [exponential_window 17e-9 0.60 0.6005 60e-9]]
+lassign [model::pole_fit $windows] tau rms
+check::near "pole fit, 17 ns" $tau 17e-9 0.05e-9
+check::near "pole fit, no residual" $rms 0.0 1e-6
+check::near "settled levels" [lindex [model::pole_levels $windows $tau] 1] 0.58 1e-5
+lassign [model::pole_fit [list [exponential_window 34e-9 0.75 0.60 60e-9]]] tau
+check::near "pole fit, 34 ns" $tau 34e-9 0.1e-9
+# The chain's pole at the held level, 30 ns at 0.6 V and 60 ns less per
+# volt above, stepped as the model does, and with both holds a fixed 45 ns
+# from empty
+proc chain_window {start level length scale} {
+    set times {}
+    set values {}
+    set held $start
+    for {set time 0.41e-9} {$time < $length} {set time [expr {$time + 0.41e-9}]} {
+        set held [expr {$level + ($held - $level) * exp(-0.41e-9 / ($scale * (30e-9 - 60e-9 * ($held - 0.6))))}]
+        if {$time >= 10e-9} {
+            lappend times $time
+            lappend values $held
+        }
+    }
+    return [list $times $values]
+}
+set singles [list [chain_window 0.66 0.70 60e-9 1.0] [chain_window 0.67 0.51 60e-9 1.0] \
+    [chain_window 0.68 0.56 60e-9 1.0] [chain_window 0.535 0.49 60e-9 1.0]]
+set times {}
+set values {}
+for {set time 80e-9} {$time < 160e-9} {set time [expr {$time + 0.82e-9}]} {
+    lappend times $time
+    lappend values [expr {0.66 * (1.0 - exp(-$time / 45e-9))}]
+}
+lassign [model::chain_fit $singles [list [list $times $values]]] tau slope pair rms - levels
+check::near "chain pole at 0.6 V" $tau 30e-9 0.3e-9
+check::near "chain pole's slope" $slope -60e-9 3e-9
+check::near "chain with both holds" $pair 45e-9 0.5e-9
+check::near "chain's settled level" [lindex $levels 1] 0.51 0.1e-3
+check::fails "pole fit, flat windows" {model::pole_fit [list [exponential_window 17e-9 0.6 0.6 60e-9]]}
+check::fails "pole fit, no window" {model::pole_fit {}}
+check::fails "pole fit, short window" {model::pole_fit {{{1e-9 2e-9} {0.1 0.2}}}}
+check::fails "pole fit, garbled value" {model::pole_fit {{{1e-9 2e-9 3e-9 4e-9} {0.1 0.2 x 0.3}}}}
+
+# period averages and held levels on a grid of 20 points a period
+set step [expr {1.0 / 2.44e9 / 20}]
+set text " time det hold_a hold_b\n"
+for {set index 0} {$index < 2000} {incr index} {
+    set time [expr {$index * $step}]
+    set ripple [expr {0.002 * sin(2 * $model::pi * 2.44e9 * $time)}]
+    set a [expr {$index < 1500 ? 0.6 + $ripple : 0.6 + 0.002 * sin(2 * $model::pi * 2.44e9 * 1500 * $step)}]
+    append text [format " %.9e %.6f %.6f %.6f\n" $time 0.5 $a [expr {0.7 - $ripple}]]
+}
+lassign [model::chain_read $text] grid - - as bs
+check::near "chain grid" $grid $step 1e-15
+lassign [model::held_level $grid $as [expr {1500 * $step}] [expr {1.0 / 2.44e9}]] average kept
+check::near "held average without ripple" $average 0.6 1e-5
+check::near "held value keeps its ripple" [expr {$kept - $average}] [expr {0.002 * sin(2 * $model::pi * 2.44e9 * 1500 * $step)}] 1e-5
+lassign [model::period_averages $grid $bs 0.0 [expr {400 * $step}] [expr {1.0 / 2.44e9}]] times averages
+check::equal "whole periods" [llength $averages] 20
+check::near "B's average" [lindex $averages 3] 0.7 1e-5
+check::fails "chain file with three columns" {model::chain_read [string map {" 0.500000" ""} $text]}
+check::fails "window past the run" {model::held_level $grid $as [expr {2100 * $step}] [expr {1.0 / 2.44e9}]}
+
+# stair lines of the chain deck
+set stairs [model::stairs "stair 0 0 8e-9 0.91\nnoise\nstair 0.02 8e-09 1.6e-08 0.90\n" 2]
+check::equal "stair spans" $stairs {{0 0 8e-9} {0.02 8e-09 1.6e-08}}
+check::fails "stairs short" {model::stairs "stair 0 0 8e-9 0.91\n" 2}
+check::fails "stairs garbled" {model::stairs "stair 0 0 8e-9 0.91\nstair 0.02 8e-9 x 0.9\n" 2}
+check::fails "stairs fall" {model::stairs "stair 0.02 0 8e-9 0.91\nstair 0 8e-9 1.6e-8 0.9\n" 2}
+
+# the search path on tone levels that peak at code 6 and at code 0
+check::equal "path to code 6" [model::search_path {1 2 3 4 5 6 7 6 5 4 3 2 1 0 0 0}] {{7 8} {3 4} {5 6} {6 7}}
+check::equal "path to code 0" [model::search_path {9 8 7 6 5 4 3 2 1 0 0 0 0 0 0 0}] {{7 8} {3 4} {1 2} {0 1}}
+check::fails "path on 15 codes" {model::search_path {1 2 3 4 5 6 7 6 5 4 3 2 1 0 0}}
+
+# the staircase moved onto the settled holds
+lassign [model::held_transfer {0 0.1 0.2 0.3} {0.9 0.8 0.6 0.3} {{0.15 0.72} {0.15 0.74} {0.25 0.5}}] inputs levels
+check::equal "held transfer inputs" $inputs {0.0 0.1 0.15 0.2 0.25 0.3}
+check::near "held point, two averaged" [lindex $levels 2] 0.73 1e-9
+check::near "stair between held points" [lindex $levels 3] 0.64 1e-9
+check::near "no tone, no shift" [lindex $levels 0] 0.9 1e-9
+check::near "stair below the held points" [lindex $levels 1] 0.82 1e-9
+check::near "stair above the held points" [lindex $levels 5] 0.35 1e-9
+check::fails "held transfer without holds" {model::held_transfer {0 0.1} {0.9 0.8} {}}
+
 # The model on a lossless inductor and a flat input stage: at the code that
 # resonates at 2.44 GHz the gain is gm / g, so 0.2 S over 10 mS is 26.02 dB.
 set cases [file join $check::root tests cases]
@@ -127,18 +222,54 @@ check::near "gain one code above" $above [expr {20 * log10(0.2 / hypot(0.01, 2 *
 set status [catch {exec vvp -N $image +model_params=[file join $cases model_ideal.txt] +peak_code=9 2>@1} output]
 check::equal "ideal calibration ran" $status 0
 check::equal "ideal calibration finds the peak" [regexp {code 9 best 9 } $output] 1
-# A residue is added to the hold it belongs to, with its sign. 0.2 V on the
-# hold of the better code turns the search away from the peak, and on the
-# other hold it only widens the difference.
-proc residue_run {name value peak} {
+# The model's holds through the chain deck's steps, on the transfer of
+# model_ideal.txt (0.88 V at 0.1 V of tone and 0.82 V at 0.2 V) with a 10 ns
+# pole for one hold and 20 ns for both. Each hold is read half a period before its track
+# ends, and the tone moves half a nanosecond after each code edge.
+set chain_image [file join $folder chain.vvp]
+set status [catch {model::build_chain $check::root $chain_image} message]
+check::equal "chain check compiles" $status 0
+proc chain_run {arguments} {
+    global chain_image cases
+    exec vvp -N $chain_image +model_params=[file join $cases model_ideal.txt] {*}$arguments 2>@1
+}
+set amplitudes {0.0 0.2 0.1 0.2 0.1 0.2 0.1 0.2 0.1}
+set arguments {+start_ns=5}
+foreach amplitude $amplitudes {
+    lappend arguments "+amp[expr {[llength $arguments] - 1}]=$amplitude"
+}
+set held [model::held_lines [chain_run $arguments]]
+set half [expr {0.5 / 2.44}]
+# both holds from empty toward 0.82 V, B for 8 cycles less the read's lead
+set b10 [expr {0.82 * (1.0 - exp(-(160.0 - $half) / 20.0))}]
+check::near "both holds track the first code" [dict get $held "B 10"] $b10 2e-4
+# A: 8 cycles with B, then 3 alone toward the same level
+set a_start [expr {0.82 * (1.0 - exp(-160.0 / 20.0))}]
+set a13 [expr {0.82 + ($a_start - 0.82) * exp(-(60.0 - $half) / 10.0)}]
+check::near "A goes on alone" [dict get $held "A 13"] $a13 2e-4
+# B from its level at 10 toward 0.88 V for 3 cycles, the tone 0.4 ns behind
+set b16 [expr {0.88 + ($a_start - 0.88) * exp(-(60.0 - 0.4 - $half) / 10.0)}]
+check::near "B after a step up" [dict get $held "B 16"] $b16 2e-4
+# A from its level at 13 back toward 0.82 V
+check::near "A after a step down" [dict get $held "A 23"] \
+    [expr {0.82 + ([dict get $held "A 13"] - 0.82) * exp(-(60.0 - 0.4 - $half) / 10.0)}] 2e-4
+check::equal "every hold read" [lsort [dict keys $held]] [lsort {{A 13} {A 23} {A 33} {A 43} {B 10} {B 16} {B 26} {B 36} {B 46}}]
+set status [catch {chain_run [lrange $arguments 0 end-1]} output]
+check::equal "a missing tone level stops the chain check" [regexp {FATAL} $output] 1
+check::fails "held line garbled" {model::held_lines "held A 13 0.7x\n"}
+
+# A chain of 120 ns leaves most of each step on its hold, so a later pair
+# starts from the levels of the one before and the search keeps a code
+# beside the peak. 3 ns is fast enough.
+proc chain_calibration {tau peak} {
     global cases folder image
     set channel [open [file join $cases model_ideal.txt]]
     set text [read $channel]
     close $channel
-    if {![regsub -line "^$name 0.0$" $text "$name $value" text]} {
-        error "model_ideal.txt has no line $name"
+    if {![regsub -line {^chain_tau_ns 10\.0$} $text "chain_tau_ns $tau" text]} {
+        error "model_ideal.txt has no chain_tau_ns line"
     }
-    set file [file join $folder residue_$name.txt]
+    set file [file join $folder chain_$tau.txt]
     set channel [open $file w]
     puts -nonewline $channel $text
     close $channel
@@ -150,14 +281,10 @@ proc chosen {output} {
     }
     return $code
 }
-check::equal "first B high, peak at 9" [expr {[chosen [residue_run residue_first_b 0.2 9]] < 8}] 1
-check::equal "first B low, peak at 9" [chosen [residue_run residue_first_b -0.2 9]] 9
-check::equal "first A high, peak at 6" [expr {[chosen [residue_run residue_first_a 0.2 6]] > 7}] 1
-check::equal "first A low, peak at 6" [chosen [residue_run residue_first_a -0.2 6]] 6
-check::equal "jump high, peak at 9" [expr {[chosen [residue_run residue_jump 0.2 9]] != 9}] 1
-# after the first pair every B reads worse, so the search keeps lowering hi
-check::equal "step high, peak at 9" [chosen [residue_run residue_step 0.2 9]] 8
-check::equal "step low, peak at 13" [expr {[chosen [residue_run residue_step -0.2 13]] != 13}] 1
+check::equal "fast chain, peak at 9" [chosen [chain_calibration 3.0 9]] 9
+check::equal "fast chain, peak at 4" [chosen [chain_calibration 3.0 4]] 4
+check::equal "slow chain misses the peak at 9" [chosen [chain_calibration 120.0 9]] 8
+check::equal "slow chain misses the peak at 2" [chosen [chain_calibration 120.0 2]] 1
 
 set status [catch {exec vvp -N $image +model_params=[file join $cases no_such_file.txt] +table 2>@1} output]
 check::equal "missing parameter file stops the model" [regexp {FATAL} $output] 1
