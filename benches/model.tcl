@@ -8,12 +8,13 @@ set root [pwd]
 set benches [file join $root benches]
 
 # Load inductor of the naptune top with its series loss for Q 10 at 2.44 GHz,
-# the tone frequency, and the detector transfer's point count
+# the tone frequency, and the staircase of the chain deck
 set tone_hz 2.44e9
+set period [expr {1.0 / $tone_hz}]
 set lspread [expr {[info exists env(SIGNOFF_LSPREAD)] ? $env(SIGNOFF_LSPREAD) : 1.0}]
 set load_inductance [expr {1.2e-9 * $lspread}]
 set load_resistance [expr {2.0 * $model::pi * $tone_hz * $load_inductance / 10.0}]
-set detector_points 9
+set stairs 16
 
 # The offset row holds 3 sigma within 5 mV at every corner, so 5 mV stands
 # for 3 sigma in the end-code cases.
@@ -37,14 +38,27 @@ proc deck_setup {deck} {
     return [whole::standalone $deck]
 }
 
+# Wall time of each sub-run, printed at the end
+set sub_runs {}
+proc timed {name script} {
+    global sub_runs
+    set start [clock milliseconds]
+    set result [uplevel 1 $script]
+    lappend sub_runs $name [expr {([clock milliseconds] - $start) / 1000.0}]
+    return $result
+}
+
 # Run a deck in a folder of its own under the run folder
-proc run_deck {name deck extra {replacements {}}} {
+proc run_deck {name deck extra {replacements {}} {edit {}}} {
     global folder
     set place [file join $folder $name]
     file mkdir $place
     whole::spiceinit $place
     set text [whole::compose $deck [concat [deck_setup $deck] $extra] $replacements]
-    return [list $place [whole::run $place $name $text]]
+    if {$edit ne {}} {
+        set text [{*}$edit $text]
+    }
+    return [list $place [timed $name {whole::run $place $name $text}]]
 }
 
 proc read_file {path} {
@@ -122,6 +136,7 @@ lassign [model::feedback $impedances $tone_transconductances] - feedback_real fe
 set frequencies {}
 set transconductances {}
 set tone_ratio 0.0
+set tone_levels {}
 for {set code 0} {$code < 16} {incr code} {
     set index 0
     foreach gain_row $gains($code) tank_row $tanks($code) {
@@ -140,6 +155,7 @@ for {set code 0} {$code < 16} {incr code} {
     if {![regexp -line "^tone $code (\\S+)$" $core_log -> tone] || ![string is double -strict $tone]} {
         error "no tone level for code $code"
     }
+    lappend tone_levels $tone
     lassign [lindex $impedances $code] zr zi
     set factor [model::feedback_factor $feedback_real $feedback_imag $zr $zi]
     set tone_ratio [expr {$tone_ratio + $tone / hypot($zr, $zi) * $factor / 16.0}]
@@ -152,28 +168,55 @@ if {![regexp {cal_amp=(\S+)} [read_file [file join $benches whole_tran.sp]] -> c
 }
 set tone_current [expr {$tone_ratio * $cal_amp}]
 
-# detector transfer and settling
-lassign [run_deck detector [file join $benches detector.sp] {}] - detector_log
-lassign [model::detector_transfer $detector_log $detector_points] detector_inputs detector_levels
-set settle_ns [dict get [model::printed $detector_log {settle_ns}] settle_ns]
-set detector_tau_ns [expr {$settle_ns / log(50.0)}]
-
 # sampler and comparator at this sample's seed
 lassign [run_deck offsets [file join $benches offsets.sp] {}] - offsets_log
-set printed [model::printed $offsets_log {offset_swap0_mv offset_swap1_mv hold_keep_pct}]
+set printed [model::printed $offsets_log {offset_swap0_mv offset_swap1_mv hold_keep_pct cin_ff}]
 lassign [model::offsets [dict get $printed offset_swap0_mv] [dict get $printed offset_swap1_mv]] comparator_offset sampler_shift
 set hold_share [expr {[dict get $printed hold_keep_pct] / 100.0}]
+set input_capacitance [dict get $printed cin_ff]
 
-# Held-level residues after each kind of code change the search makes, with
-# this sample's devices. A settles after the first code (0 to 7) and later
-# after a jump to the next step's lower code (8 to 3), B after a one-code
-# step (7 to 8, 3 to 4).
-lassign [run_deck settle [file join $benches settle.sp] {}] - settle_log
-set printed [model::printed $settle_log {residue_0to7_mv residue_7to8_mv residue_8to3_mv residue_3to4_mv}]
-set residue_first_a [expr {[dict get $printed residue_0to7_mv] / 1000.0}]
-set residue_first_b [expr {[dict get $printed residue_7to8_mv] / 1000.0}]
-set residue_jump [expr {[dict get $printed residue_8to3_mv] / 1000.0}]
-set residue_step [expr {[dict get $printed residue_3to4_mv] / 1000.0}]
+# Hold chain. The tone at the detector input is that of each code with the
+# whole circuit's tone, along the path that a search without offset takes
+# here, from the tank's impedance at the best code.
+set code_levels {}
+foreach tone $tone_levels {
+    lappend code_levels [expr {$tone * $cal_amp}]
+}
+set chain_amplitudes [list [lindex $code_levels 0]]
+foreach pair [model::search_path $code_levels] {
+    foreach code $pair {
+        lappend chain_amplitudes [lindex $code_levels $code]
+    }
+}
+lassign [lindex $impedances $best_code] zr zi
+set source_resistance [expr {hypot($zr, $zi)}]
+
+proc chain_levels {text} {
+    global chain_amplitudes source_resistance input_capacitance
+    set names {}
+    foreach amplitude $chain_amplitudes {
+        lappend names "amp[llength $names]=[format %.6f $amplitude]"
+    }
+    if {![regsub -line {^\.param amp0=.*$} $text ".param [join $names { }]" text]
+            || ![regsub -line {^\.param rsource=.*$} $text \
+            ".param rsource=[format %.3f $source_resistance] cin=[format %.3f $input_capacitance]f" text]} {
+        error "chain.sp has no amplitude or source line"
+    }
+    return $text
+}
+lassign [run_deck chain [file join $benches chain.sp] {} {} chain_levels] chain_place chain_log
+whole::results $chain_log {}
+
+# The search part of the deck starts at t0
+if {![regexp -line {^\.param t0=(\S+)n cycle=20n} [read_file [file join $benches chain.sp]] -> start_ns]} {
+    error "chain.sp has no t0 line"
+}
+set chain [model::chain_analysis $chain_log [read_file [file join $chain_place chain_holds]] \
+    $chain_amplitudes [expr {$start_ns * 1e-9}] $period $stairs]
+dict with chain {}
+set chain_tau_ns [expr {$chain_tau * 1e9}]
+set chain_slope_ns [expr {$chain_slope * 1e9}]
+set chain_tau_pair_ns [expr {$chain_tau_pair * 1e9}]
 
 # the whole circuit's code sweep and noise figure, at the core's best code
 set ac_deck [file join $benches whole_ac.sp]
@@ -184,7 +227,7 @@ if {![regsub -line {^\.param code=\d+} $text ".param code=$best_code" text]} {
 set place [file join $folder whole_ac]
 file mkdir $place
 whole::spiceinit $place
-set ac_log [whole::run $place whole_ac $text]
+set ac_log [timed whole_ac {whole::run $place whole_ac $text}]
 set sweep [whole::sweep $ac_log]
 set noise_figure_db [dict get [whole::results $ac_log {nf_db}] nf_db]
 
@@ -192,11 +235,11 @@ set noise_figure_db [dict get [whole::results $ac_log {nf_db}] nf_db]
 set parameters [file join $folder model_parameters.txt]
 set channel [open $parameters w]
 foreach name {l_tank r_tank c_par c_par_unit c_mim c_mim_unit g_loss g_loss_unit gm_peak f_input q_input
-        feedback_real feedback_imag tone_current detector_tau_ns hold_share sampler_shift comparator_offset
-        residue_first_a residue_first_b residue_jump residue_step noise_figure_db} \
+        feedback_real feedback_imag tone_current chain_tau_ns chain_slope_ns chain_tau_pair_ns hold_share
+        sampler_shift comparator_offset noise_figure_db} \
         value [list $load_inductance $load_resistance $c_par $c_par_unit $c_mim $c_mim_unit $g_loss $g_loss_unit \
-        $gm_peak $f_input $q_input $feedback_real $feedback_imag $tone_current $detector_tau_ns $hold_share $sampler_shift $comparator_offset \
-        $residue_first_a $residue_first_b $residue_jump $residue_step $noise_figure_db] {
+        $gm_peak $f_input $q_input $feedback_real $feedback_imag $tone_current $chain_tau_ns $chain_slope_ns $chain_tau_pair_ns \
+        $hold_share $sampler_shift $comparator_offset $noise_figure_db] {
     puts $channel [format "%s %.9e" $name $value]
 }
 foreach input $detector_inputs level $detector_levels {
@@ -205,9 +248,34 @@ foreach input $detector_inputs level $detector_levels {
 }
 close $channel
 
-# the model with the logic, in Icarus
+# the model with the logic, and the model's chain alone, in Icarus
 set image [file join $folder naptune_calibration.vvp]
-model::build $root $image
+set chain_image [file join $folder naptune_chain.vvp]
+timed icarus_build {
+    model::build $root $image
+    model::build_chain $root $chain_image
+}
+
+# the model's holds through the deck's steps
+set arguments [list +model_params=$parameters +start_ns=$start_ns]
+foreach amplitude $chain_amplitudes {
+    lappend arguments "+amp[expr {[llength $arguments] - 2}]=$amplitude"
+}
+if {[catch {timed chain_model {exec vvp -N $chain_image {*}$arguments 2>@1}} output]
+        || [regexp -line {^(FATAL|ERROR|VVP ERROR).*$} $output]} {
+    error "the chain check failed: $output"
+}
+set model_levels [model::held_lines $output]
+set hold_error 0.0
+foreach key [dict keys $deck_levels] {
+    if {![dict exists $model_levels $key]} {
+        error "the chain check printed no hold $key"
+    }
+    set distance [expr {[dict get $model_levels $key] - [dict get $deck_levels $key]}]
+    puts [format "hold %s model %.4f deck %.4f V, %+.3f mV" $key [dict get $model_levels $key] \
+        [dict get $deck_levels $key] [expr {$distance * 1e3}]]
+    set hold_error [expr {max($hold_error, abs($distance))}]
+}
 
 proc model_run {arguments} {
     global image parameters
@@ -221,7 +289,7 @@ proc model_run {arguments} {
 }
 
 # agreement with the whole circuit at every code
-set table [model_run {+table}]
+set table [timed table {model_run {+table}}]
 set gain_error 0.0
 for {set code 0} {$code < 16} {incr code} {
     if {![regexp -line "^model_gain $code (\\S+)$" $table -> model_gain] || ![string is double -strict $model_gain]} {
@@ -235,6 +303,7 @@ for {set code 0} {$code < 16} {incr code} {
 # Calibrations over the tank spread at this sample's offsets, then with the
 # peak at each end code and half a code outside it, at plus and minus 3 sigma
 set output ""
+set calibrations_start [clock milliseconds]
 foreach inductance {0.9 1.0 1.1} {
     foreach cmim {0.9 1.0 1.1} {
         append output [model_run [list +inductance_scale=$inductance +cmim_scale=$cmim]] \n
@@ -246,6 +315,7 @@ foreach peak_code {-0.5 0 15 15.5} {
         append output [model_run [list +peak_code=$peak_code +comparator_offset=$offset]] \n
     }
 }
+lappend sub_runs calibrations [expr {([clock milliseconds] - $calibrations_start) / 1000.0}]
 set runs [model::calibrations $output]
 if {[llength $runs] != 17} {
     error "[llength $runs] of 17 calibrations reported"
@@ -255,13 +325,20 @@ foreach run $runs {
 }
 set worst [model::worst $runs]
 
-puts [format "residues: first A %+.3f mV, first B %+.3f mV, jump %+.3f mV, step %+.3f mV" \
-    [expr {$residue_first_a * 1e3}] [expr {$residue_first_b * 1e3}] [expr {$residue_jump * 1e3}] [expr {$residue_step * 1e3}]]
-puts [format "model parameters: c_par %.1f fF, c_mim %.1f fF, unit %.2f fF MIM and %.2f fF other, loss %.3f mS, gm %.1f mS at %.3f GHz, Q %.2f, feedback %.2f %+.2f j mS, tone %.3f mA, tau %.1f ns" \
+puts [format "chain: tau %.2f ns at 0.6 V and %+.1f ns/V (rms %.3f mV) with one hold, %.2f ns with both from empty (rms %.3f mV), det alone %.2f ns (rms %.3f mV), source %.1f ohm, path %s" \
+    $chain_tau_ns $chain_slope_ns [expr {$chain_rms * 1e3}] $chain_tau_pair_ns [expr {$chain_pair_rms * 1e3}] \
+    [expr {$stair_tau * 1e9}] [expr {$stair_rms * 1e3}] $source_resistance \
+    [join [model::search_path $code_levels] {, }]]
+puts [format "model parameters: c_par %.1f fF, c_mim %.1f fF, unit %.2f fF MIM and %.2f fF other, loss %.3f mS, gm %.1f mS at %.3f GHz, Q %.2f, feedback %.2f %+.2f j mS, tone %.3f mA" \
     [expr {$c_par * 1e15}] [expr {$c_mim * 1e15}] [expr {$c_mim_unit * 1e15}] [expr {$c_par_unit * 1e15}] \
     [expr {$g_loss * 1e3}] [expr {$gm_peak * 1e3}] [expr {$f_input / 1e9}] $q_input \
-    [expr {$feedback_real * 1e3}] [expr {$feedback_imag * 1e3}] [expr {$tone_current * 1e3}] $detector_tau_ns]
+    [expr {$feedback_real * 1e3}] [expr {$feedback_imag * 1e3}] [expr {$tone_current * 1e3}]]
+foreach {name seconds} $sub_runs {
+    puts [format "sub-run %s took %.1f s" $name $seconds]
+}
 puts "gain_err_db = [format %.4f $gain_error]"
+puts "hold_err_mv = [format %.4f [expr {$hold_error * 1e3}]]"
+puts "ripple_ab_mv = [format %.4f [expr {$ripple_ab * 1e3}]]"
 foreach name {cal_loss_db cal_us peak_low_ghz peak_high_ghz} {
     puts "$name = [format %.4f [dict get $worst $name]]"
 }

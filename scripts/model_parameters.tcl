@@ -1,7 +1,11 @@
 #!/usr/bin/env tclsh
-# Model parameters of every corner from the model bench on the extracted core: tclsh scripts/model_parameters.tcl
+# Model parameters from the model bench on the extracted core: tclsh scripts/model_parameters.tcl [CORNER ...]
 
+# every corner unless some are named, for a machine with fewer cores to spare
 set corners {tt ss_hot ff_cold ss_cold}
+if {[llength $argv] > 0} {
+    set corners $argv
+}
 file mkdir build/design/cfg model/parameters
 
 # one configuration copy for each corner, so that the runs keep apart
