@@ -71,16 +71,24 @@ SIGNOFF PASS.
 | Gated clock edges after done (clock_gate, own row) | whole | 0 max | 0 | 0 | 0 | 0 |
 | Held level against settled, worst kind (settle, own row, pending) | settle | 1 mV max | 2.43 | 27.08 | 1.06 | 2.19 |
 | Model gain against the whole circuit, worst code (model_agree) | model | 1 dB max | 0.13 | 0.14 | 0.12 | 0.11 |
-| Model calibration loss with the end-code cases (model_cal_loss_corners, own row) | model | 0.5 dB max | 0.057 | 0.147 | 0.000 | 0.051 |
+| Model calibration loss with the end-code cases (model_cal_loss_corners, own row) | model | 0.5 dB max | 0.057 | 0.025 | 0.000 | 0.051 |
 | Model calibration time with the end-code cases (model_cal_time_corners, own row) | model | 1.2 us max | 0.97 | 0.97 | 0.97 | 0.97 |
-| Gain peak after the model's calibrations (model_peak_low, model_peak_high, own rows, pending) | model | 2.41 to 2.47 GHz | 2.413 to 2.464 | 2.402 to 2.436 | 2.440 to 2.465 | 2.438 to 2.478 |
+| Gain peak after the model's calibrations (model_peak_low, model_peak_high, own rows, pending) | model | 2.41 to 2.47 GHz | 2.413 to 2.464 | 2.407 to 2.452 | 2.440 to 2.465 | 2.438 to 2.478 |
+| Model's held level against the chain deck's, worst hold instant (model_hold, own row, pending) | model | 1 mV max | 0.34 | 2.05 | 0.32 | 0.42 |
+| A-B ripple kept at the hold instants (ripple_ab_mv) | model | | 1.36 | 0.50 | 2.08 | 0.10 |
 | Detector swing at 150 mV input (detector_swing, own row) | detector | 250 mV min | 336 | 304 | 372 | 346 |
 | Detector settling to 2 % (detector_settle, own row) | detector | 60 ns max | 43.9 | 53.3 | 36.1 | 38.9 |
 | Input IP3, worst of -40, -35 and -30 dBm a tone, stretch (iip3) | iip3 | -10 dBm min, tt | -7.42 | | | |
 | Failed checks of the logic bench (logic_bench) | logic | 0 max | 0 | | | |
 | Unknown outputs after reset (logic_reset) | logic | 0 max | 0 | | | |
 
-The settle figures are from `signoff sim signoff/naptune.toml settle` at the
+The model rows are from `tclsh scripts/model_parameters.tcl CORNER`, one
+`signoff sim` of the model bench a corner without a mismatch sample, on the
+sources of e65cf15 with the extracted core (the model's own figures, fitted
+to block runs of the extracted core and the schematics of the detector,
+sampler and comparator). The model's calibration loss and peaks at ss_hot
+moved when the fixed residues gave way to the chain (0.147 dB and 2.402 to
+2.436 GHz before). The settle figures are from `signoff sim signoff/naptune.toml settle` at the
 four corners on the sources of 82e2c39, whose circuit and deck are those of
 680cad2. The signed residues per kind of code change are in the design notes
 (section Held levels). The rows of the offset, detector, bank, core, iip3 and
@@ -143,11 +151,31 @@ crossings as it does at the corners. The model's calibration record is
 
 CI time is budgeted per bench, one ngspice thread each. Measured on this
 machine with four corners at once: `whole` 13 to 16 min a corner, `settle`
-about 8 min, `match` about 2 min, `model` about 11 min a run (3 min of fits and
-model runs and the 8 min settle deck for the residues), the flow about 2 min.
-The model bench runs twelve times (8 samples at typical and the four corners)
-and four more times under its planted fault, which puts the sign-off well
-above the 30 minutes that CI aims at. `bash .ci/run` on a fresh clone of
+about 8 min, `match` about 2 min, the flow about 2 min. The `model` bench no
+longer runs the settle deck, and it runs sixteen times a sign-off (8 samples
+at typical, the four corners and four more under its planted fault). Alone
+on a quiet machine (load under 1) it takes 2 min 35 s at typical, and 2 min
+22 s to 3 min 6 s at the four corners with other runs beside it. Its
+sub-runs at typical:
+
+| Sub-run | Time |
+|---|---|
+| core (`model_core.sp`, 16 codes) | 16.3 s |
+| core_mim (the same with the MIM area capacitance 10 % up) | 17.1 s |
+| offsets (`offsets.sp`) | 32.6 s |
+| chain (`chain.sp`) | 44.3 s |
+| whole_ac (`whole_ac.sp`) | 32.4 s |
+| Icarus builds, the chain check and the gain table | 0.1 s |
+| 17 calibrations in Icarus | 6.2 s |
+| fits and reading | about 5 s |
+
+The chain deck is the longest sub-run, at about 1 ms a time point for the
+sampler's 54 devices, and `whole_ac.sp` is not the one that dominates. The
+bench is therefore about half a minute over the 1.5 to 2 minutes of the
+Verification section's run table, where the runs without the chain deck
+already take 1 min 50 s. The detector bench no longer runs inside it,
+because the chain deck gives the detector's transfer itself (design notes,
+section Model and logic). `bash .ci/run` on a fresh clone of
 680cad2 with an empty HOME passed its tests (390 of 390), ended SIGNOFF PASS
 on `signoff/lna_core.toml` and SIGNOFF OPEN on `signoff/naptune.toml` (45 of
 49 rows met, the other four pending, all three planted faults caught), and
@@ -278,31 +306,77 @@ gm(f) = gm_peak / sqrt(1 + Q_in^2 (f/f_in - f_in/f)^2)
 where L and r are the load inductor and its series loss, s_mim scales the
 cap_cmim part for the tank spread, and F is the feedback from `out` to the
 input through the cascode, which makes the transconductance higher where the
-tank is inductive. During calibration the tone's drain current sets the level
-at `out`, the detector follows its measured transfer with a first-order time
-constant, the holds keep what they tracked plus the residue that the `settle`
-bench measured for the code change before that track (the first pair, a jump
-to the next step's lower code, and a one-code step), and the comparator
-judges the held difference against the sample's offset in both input orders.
+tank is inductive. During calibration the tone's drain current sets the
+level at `out`, and each hold follows the level that the detector would
+settle to at that tone through one pole, the detector's output resistance
+and the sampler's transmission gate into the hold capacitor. The comparator
+then judges the held difference against the sample's offset in both input
+orders.
+
+The hold chain is modelled as it is built, with the hold on `det`. With one
+hold tracking, the held level v moves toward the settled level L as
+
+```
+dv/dt = (L - v) / tau(v)        tau(v) = tau_0.6 + slope (v - 0.6 V)
+```
+
+because the transmission gate has least overdrive near mid-rail, so the
+pole slows as the level falls toward it (at ss_hot from about 24 ns at
+0.70 V to 37 ns at 0.49 V). During the settling wait both holds are on `det`
+and start empty, and they get a fixed pole of their own. A hold therefore
+keeps whatever part of each step its 3-cycle track leaves, in proportion to
+the step, and the residue follows each calibration's own levels. There is no
+separate detector pole: `det` alone settles in about 4 ns, and the hold is
+the pole.
+
+| Parameter | What it is | tt | ss_hot |
+|---|---|---|---|
+| `chain_tau_ns` | pole with one hold, at a held level of 0.6 V | 19.2 ns | 33.1 ns |
+| `chain_slope_ns` | its change per volt of held level | +12.4 ns | -87.3 ns |
+| `chain_tau_pair_ns` | pole with both holds on `det`, from empty | 25.6 ns | 42.3 ns |
+| `detector_input`, `detector_level` | settled held level against the tone's peak at `det`'s input, 16 stairs and the search's own levels | | |
 
 The `model` bench (`benches/model.tcl`) fits every parameter at the corner and
 seed that signoff gives it. It runs the core with its inductors, detector and
 mixer pair over every code (`benches/model_core.sp`, twice, the second time
 with the MIM area capacitance 10 % up to split the cap_cmim part from the
-rest), the detector bench for the transfer and settling, the offset bench for
-the two thresholds and the hold share, `settle.sp` for the signed residues,
-and `whole_ac.sp` for the whole
-circuit's code sweep and noise figure. It then prints the largest gain error
-of the 16 codes against that sweep, and the worst loss, time and gain peak of
-17 calibrations: the inductance at 0.9, 1.0 and 1.1 times with cap_cmim at
-0.9, 1.0 and 1.1 at the sample's own offset, and the resonance placed at
-code 0, code 15 and half a code outside each at plus and minus 5 mV.
+rest), the offset bench for the two thresholds, the hold share and the
+comparator's input capacitance, the chain deck for the held levels and the
+hold chain, and `whole_ac.sp` for the whole circuit's code sweep and noise
+figure. It then prints the largest gain error of the 16 codes against that
+sweep, the largest distance between the model's held levels and the chain
+deck's (`hold_err_mv`), the A-B ripple that the holds keep at their hold
+instants (`ripple_ab_mv`), and the worst loss, time and gain peak of 17
+calibrations: the inductance at 0.9, 1.0 and 1.1 times with cap_cmim at 0.9,
+1.0 and 1.1 at the sample's own offset, and the resonance placed at code 0,
+code 15 and half a code outside each at plus and minus 5 mV.
+
+The chain deck (`benches/chain.sp`) holds the detector and the sampler from
+the netlist that signoff gives, with the comparator's input capacitance on
+the sampler's outputs. A 2.44 GHz tone reaches the detector through the
+tank's impedance at the best code (about 100 ohm), scaled so that its level
+is the one at the detector's input. The tone first climbs 16 stairs of 8 ns
+with both holds off, which give the detector's own transfer. It then takes
+the level of each code along the path that a search without offset takes at
+that corner (for example 7 and 8, 3 and 4, 5 and 6, 6 and 7 at tt), with the
+track lines at the logic's timing: both holds follow the first code through
+the 8-cycle wait, and A and B then track 3 cycles each. The bench fits the
+settled level of every track window and the two poles to the holds'
+averages over whole carrier periods. The model's transfer is the staircase
+moved onto those settled held levels, which sit 3 to 11 mV above `det`'s own
+average at the same tone (design notes, section Model and logic). The
+model's detector and holds are then run through the same steps
+(`model/naptune_chain.sv`) and compared with the deck at the eight hold
+instants, half a carrier period before each track ends. Row model_hold holds
+that distance within 1 mV at every corner.
 
 `make model-parameters` writes the fitted parameters of the four corners to
 `model/parameters/` (generated, with the script that makes them), which the
-logic bench and `make calibration-record` read. The calibration record runs
-the model over offsets from -6 to 6 mV, inductance from 0.85 to 1.15 and every
-quarter code of peak position, and writes `doc/calibration_record.md`.
+logic bench and `make calibration-record` read. The script also takes corner
+names (`tclsh scripts/model_parameters.tcl tt ss_hot`) and then runs only
+those, at once. The calibration record runs the model over offsets from -6 to
+6 mV, inductance from 0.85 to 1.15 and every quarter code of peak position,
+and writes `doc/calibration_record.md`.
 
 ## Logic
 
@@ -362,7 +436,8 @@ transistor level.
 | `offsets` (`benches/offsets.sp`) | Offset of sampler and comparator in both orders, swap charge sharing and comparator input capacitance |
 | `bank` (`benches/bank.sp`) | The bank's drains after each of seven code changes, through the logic's buffers, with the core biased |
 | `core` (`benches/core.sp`) | The core with Lg, Ls, Ld and the mixer pair: gain at 2.44 GHz and tank resonance of every code; with mismatch at typical in `signoff/naptune.toml`, and at every corner in `signoff/lna_core.toml` |
-| `model` (`benches/model.tcl`) | The model's fit from the core, detector and offset benches at the corner and seed, its gain error against the whole circuit's code sweep, and 17 calibrations of the model by the logic |
+| `model` (`benches/model.tcl`) | The model's fit from the core, offset and chain decks at the corner and seed, its gain error against the whole circuit's code sweep, its held levels against the chain deck's, the A-B ripple at the hold instants, and 17 calibrations of the model by the logic |
+| chain (`benches/chain.sp`, run by `model`) | The detector and sampler with a 2.44 GHz tone through the tank's impedance: a staircase of 16 levels with the holds off, then one search's code levels at the logic's track timing, both holds following the first code through the settling wait |
 | `logic` (`benches/logic.tcl`) | The logic's self-checking bench around the model and its reset test, in Icarus |
 | `flow` (`flow/flow.tcl`) | `peak_search` through the stock OpenROAD flow, with its setup and hold slack at the slow and fast corners and the router's violations |
 

@@ -172,8 +172,11 @@ stops there too, so no edge of the gated clock follows `done` at any corner
 ## Model
 
 The real-number model (`model/naptune_model.sv`, described in the README)
-is fitted at each corner from the core, detector and offset benches, and
-compared with the whole circuit's code sweep at 2.44 GHz. Its calibrations run
+is fitted at each corner from the core and offset benches and the chain deck
+of the detector and sampler, and compared with the whole circuit's code sweep
+at 2.44 GHz and with the chain deck's held levels. The figures below are the
+model's, from one run of the model bench a corner on the sources of e65cf15
+with the extracted core. Its calibrations run
 the inductance at 0.9, 1.0 and 1.1 times with cap_cmim at 0.9, 1.0 and 1.1,
 and the resonance at code 0, code 15 and half a code outside each with
 offsets of plus and minus 5 mV.
@@ -181,13 +184,15 @@ offsets of plus and minus 5 mV.
 | Figure | tt | ss_hot | ff_cold | ss_cold | Limit |
 |---|---|---|---|---|---|
 | Largest gain error of the 16 codes (dB) | 0.13 | 0.14 | 0.12 | 0.11 | 1 |
-| Worst calibration loss (dB) | 0.057 | 0.147 | 0.000 | 0.051 | 0.5 |
+| Worst calibration loss (dB) | 0.057 | 0.025 | 0.000 | 0.051 | 0.5 |
 | Worst calibration time (us) | 0.97 | 0.97 | 0.97 | 0.97 | 1.2 |
-| Gain peak after calibration (GHz) | 2.413 to 2.464 | 2.402 to 2.436 | 2.440 to 2.465 | 2.438 to 2.478 | 2.41 to 2.47 (pending) |
+| Gain peak after calibration (GHz) | 2.413 to 2.464 | 2.407 to 2.452 | 2.440 to 2.465 | 2.438 to 2.478 | 2.41 to 2.47 (pending) |
+| Held level against the chain deck, worst (mV) | 0.34 | 2.05 | 0.32 | 0.42 | 1 (pending) |
 | Noise figure parameter (dB) | 1.46 | 1.94 | 1.02 | 1.10 | |
 
-Each calibration also carries the held-level residues that the `settle`
-bench measured at that corner, added to hold A or B with their signs.
+Each hold follows the chain as fitted at that corner from the chain deck of
+the detector and sampler, so it keeps the part of each step that its track
+leaves.
 `make calibration-record` runs the model over many more cases (offsets from
 -6 to 6 mV, inductance from 0.85 to 1.15, every quarter code of peak
 position), and its record is `doc/calibration_record.md`.
@@ -232,12 +237,14 @@ averages the detector over 2 ns.
   Magic extraction figures, because the kit's bondpad model is empty.
 - The logic's layout from the flow is not checked by LVS, because the flow's
   own `make lvs` fails as installed, and it is not merged with the core.
-- The model's detector settles to first order, and each hold carries the
-  residue that the `settle` bench measures for the code change before its
-  track. The held levels after the later steps still miss the 1 mV budget
-  (row settle, pending), by up to 27 mV at ss_hot.
-- The hold's ripple at the tone (about 2 mV peak to peak at typical) is not in
-  the model or in the settle bench's residue.
+- The model's holds follow one pole whose time constant is a line in the
+  held level, fitted from the chain deck at each corner. The circuit's held
+  levels after the later steps still miss the 1 mV budget (row settle,
+  pending), by up to 27 mV at ss_hot, and the model's held levels keep
+  within 1 mV of the chain deck's except at ss_hot (row model_hold, pending).
+- The A-B ripple that the holds keep at their hold instants (the model
+  bench's `ripple_ab_mv`, 1.4 mV at typical) is printed but not in the
+  model.
 - IIP3 is simulated at typical only, on the schematic and on the extracted
   core.
 - Calibration restarts only through reset. A supply or temperature change

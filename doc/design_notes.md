@@ -642,3 +642,58 @@ reader refuses nan and inf.
 its decks in the one run folder, while the plot script looked for the AC and
 transient files in folders of their own, so the first `make datasheet` stopped
 after 18 minutes of simulation. The paths now match `whole.tcl`.
+
+**The model's holds took fixed residues.** Each hold carried the residue
+that the `settle` bench measured for one kind of code change, while the real
+residue is the part of each step that the track leaves, so a calibration
+with other levels carried the wrong one, and every model run paid for the
+8-minute `settle` deck. The holds now follow the chain as built (section
+Model of the README), fitted from the chain deck of the detector and sampler
+alone, and `settle` stays a bench of its own.
+
+**The chain deck took 100 s.** The first chain deck, at a fortieth of the
+carrier period with gear integration and the logic's buffers on the track
+lines, took 102 s at typical by hand. The sampler's 54 devices set the pace
+(about 1 ms a time point), so KLU and a looser reltol gained nothing.
+Gear at a twentieth read the held levels 0.7 mV low, while trapezoidal
+integration at a twentieth read them within 0.1 mV of gear at a fortieth, so
+the deck uses trapezoidal integration at a twentieth. The track lines are
+driven with the buffers' edges but without the buffers, which took a fifth
+of the run. The deck takes about 40 s.
+
+**The detector bench's transfer is not the held level.** At typical the
+holds settled 3 to 7 mV above the detector bench's transfer at the same
+tone, and 11 mV above it near 0.13 V at the best code's neighbours. Three
+causes add up. The bench reads each level after 60 ns with 1 pF directly on
+`det`, when it is still 2 to 2.6 mV from its end (150 ns runs read 0.7394
+and 0.5725 V at 0.10 and 0.15 V of tone, against 0.7415 and 0.5751 V). Its
+nine points are 50 mV of tone apart where the transfer bends, so linear
+interpolation misses by up to 3 mV. Most of all, through the transmission
+gate `det` carries its full ripple at the tone, and the hold settles above
+`det`'s own average. The chain deck therefore climbs its own staircase with
+the holds off, fits each stair's end (`det` alone settles with 3.7 ns), and
+moves it onto the settled held levels of its track windows. Below the
+lowest of those the shift falls to zero with the tone, because a first fit
+that kept it constant moved the no-tone level by 11 mV.
+
+**One fixed pole missed at ss_hot.** A single time constant fitted the
+typical tracks to 0.09 mV rms (19 ns) and held the model within 0.32 mV of
+the deck, but at ss_hot it fitted to 0.71 mV rms and left the model 6.4 mV
+from the deck. Fitted track by track, the pole at ss_hot ran from 24 ns near
+0.70 V to 37 ns near 0.49 V, and within one falling track it slowed from 21
+to 37 ns, because the transmission gate has least overdrive near mid-rail
+of a 1.08 V supply. The pole is now a line in the held level. A fit of that
+line's scale to the settling wait, where both holds rise from 0 V, failed
+(16.9 mV rms), because the gate passes far more near 0 V than the line says,
+so the wait has a fixed pole of its own, fitted from empty holds over its
+second half.
+
+**det's lag read as a slow hold.** On stand-in cells with a 20 ns hold and
+a 2 ns detector, a fit that started each track from its first average 2 ns
+in read 24 ns and a slope of -13 ns/V, because the detector was still moving.
+The tracks are fitted from 10 ns in, where the stand-ins read 20.7 ns.
+
+**Icarus and the chain check.** Icarus 13 answers "sorry: unpacked array
+parameters are not supported yet" and refuses an array element as the
+target of `$value$plusargs`, so the chain check spells its steps out and
+reads each tone level into a scalar first.
