@@ -193,28 +193,6 @@ proc model::det3 {m} {
     return [expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}]
 }
 
-# Lines 'transfer INPUT LEVEL' of the detector bench, inputs rising
-proc model::detector_transfer {log points} {
-    set inputs {}
-    set levels {}
-    foreach line [split $log \n] {
-        if {[regexp {^transfer\s+(\S+)\s+(\S+)\s*$} $line -> input level]} {
-            if {![string is double -strict $input] || ![string is double -strict $level]} {
-                error "garbled transfer line: '$line'"
-            }
-            if {[llength $inputs] > 0 && $input <= [lindex $inputs end]} {
-                error "detector inputs do not rise at '$line'"
-            }
-            lappend inputs $input
-            lappend levels $level
-        }
-    }
-    if {[llength $inputs] != $points} {
-        error "the detector transfer has [llength $inputs] points, not $points"
-    }
-    return [list $inputs $levels]
-}
-
 # 'name = value' lines that ngspice's print and the benches' echo give
 proc model::printed {log names} {
     set found [dict create]

@@ -71,15 +71,6 @@ check::near "transconductance without feedback" $peak 0.16 1e-4
 check::near "no feedback" [lindex [model::feedback $impedances {0.1 0.1 0.1 0.1 0.1 0.1 0.1 0.1}] 2] 0.0 1e-12
 check::fails "feedback from two codes" {model::feedback {{1 0} {2 0}} {0.1 0.1}}
 
-# detector transfer lines
-set log "transfer 0 1.0\ntransfer 0.02 0.99\ntransfer 0.05 0.95\nnoise\ntransfer 0.1 0.9\n"
-lassign [model::detector_transfer $log 4] inputs levels
-check::equal "transfer inputs" $inputs {0 0.02 0.05 0.1}
-check::equal "transfer levels" $levels {1.0 0.99 0.95 0.9}
-check::fails "transfer short" {model::detector_transfer $log 9}
-check::fails "transfer inputs fall" {model::detector_transfer "transfer 0.1 1\ntransfer 0.05 0.9\n" 2}
-check::fails "transfer garbled" {model::detector_transfer "transfer 0 1\ntransfer 0.05 x\n" 2}
-
 # printed figures and the offset bench's thresholds
 set printed [model::printed "offset_swap0_mv = 3.0\noffset_swap1_mv = -1.0\nother = 2\n" {offset_swap0_mv offset_swap1_mv}]
 check::near "printed value" [dict get $printed offset_swap1_mv] -1.0 1e-12
