@@ -329,6 +329,10 @@ the step, and the residue follows each calibration's own levels. There is no
 separate detector pole: `det` alone settles in about 4 ns, and the hold is
 the pole.
 
+The fitted figures below come from the model bench in the runs that give
+the model rows under Results, with the schematics of the detector and
+sampler.
+
 | Parameter | What it is | tt | ss_hot |
 |---|---|---|---|
 | `chain_tau_ns` | pole with one hold, at a held level of 0.6 V | 19.2 ns | 33.1 ns |
