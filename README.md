@@ -324,7 +324,7 @@ because the transmission gate has least overdrive near mid-rail, so the
 pole slows as the level falls toward it (at ss_hot from about 24 ns at
 0.70 V to 37 ns at 0.49 V). During the settling wait both holds are on `det`
 and start empty, and they get a fixed pole of their own. A hold therefore
-keeps whatever part of each step its 3-cycle track leaves, in proportion to
+keeps whatever part of each step its 3-cycle track leaves, which grows with
 the step, and the residue follows each calibration's own levels. There is no
 separate detector pole: `det` alone settles in about 4 ns, and the hold is
 the pole.
@@ -338,7 +338,7 @@ sampler.
 | `chain_tau_ns` | pole with one hold, at a held level of 0.6 V | 19.2 ns | 33.1 ns |
 | `chain_slope_ns` | its change per volt of held level | +12.4 ns | -87.3 ns |
 | `chain_tau_pair_ns` | pole with both holds on `det`, from empty | 25.6 ns | 42.3 ns |
-| `detector_input`, `detector_level` | settled held level against the tone's peak at `det`'s input, 16 stairs and the search's own levels | | |
+| `detector_input`, `detector_level` | settled held level against the tone's peak at the detector's input, 16 stairs and the search's own levels | | |
 
 The `model` bench (`benches/model.tcl`) fits every parameter at the corner and
 seed that signoff gives it. It runs the core with its inductors, detector and
