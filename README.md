@@ -147,7 +147,11 @@ The corner crossings are recorded in `doc/crossings.md` (`make crossings` on
 commit 82e2c39, whose circuit is that of 680cad2), where the settle bench misses its 1 mV at the
 crossings as it does at the corners. The model's calibration record is
 `doc/calibration_record.md` (`make calibration-record` on the parameters of
-3e39b13).
+31d8031, the model's own figures). With the hold chain in place of the fixed
+residues, ss_cold misses in 4 of its 525 offset and spread runs (2 before),
+all within a grid that reaches offsets of 6 mV and inductance of 0.85, beyond
+the 3-sigma offset and the specification's spread, and its worst loss stays
+4.0 dB.
 
 CI time is budgeted per bench, one ngspice thread each. Measured on this
 machine with four corners at once: `whole` 13 to 16 min a corner, `settle`

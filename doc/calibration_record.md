@@ -15,17 +15,17 @@ where some code can put the gain peak inside 2.40 to 2.48 GHz.
 
 | Corner | Runs | Worst loss (dB) | Worst time (us) | Misses | Gain peak (GHz) | Band out of reach |
 |---|---|---|---|---|---|---|
-| tt | 525 | 0.159 | 0.970 | 0 | 2.429 to 2.476 | 0 |
-| ss_hot | 525 | 0.168 | 0.970 | 0 | 2.399 to 2.441 | 100 |
+| tt | 525 | 0.079 | 0.970 | 0 | 2.429 to 2.468 | 0 |
+| ss_hot | 525 | 0.033 | 0.970 | 0 | 2.407 to 2.454 | 100 |
 | ff_cold | 525 | 0.069 | 0.970 | 0 | 2.440 to 2.476 | 150 |
-| ss_cold | 525 | 4.008 | 0.970 | 2 | 2.449 to 2.486 | 150 |
+| ss_cold | 525 | 4.008 | 0.970 | 4 | 2.446 to 2.486 | 150 |
 
 ## Peak position
 
 | Corner | Runs | Worst loss (dB) | Worst time (us) | Misses | Gain peak (GHz) | Band out of reach |
 |---|---|---|---|---|---|---|
-| tt | 130 | 0.132 | 0.970 | 0 | 2.413 to 2.473 | 0 |
-| ss_hot | 130 | 0.165 | 0.970 | 0 | 2.403 to 2.452 | 2 |
+| tt | 130 | 0.079 | 0.970 | 0 | 2.413 to 2.468 | 0 |
+| ss_hot | 130 | 0.156 | 0.970 | 0 | 2.403 to 2.466 | 2 |
 | ff_cold | 130 | 0.062 | 0.970 | 0 | 2.440 to 2.480 | 0 |
-| ss_cold | 130 | 0.100 | 0.970 | 0 | 2.438 to 2.486 | 0 |
+| ss_cold | 130 | 0.147 | 0.970 | 0 | 2.438 to 2.495 | 0 |
 
