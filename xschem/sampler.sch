@@ -32,61 +32,61 @@ C {lab_pin.sym} 180 -100 0 0 {name=p14 lab=track_b}
 C {lab_pin.sym} 220 -70 0 1 {name=p15 lab=vss}
 C {lab_pin.sym} 220 -100 0 1 {name=p16 lab=vss}
 T {logic, near minimum size} 240 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M7 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=2.12p ad=1.52p ps=14.12u pd=9.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 170 0 1 {name=p17 lab=hold_a}
 C {lab_pin.sym} -20 200 0 0 {name=p18 lab=track_a}
 C {lab_pin.sym} 20 200 0 1 {name=p20 lab=vss}
-T {track switch, small injection} 40 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {track switch, wide for overdrive at mid-rail} 40 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M8 l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=3.64p ad=3.04p ps=23.64u pd=19.04u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 430 0 1 {name=p21 lab=hold_a}
 C {lab_pin.sym} -20 400 0 0 {name=p22 lab=track_a_n}
 C {lab_pin.sym} 20 370 0 1 {name=p23 lab=det}
 C {lab_pin.sym} 20 400 0 1 {name=p24 lab=vdd}
 T {pMOS passes det near vdd} 40 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M9 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=0.76p ps=9.36u pd=4.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 170 0 1 {name=p25 lab=hold_a}
 C {lab_pin.sym} 180 200 0 0 {name=p26 lab=track_a_n}
 C {lab_pin.sym} 220 230 0 1 {name=p27 lab=hold_a}
 C {lab_pin.sym} 220 200 0 1 {name=p28 lab=vss}
 T {dummy, half size} 240 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=M10 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=2.12p ad=1.52p ps=14.12u pd=9.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 430 0 1 {name=p29 lab=hold_a}
 C {lab_pin.sym} 180 400 0 0 {name=p30 lab=track_a}
 C {lab_pin.sym} 220 370 0 1 {name=p31 lab=hold_a}
 C {lab_pin.sym} 220 400 0 1 {name=p32 lab=vdd}
 T {dummy, half size} 240 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 300 0 0 {name=C1 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l m=@m mm_ok=1"}
+C {sg13g2_pr/cap_cmim.sym} 400 300 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l m=@m mm_ok=1"}
 C {lab_pin.sym} 400 270 0 1 {name=p33 lab=hold_a}
 C {lab_pin.sym} 400 330 0 1 {name=p34 lab=vss}
-T {hold, 35 Cin, det settles in 3 cycles} 440 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {hold, 0.6 pF, 11 Cin, chain settles in 3 cycles} 440 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=M11 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=2.12p ad=1.52p ps=14.12u pd=9.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 170 0 1 {name=p35 lab=hold_b}
 C {lab_pin.sym} 780 200 0 0 {name=p36 lab=track_b}
 C {lab_pin.sym} 820 230 0 1 {name=p37 lab=det}
 C {lab_pin.sym} 820 200 0 1 {name=p38 lab=vss}
-T {track switch, small injection} 840 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=M12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {track switch, wide for overdrive at mid-rail} 840 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=M12 l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=3.64p ad=3.04p ps=23.64u pd=19.04u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 430 0 1 {name=p39 lab=hold_b}
 C {lab_pin.sym} 780 400 0 0 {name=p40 lab=track_b_n}
 C {lab_pin.sym} 820 370 0 1 {name=p41 lab=det}
 C {lab_pin.sym} 820 400 0 1 {name=p42 lab=vdd}
 T {pMOS passes det near vdd} 840 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=M13 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=0.76p ps=9.36u pd=4.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1020 170 0 1 {name=p43 lab=hold_b}
 C {lab_pin.sym} 980 200 0 0 {name=p44 lab=track_b_n}
 C {lab_pin.sym} 1020 230 0 1 {name=p45 lab=hold_b}
 C {lab_pin.sym} 1020 200 0 1 {name=p46 lab=vss}
 T {dummy, half size} 1040 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=M14 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=2.12p ad=1.52p ps=14.12u pd=9.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1020 430 0 1 {name=p47 lab=hold_b}
 C {lab_pin.sym} 980 400 0 0 {name=p48 lab=track_b}
 C {lab_pin.sym} 1020 370 0 1 {name=p49 lab=hold_b}
 C {lab_pin.sym} 1020 400 0 1 {name=p50 lab=vdd}
 T {dummy, half size} 1040 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=C2 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l m=@m mm_ok=1"}
+C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=C2 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l m=@m mm_ok=1"}
 C {lab_pin.sym} 1200 270 0 1 {name=p51 lab=hold_b}
 C {lab_pin.sym} 1200 330 0 1 {name=p52 lab=vss}
-T {hold, 35 Cin, det settles in 3 cycles} 1240 280 0 0 0.2 0.2 {}
+T {hold, 0.6 pF, 11 Cin, chain settles in 3 cycles} 1240 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -700 0 0 {name=M100 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2820 -670 0 1 {name=p53 lab=swap_1}
 C {lab_pin.sym} 2820 -730 0 1 {name=p55 lab=vdd}

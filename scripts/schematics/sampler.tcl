@@ -3,7 +3,7 @@
 
 source [file join [file dirname [info script]] cells.tcl]
 
-array set parameter {ldelay 1.0 wn 1.0 wp 2.0 ln 0.13 cap 26.0 wsn 3.0 wsp 6.0}
+array set parameter {ldelay 1.0 wn 8.0 wp 16.0 fn 4 fp 8 ln 0.13 cap 20.0 wsn 3.0 wsp 6.0}
 
 # name=value overrides
 if {[llength $argv] < 1} {
@@ -39,11 +39,13 @@ foreach {side capacitor x} {a 1 0 b 2 800} {
     set track_n track_${side}_n
     set half_n [expr {$parameter(wn) / 2.0}]
     set half_p [expr {$parameter(wp) / 2.0}]
-    cell::mos M$n nmos $parameter(wn) $parameter(ln) 1 $hold $track det vss "track switch, small injection" $x 200
-    cell::mos M[expr {$n + 1}] pmos $parameter(wp) $parameter(ln) 1 $hold $track_n det vdd "pMOS passes det near vdd" $x 400
-    cell::mos M[expr {$n + 2}] nmos $half_n $parameter(ln) 1 $hold $track_n $hold vss "dummy, half size" [expr {$x + 200}] 200
-    cell::mos M[expr {$n + 3}] pmos $half_p $parameter(ln) 1 $hold $track $hold vdd "dummy, half size" [expr {$x + 200}] 400
-    cell::cap C$capacitor $parameter(cap) $parameter(cap) $hold vss "hold, 35 Cin, det settles in 3 cycles" [expr {$x + 400}] 300
+    set fingers_n [expr {int($parameter(fn))}]
+    set fingers_p [expr {int($parameter(fp))}]
+    cell::mos M$n nmos $parameter(wn) $parameter(ln) $fingers_n $hold $track det vss "track switch, wide for overdrive at mid-rail" $x 200
+    cell::mos M[expr {$n + 1}] pmos $parameter(wp) $parameter(ln) $fingers_p $hold $track_n det vdd "pMOS passes det near vdd" $x 400
+    cell::mos M[expr {$n + 2}] nmos $half_n $parameter(ln) [expr {max(1, $fingers_n / 2)}] $hold $track_n $hold vss "dummy, half size" [expr {$x + 200}] 200
+    cell::mos M[expr {$n + 3}] pmos $half_p $parameter(ln) [expr {max(1, $fingers_p / 2)}] $hold $track $hold vdd "dummy, half size" [expr {$x + 200}] 400
+    cell::cap C$capacitor $parameter(cap) $parameter(cap) $hold vss "hold, 0.6 pF, 11 Cin, chain settles in 3 cycles" [expr {$x + 400}] 300
     incr n 4
 }
 
