@@ -69,23 +69,24 @@ SIGNOFF PASS.
 | Tone back at the RF pin during calibration | whole | | 21.8 mV | 23.4 mV | 20.2 mV | 20.5 mV |
 | Noise figure, stretch (nf_stretch) | whole | 2.5 dB max, tt | 1.46 | | | |
 | Gated clock edges after done (clock_gate, own row) | whole | 0 max | 0 | 0 | 0 | 0 |
-| Held level against settled, worst kind (settle, own row, pending) | settle | 1 mV max | 2.43 | 27.08 | 1.06 | 2.19 |
+| Held level against settled, worst kind (settle, own row) | settle | 1 mV max | 0.09 | 0.40 | 0.06 | 0.05 |
 | Model gain against the whole circuit, worst code (model_agree) | model | 1 dB max | 0.13 | 0.14 | 0.12 | 0.11 |
 | Model calibration loss with the end-code cases (model_cal_loss_corners, own row) | model | 0.5 dB max | 0.057 | 0.147 | 0.000 | 0.051 |
 | Model calibration time with the end-code cases (model_cal_time_corners, own row) | model | 1.2 us max | 0.97 | 0.97 | 0.97 | 0.97 |
 | Gain peak after the model's calibrations (model_peak_low, model_peak_high, own rows, pending) | model | 2.41 to 2.47 GHz | 2.413 to 2.464 | 2.402 to 2.436 | 2.440 to 2.465 | 2.438 to 2.478 |
-| Detector swing at 150 mV input (detector_swing, own row) | detector | 250 mV min | 336 | 304 | 372 | 346 |
-| Detector settling to 2 % (detector_settle, own row) | detector | 60 ns max | 43.9 | 53.3 | 36.1 | 38.9 |
+| Detector swing at 150 mV input (detector_swing, own row) | detector | 250 mV min | 345 | 314 | 379 | 356 |
+| Detector settling to 2 % (detector_settle, own row) | detector | 60 ns max | 34.0 | 41.0 | 28.7 | 29.9 |
 | Input IP3, worst of -40, -35 and -30 dBm a tone, stretch (iip3) | iip3 | -10 dBm min, tt | -7.42 | | | |
 | Failed checks of the logic bench (logic_bench) | logic | 0 max | 0 | | | |
 | Unknown outputs after reset (logic_reset) | logic | 0 max | 0 | | | |
 
-The settle figures are from `signoff sim signoff/naptune.toml settle` at the
-four corners on the sources of 82e2c39, whose circuit and deck are those of
-680cad2. The signed residues per kind of code change are in the design notes
-(section Held levels). The rows of the offset, detector, bank, core, iip3 and
-flow benches, and the model's rows with 8 mismatch samples, are judged in the
-same sign-off run.
+The settle and detector figures are from `signoff sim` of those benches at
+the four corners on the sources of e60f19b, which rebuilt the hold chain
+(design notes, section Held levels, where the signed residues, the offsets
+and the hold share are given). The `whole`, `model` and crossings figures
+have not been run on that circuit yet and belong to the earlier detector and
+sampler. The rows of the bank, core, iip3 and flow benches, and the model's
+rows with 8 mismatch samples, are judged in the sign-off run of 680cad2.
 
 The `match` bench runs four descriptions of the core's devices, each at its
 own code of most gain at 2.44 GHz: (a) the extracted fingers in the kit's
@@ -216,8 +217,8 @@ A plain bench deck also runs by hand at typical, for example
 | `bias` | `xschem/bias.sch` | one 4.4 um finger of M1 as the mirror diode (1:50), 2 pF decoupling, R_B 24.5 kohm (rhigh) to the gate |
 | `bank` | `xschem/bank.sch` | 15 units of 152 fF in bits of 1, 2, 4 and 8, switches of 40 um per unit, pMOS pull-ups on the off drains driven by the code bit (about 2 kohm for bit 3), 36.4 um fixed capacitor (2.0 pF), 340 ohm rppd damping |
 | `lna_core` | `spice/lna_core.spice`, `layout/lna_core.tcl` | `lna`, `bias` and `bank`, the drawn block |
-| `detector` | `xschem/detector.sch` | 16/0.13 um square-law nMOS biased near threshold, 151 fF input coupling, 15.5 kohm rppd load to vdd |
-| `sampler` | `xschem/sampler.sch` | two 1.0 pF holds through transmission gates with half-size dummies, swap network with break-before-make |
+| `detector` | `xschem/detector.sch` | 32/0.13 um square-law nMOS biased near threshold from a 12 uA diode, about 300 fF input coupling, 7.75 kohm rppd load to vdd with about 0.22 pF of filter, and a 1 kohm rppd to `det` |
+| `sampler` | `xschem/sampler.sch` | two 0.6 pF holds (20 um) through 8/16 um transmission gates with half-size dummies, swap network with break-before-make |
 | `comparator` | `xschem/comparator.sch` | StrongARM with a 32/1 um input pair and a NAND SR latch |
 | `naptune` | `spice/naptune.spice` | the core, the RF pad, Ls and Ld, detector, sampler, comparator, Cc (6.5 um cap_cmim) and 10 pF supply decoupling |
 | `rf_pad` | `spice/rf_pad.spice` | the kit's diodevss_2kv and diodevdd_2kv on `rf_g`, and 31 fF for an 80 um TopMetal2 pad, estimated from the kit's Magic extraction figures (3.23 aF/um2 and 31.2 aF/um of edge), because the kit's bondpad model is empty |

@@ -136,6 +136,8 @@ peak (`whole` at typical, sign-off run).
   symbol (`tests/cases/missing_symbol.sch`) checks it.
 - Two `signoff sim` runs of the same bench at once share one run folder and
   empty each other's results, so corners are run one after another by hand.
+- `signoff sim` runs a bench's mismatch samples on every core at once. `-j 1`
+  keeps the offset bench to one ngspice when the machine is shared.
 - The d_cosim test passed in the working tree but failed in a fresh clone,
   because a refactor dropped the copy of the Icarus image into the test's
   folder and an old copy was still lying in the working tree's. CI on a clean
@@ -449,10 +451,9 @@ Attempts, design runs of the detector and the sampler with a stepped tone
 | 8 to 3 (A) | -2.43 | +27.08 | -1.06 | -2.19 |
 | 3 to 4 (B) | +0.79 | +15.02 | -1.06 | -1.73 |
 
-The later steps still miss 1 mV, worst at ss_hot, where the level moves by
-190 mV between codes 8 and 3. Row settle stays in `signoff/pending`, and the
-model adds each measured residue to its hold with its sign, so the model's
-calibrations at the corners carry it.
+The later steps missed 1 mV, worst at ss_hot, where the level moves by
+190 mV between codes 8 and 3, and the model added each measured residue to
+its hold with its sign. The chain itself was rebuilt afterwards (below).
 
 **The hold carries the tone's ripple.** In a design run of the calibration
 timing on the extracted core at typical, hold A carried 2.1 mV peak to peak
@@ -461,6 +462,94 @@ at 2.44 GHz while tracking, and `det` 183 mV. Holds A and B are taken
 the comparison carries part of that ripple beside the offset. The `settle`
 bench compares each hold with its settled value at the same phase, so it
 does not count this.
+
+**Hold chain slower than its 10 ns.** The held level follows `det` through
+the detector's load and the sampler's transmission gate into the hold. We
+measure the chain on a short deck of the detector and the sampler, with 56 fF
+on each comparator input: a 2.44 GHz tone from 50 ohm whose amplitude steps
+at each three-cycle track window (0.15, 0.05, 0, 0.15 and 0.10 V peak, so
+`det` moves by 160 to 380 mV), against the same hold tracking each amplitude
+for the whole run, read at the same instant. The time constant is taken from
+the error 30 and 10 ns before the hold opens, each averaged over one tone
+period. On the first cut this read 17 to 19 ns at tt, with 10 to 12 mV left
+at the hold instant (design run, schematic). Three causes add up: the
+15.5 kohm load, the 1/2 um gate, which is several kohm at mid-rail on 1.08 V,
+and the detector's gate bias, which dips at a level step and recovers through
+its 7.5 kohm feed and a 6 uA diode. Design runs of that deck at ss_hot,
+schematic:
+
+| Change, each on top of the one before | Time constant | Worst residue |
+|---|---|---|
+| gate 8/16 um, first-cut detector and 1 pF holds | 20 ns | 15.5 mV |
+| M1 32 um on a 7.75 kohm load, 300 fF coupling | 12.5 ns | 2.2 mV |
+| holds 0.6 pF, gate 4/8 um, 0.3 pF filter on `det` | 11.5 ns | 1.25 mV |
+| bias diode and its feed at twice the current | 10.3 ns | 0.76 mV |
+
+The chain now has M1 at 32/0.13 um with a 14.1 um coupling capacitor, a
+30 um rppd load (7.75 kohm), the bias diode at 16 um with 12 uA, holds of
+20 um (0.6 pF) behind 8/16 um gates in 4 and 8 fingers, and the filter on an
+inner node behind a 1 kohm rppd (next entry). `signoff sim` of the `settle`
+bench on the extracted core gives, on the sources of e60f19b:
+
+| Code change (hold), mV | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| first code, 7 (A) | +0.00 | +0.01 | +0.01 | +0.00 |
+| 7 to 8 (B) | -0.02 | -0.09 | +0.01 | +0.02 |
+| 8 to 3 (A) | -0.09 | +0.40 | -0.06 | -0.05 |
+| 3 to 4 (B) | +0.06 | +0.17 | +0.02 | +0.02 |
+
+On the same circuit the short deck reads a time constant of 8.1 to 8.9 ns
+at tt, 9.7 to 10.5 ns at ss_hot, 6.8 to 7.4 ns at ff_cold and 7.4 to 7.6 ns
+at ss_cold, with 0.79 mV at worst at ss_hot, except for one window (next
+entry). The holds carry up to 3.5 mV peak to peak at tt and 6.9 mV at
+ff_cold while tracking (design runs, schematic).
+
+**The gate at mid-rail when cold is still slow.** In the same deck at
+ss_cold, the window whose `det` ends at 0.54 V reads 14 ns and leaves
+2.3 mV of a 310 mV step, because at -40 C and 1.08 V neither device of the
+gate has overdrive left at that level (the hold there carries only 0.4 mV of
+ripple, a sign of the gate's resistance). The `settle` bench at ss_cold holds
+levels of 660 to 775 mV and does not reach it, but a calibration at ss_cold
+comes near it at the peak code, since `det` idles at 894 mV there and the
+earlier circuit's `whole` bench dropped 288 mV at the peak code. This is not
+mended yet. A wider pMOS or a bootstrapped gate are the next levers, and
+either must be checked against the holds' ripple at ff_cold.
+
+**The faster chain put the tone on the holds.** With the filter on `det` and
+a low-resistance gate, the holds carried up to 9.8 mV peak to peak at tt and
+12.4 mV at ff_cold while tracking, against 2.0 mV for the first cut at tt
+(short deck, schematic), because the gate no longer isolated the hold from
+the RF current on `det`. That ripple reaches the comparison beside the
+offset. The filter capacitor (12 um, about 0.22 pF) now sits on an inner node
+of the detector, and a 1 kohm rppd leads to `det`, so the hold sees a second
+RC section whose resistor does not move with the corner. That brought the
+ripple at ff_cold to 6.9 mV for a time constant 0.2 ns longer at ss_hot. The
+`detector` bench, whose 1 pF stand-in hold sits on `det`, now reads 2.8 to
+6.4 mV of ripple against 7.4 to 12.0 mV before.
+
+**A shorter gate feed cost swing.** Halving the detector's gate feed (rhigh
+1.5 um) cut the time constant at ss_hot to 9.4 ns, but the swing fell by
+about 9 %, to 241 mV at 150 mV input with fast devices at 85 C and 1.08 V,
+under the 250 mV of row detector_swing_hot (design runs of `detector`,
+schematic). The feed stays at 3 um, and the bias diode was made stiffer
+instead.
+
+**Costs of the faster chain.** The smaller holds keep less of the difference
+at the swap (hold_keep_pct 76 to 80 % against 84 to 87 %), and the offset
+row's 3-sigma tails widen a little. The detector draws twice the current
+(idle 34 to 63 uA, at most 193 uA at 500 mV input at ff_cold, against the
+0.2 mA budget line). Figures per corner, `signoff sim` of `offsets` and
+`detector` (16 samples, schematic):
+
+| Figure | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| Swing at 150 mV input, mV | 345 | 314 | 379 | 356 |
+| Swing at 85 C and 1.08 V, mV | | | 266 | 279 |
+| Settling to 2 %, ns | 34.0 | 41.0 | 28.7 | 29.9 |
+| Ripple on the 1 pF stand-in, mV | 4.0 | 2.8 | 6.4 | 5.1 |
+| Supply current idle, at 150 mV and at 500 mV input, uA | 47, 91, 157 | 34, 71, 128 | 63, 118, 193 | 35, 86, 156 |
+| Offset, 3-sigma tails, mV | -4.28 to 3.93 | -4.07 to 3.76 | -4.45 to 4.07 | -3.81 to 3.44 |
+| Share kept at the swap, % | 78.7 | 80.0 | 77.0 | 76.3 |
 
 **The settle bench takes 8 minutes a corner.** It runs 1.34 us of the whole
 IP with the extracted core at a fortieth of the carrier period (0.42 s per
