@@ -255,10 +255,11 @@ the README gives the sign-off run behind each figure.
        still recovering at the end of the first track window. The model's
        first-order detector leaves this out.
      - minor
-     - The model adds the residue that ``settle`` measures after each kind
-       of code change to the hold it belongs to, with its sign (see R4-2).
-     - Rows settle, cal_loss and main at every corner, the model's
-       calibration rows, and the crossings.
+     - The model's holds follow the hold chain as built, fitted from the
+       chain deck at each corner (see R5-4), so the residue of every step
+       follows its size.
+     - Rows settle, model_hold, cal_loss and main at every corner, and the
+       model's calibration rows.
    * - R4-1
      - The match and the gain peak rested on one description of the devices.
        The extracted fingers in the kit's RF model peaked at 2.484 to
@@ -284,12 +285,9 @@ the README gives the sign-off run behind each figure.
        not the code lines' kick. Both holds now follow the first code through
        the settling wait (no cycle added), which took the first pair from
        -14 to -101 mV down to 3.4 mV or less. The later steps still leave up
-       to 27 mV at ss_hot. A wider transmission gate with a stronger detector
-       met 1 mV in design runs, but was not taken in before its offset and
-       whole-circuit runs. The model applies the measured residues to A and
-       B with their signs.
-     - Row settle (pending with its best figure), and the model's
-       calibrations (model_cal_loss_corners with the end-code cases).
+       to 27 mV at ss_hot, which R5-2 mends at the hold chain.
+     - Row settle at every corner, and the model's calibrations
+       (model_cal_loss_corners with the end-code cases).
    * - R4-3
      - The gain peak landed 14 to 44 MHz inside the band, on the edge in the
        model's record.
@@ -342,11 +340,10 @@ the README gives the sign-off run behind each figure.
    * - P4-2
      - The tie rule was built on old figures and left the residue out.
      - serious
-     - The model takes the residues from ``settle`` at its corner and adds
-       them to A and B, and its end-code calibrations at plus and minus
-       3 sigma judge the rule.
-     - Rows model_cal_loss_corners and model_cal_time_corners, and the
-       model's residue tests in ``tests/model_test.tcl``.
+     - The model's holds follow the fitted hold chain (R5-4), and its
+       end-code calibrations at plus and minus 3 sigma judge the rule.
+     - Rows model_cal_loss_corners, model_cal_time_corners and model_hold,
+       and the chain tests in ``tests/model_test.tcl``.
    * - P4-3
      - Centring alone could not put (a) and (c) in their windows together.
      - serious
@@ -366,3 +363,71 @@ the README gives the sign-off run behind each figure.
        with them in place, matched to about 30 ohm.
      - Every row of ``whole`` and ``match``, and the datasheet's figures for
        the pad's cost.
+   * - R5-2, P5-4
+     - The held level followed ``det`` through about 15.5 kohm and a
+       transmission gate with little overdrive into 1 pF, 17 ns at tt and
+       31 ns at ss_hot against a 60 ns track window, so ``settle`` read up to
+       27 mV.
+     - serious
+     - Mended at the source. The detector has twice the device (32/0.13 um)
+       on half the load (about 7.75 kohm), a bias at about twice the current,
+       and its 0.22 pF filter behind a 1 kohm resistor to ``det``. The track
+       switches are eight times wider (8/16 um) and the holds 0.6 pF. The
+       chain settles in 7 to 10.5 ns at the corners in a short deck of the
+       detector and sampler. The costs were run with it: the detector draws
+       up to 193 uA (ff_cold), the hold keeps 76 to 80 % of the difference
+       at the swap instead of 84 to 87 %, and the A-B ripple at the hold
+       instants is up to 5.8 mV (ff_cold, chain deck). At ss_cold with
+       ``det`` near 0.54 V the gate still reads 14 ns, which stays in
+       ``signoff/pending``.
+     - Row settle at every corner (0.05 to 0.40 mV), rows offset,
+       detector_swing, detector_swing_hot, detector_settle and cal_swing,
+       and every row of ``whole``.
+   * - R5-3, P5-5
+     - A clean clone took 56 min 50 s here and more than two hours on
+       another machine, where ``whole`` at ff_cold and a model sample ran
+       past their time-outs.
+     - serious
+     - The transient benches join the extracted core's parallel fingers with
+       m and the mean junction areas, the same circuit in the kit's model
+       (``whole`` 13.0 to 4.9 minutes at tt, ``settle`` about 8 to 4.0, same
+       figures). The model bench no longer runs ``settle`` or the detector
+       bench, and takes the hold chain from a short deck (about 2.5 minutes
+       a run). The tests and both sign-offs run side by side.
+     - The README's CI time of the clean-clone run, with each bench's
+       measured minutes, and the joined-finger tests in
+       ``tests/match_test.tcl``.
+   * - R5-4
+     - The model added one fixed residue per kind of code change, right only
+       for the step it was measured on.
+     - serious
+     - The model's holds follow one pole whose time constant is a line in
+       the held level, with a pole of its own for the settling wait, fitted
+       once from ``benches/chain.sp`` (the detector and sampler alone, a
+       tone stepped through one search's code levels at the logic's timing).
+       The same deck gives the A-B ripple at the hold instants.
+     - Row model_hold at every corner (0.16 to 0.31 mV), and
+       ``tests/chain_test.tcl`` and ``tests/model_test.tcl``.
+   * - R5-1, P5-1, P5-2, P5-3
+     - A code the search can latch put the peak out of band inside the
+       specification's spread (10 of 300 model calibrations), and the tie
+       rule at a higher loaded Q was not bounded.
+     - serious
+     - Not built yet. The loaded Q, the dead zone, the bank's step and the
+       input network's tilt are still to be chosen together, and ``whole``
+       does not print the latchable codes' peaks yet.
+     - ``signoff/pending`` (latchable_peaks, model_peak_low and
+       model_peak_high).
+   * - R5-5
+     - match_shift_rf compares each description at its own code, so it
+       carries the bank's quantisation.
+     - minor
+     - The row stays pending with its attempts. Each description's S11 and
+       peak are held by rows of their own.
+     - Rows match_s11_rf, match_peak_rf and the pending match_shift_rf.
+   * - R5-6
+     - The model's spread moved the tank's cap_cmim alone and was taken
+       about the corner's own passives.
+     - minor
+     - Not built yet.
+     - ``signoff/pending`` (model_spread_grid).
