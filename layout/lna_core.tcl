@@ -12,7 +12,7 @@ set pullup_l {0.26 0.13 0.13 0.13}
 set cdc_side 44.5
 set cex_side 14.0
 set cdec_side 36.3
-set cf_side 36.4
+set cf_side 36.25
 set unit_side 10.0
 set rb_w 0.5
 set rb_l 7.5

@@ -102,7 +102,7 @@ C {lab_pin.sym} 620 570 0 1 {name=l60 lab=vdd}
 C {lab_pin.sym} 620 630 0 1 {name=l61 lab=n3}
 C {lab_pin.sym} 620 600 0 1 {name=l62 lab=vdd}
 T {fixed tank C, code 0 near 2.85 GHz with 100 fF of wiring to come} 900 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 300 0 0 {name=Cf model=cap_cmim w=36.4e-6 l=36.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 300 0 0 {name=Cf model=cap_cmim w=36.25e-6 l=36.25e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 270 0 0 {name=l63 lab=out}
 C {lab_pin.sym} 1000 330 0 0 {name=l64 lab=vss}
 T {tank damping, about 340 ohm} 1150 190 0 0 0.2 0.2 {}

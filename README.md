@@ -71,11 +71,11 @@ SIGNOFF PASS.
 | Gated clock edges after done (clock_gate, own row) | whole | 0 max | 0 | 0 | 0 | 0 |
 | Held level against settled, worst kind (settle, own row) | settle | 1 mV max | 0.09 | 0.40 | 0.06 | 0.05 |
 | Model gain against the whole circuit, worst code (model_agree) | model | 1 dB max | 0.13 | 0.14 | 0.12 | 0.11 |
-| Model calibration loss with the end-code cases (model_cal_loss_corners, own row) | model | 0.5 dB max | 0.057 | 0.025 | 0.000 | 0.051 |
+| Model calibration loss with the end-code cases (model_cal_loss_corners, own row) | model | 0.5 dB max | 0.058 | 0.011 | 0.019 | 0.051 |
 | Model calibration time with the end-code cases (model_cal_time_corners, own row) | model | 1.2 us max | 0.97 | 0.97 | 0.97 | 0.97 |
-| Gain peak after the model's calibrations (model_peak_low, model_peak_high, own rows, pending) | model | 2.41 to 2.47 GHz | 2.413 to 2.464 | 2.404 to 2.450 | 2.439 to 2.479 | 2.438 to 2.478 |
-| Model's held level against the chain deck's, worst hold instant (model_hold, own row) | model | 1 mV max | 0.20 | 0.31 | 0.19 | 0.16 |
-| A-B ripple kept at the hold instants (ripple_ab_mv) | model | | 3.68 | 2.22 | 5.83 | 2.58 |
+| Gain peak after the model's calibrations (model_peak_low, model_peak_high, own rows, pending) | model | 2.41 to 2.47 GHz | 2.413 to 2.464 | 2.409 to 2.450 | 2.437 to 2.465 | 2.438 to 2.478 |
+| Model's held level against the chain deck's, worst hold instant (model_hold, own row) | model | 1 mV max | 0.16 | 0.31 | 0.17 | 0.19 |
+| A-B ripple kept at the hold instants (ripple_ab_mv) | model | | 3.69 | 2.22 | 5.85 | 2.63 |
 | Detector swing at 150 mV input (detector_swing, own row) | detector | 250 mV min | 345 | 314 | 379 | 356 |
 | Detector settling to 2 % (detector_settle, own row) | detector | 60 ns max | 34.0 | 41.0 | 28.7 | 29.9 |
 | Input IP3, worst of -40, -35 and -30 dBm a tone, stretch (iip3) | iip3 | -10 dBm min, tt | -7.42 | | | |
@@ -83,8 +83,8 @@ SIGNOFF PASS.
 | Unknown outputs after reset (logic_reset) | logic | 0 max | 0 | | | |
 
 The model rows are from `make model-parameters` (one `signoff sim` of the
-model bench a corner without a mismatch sample) on the sources of 9323e26,
-which carry the rebuilt hold chain (the model's own figures, fitted to block
+model bench a corner without a mismatch sample) on the sources of this
+landing, which carry the rebuilt hold chain and Cf of 36.25 um (the model's own figures, fitted to block
 runs of the extracted core and the schematics of the detector, sampler and
 comparator). The settle and detector figures are from `signoff sim` of those
 benches at the four corners on the sources of e60f19b, the same circuit
@@ -149,37 +149,36 @@ all within a grid that reaches offsets of 6 mV and inductance of 0.85, beyond
 the 3-sigma offset and the specification's spread, and its worst loss stays
 4.0 dB.
 
-CI time is budgeted per bench, one ngspice thread each. Measured on this
-machine with four corners at once: `whole` 13 to 16 min a corner, `settle`
-about 8 min, `match` about 2 min, the flow about 2 min. The `model` bench no
-longer runs the settle deck, and it runs sixteen times a sign-off (8 samples
-at typical, the four corners and four more under its planted fault). Alone
-on a quiet machine (load under 1) it takes 2 min 35 s at typical, and 2 min
-22 s to 3 min 6 s at the four corners with other runs beside it. Its
-sub-runs at typical:
+CI time is budgeted per bench in runs and minutes, one ngspice thread a run,
+as the Verification section of the architecture sets it. The measured
+minutes below are single `signoff sim` runs on this machine (8 cores) with at
+most a few other runs beside them, on the sources of this landing.
 
-| Sub-run | Time |
-|---|---|
-| core (`model_core.sp`, 16 codes) | 16.3 s |
-| core_mim (the same with the MIM area capacitance 10 % up) | 17.1 s |
-| offsets (`offsets.sp`) | 32.6 s |
-| chain (`chain.sp`) | 44.3 s |
-| whole_ac (`whole_ac.sp`) | 32.4 s |
-| Icarus builds, the chain check and the gain table | 0.1 s |
-| 17 calibrations in Icarus | 6.2 s |
-| fits and reading | about 5 s |
+| Bench | Runs a sign-off | Budget, minutes a run | Measured, minutes a run | CPU-minutes measured |
+|---|---|---|---|---|
+| `whole` (calibration transient and AC deck) | 4 | 10 | 4.9 (tt) to 5.2 (ff_cold) | 20 |
+| `model` (8 samples at tt, 4 corners, 4 under its fault) | 16 | 1.5 | 2.6 (tt) | 42 |
+| `match` | 4 | 4 | 2.5 (tt) | 10 |
+| `settle` | 4 | 5 | 4.0 (tt) | 16 |
+| `offsets` (16 samples at each corner) | 64 | | 0.55 | 35 |
+| `iip3` | 1 | | 3.4 | 3.4 |
+| `bank` | 4 | | 0.9 | 3.7 |
+| `core` (8 samples, and 4 corners in `signoff/lna_core.toml`) | 12 | | 0.25 | 3 |
+| `detector` (4 corners, 2 crossings, 4 under its fault) | 10 | | 0.1 | 1 |
+| total of these | | | | about 134 |
 
-The chain deck is the longest sub-run, at about 1 ms a time point for the
-sampler's 54 devices, and `whole_ac.sp` is not the one that dominates. The
-bench is therefore about half a minute over the 1.5 to 2 minutes of the
-Verification section's run table, where the runs without the chain deck
-already take 1 min 50 s. The detector bench no longer runs inside it,
-because the chain deck gives the detector's transfer itself (design notes,
-section Model and logic). `bash .ci/run` on a fresh clone of
-680cad2 with an empty HOME passed its tests (390 of 390), ended SIGNOFF PASS
-on `signoff/lna_core.toml` and SIGNOFF OPEN on `signoff/naptune.toml` (45 of
-49 rows met, the other four pending, all three planted faults caught), and
-took 56 min 50 s, against the 30 minutes that CI aims at.
+The transient benches (`whole_tran.sp` and `settle`) join the extracted
+core's parallel fingers into one instance each with m (design notes, section
+CI time), which halved them with the same figures. The model bench no longer
+runs the `settle` deck or the detector bench, and takes the hold chain from
+`benches/chain.sp` instead. It is still about a minute over its line: its
+sub-runs at typical are the core sweep twice (16 and 17 s), the offset bench
+(33 s), the chain deck (44 s), the AC deck (32 s) and the model in Icarus
+(about 12 s). `make test` runs the tests, the rule checks and both sign-offs
+side by side. Each bench's time-out (`minutes`, 30 where none is given) is
+at least four times its measured run.
+
+The clean-clone run of this landing is recorded below once it has been made.
 
 The planted circuit fault (`tests/faults/detector_coupling_unit.patch`) types
 the detector's coupling capacitor 1 um long instead of 10 um, and row

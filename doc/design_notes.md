@@ -820,3 +820,17 @@ With m and the mean areas the same design run gives 12.7 fF both ways and the
 AC sweep agrees to six digits, so the join uses m. The kit's device declares m
 itself and passes it to the model as its multiplier, so ngspice does not drop
 it the way it can on a project subcircuit.
+
+**The new detector moved a code choice at ss_hot.** The rebuilt detector has
+twice the input device behind twice the coupling capacitor, so it puts about
+15 to 18 fF more on `out` (code 0 of the tank moved from 2.580 to 2.572 GHz
+at ss_hot and from 2.808 to 2.800 GHz at typical in `whole`). At ss_hot the
+extracted fingers (a) then found code 1 a hair better than code 2 at
+2.44 GHz, while (b) and (d) kept code 2, so `match` read -24 MHz for
+match_shift_schematic and -30 MHz for match_shift_rf_schematic, both rows
+that were met before (`signoff sim` of `match` at the four corners). The
+fixed tank capacitor Cf went from 36.4 to 36.25 um, about 16 fF less, which
+gives back the tank of before: the same run reads 16 and 10 MHz at ss_hot,
+and every match row except the pending match_shift_rf is met at the four
+corners. DRC and LVS of the core pass with it, and its bounding box is
+13,233 um2.
