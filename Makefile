@@ -87,8 +87,10 @@ unit: all
 # Each configuration's sign-off, by name (make signoff-naptune)
 SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 .PHONY: $(SIGNOFF_RUNS)
+# signoff runs make itself (the flow, the faults' builds), which must not
+# inherit this make's -k and -j
 $(SIGNOFF_RUNS): signoff-%: all
-	signoff run signoff/$*.toml
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run signoff/$*.toml
 
 # The tests, the rule checks and both sign-offs side by side, because the
 # drawn core's sign-off and the tests run mostly on one core each. Every one

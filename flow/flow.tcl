@@ -44,7 +44,12 @@ foreach folder {logs objects reports results timing} {
 file mkdir [file join $work timing]
 cd $work
 
-# Place and route
+# Place and route. A make that started this bench hands down its flags (-k,
+# -j and its job server), and the flow's own rules race under them, so the
+# flow runs without them.
+foreach name {MAKEFLAGS MFLAGS MAKELEVEL} {
+    unset -nocomplain env($name)
+}
 set log [file join $work flow.log]
 set start [clock seconds]
 if {[catch {

@@ -834,3 +834,13 @@ gives back the tank of before: the same run reads 16 and 10 MHz at ss_hot,
 and every match row except the pending match_shift_rf is met at the four
 corners. DRC and LVS of the core pass with it, and its bounding box is
 13,233 um2.
+
+**The flow raced under the tests' make.** The first clean-clone run with the
+tests and both sign-offs side by side (`make -k -j4` inside `make test`)
+ended with the flow bench giving no slack: the OpenROAD flow's own make
+inherited `-k -j` and its job server through MAKEFLAGS, looked for
+`2_1_floorplan.sdc` before the floorplan step had written it, and stopped
+short of `finish`. `flow/flow.tcl` now clears MAKEFLAGS, MFLAGS and MAKELEVEL
+before it starts the flow, and `make test` starts each sign-off without them.
+The flow bench run by hand with `-k -j4` in MAKEFLAGS then gave 7.169 ns of
+setup slack, 0.112 ns of hold slack and no routing violation.
