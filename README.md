@@ -35,7 +35,7 @@ wait take 49 clock cycles (0.98 us).
 The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 The figures below come from the `signoff run` of `bash .ci/run` on a fresh
-clone of commit 680cad2 with an empty HOME (2026-12-24), at the four corners
+clone of commit 83d6ea1 with an empty HOME (2026-12-25), at the four corners
 of the locked limits: tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C, inductors
 x1.1), ff_cold (1.32 V, -40 C, x0.9) and ss_cold (1.08 V, -40 C, x0.9), unless
 a row names another run. Every `whole`, `match` and `settle` figure comes
@@ -50,54 +50,53 @@ SIGNOFF PASS.
 
 | Row | Bench | Limit | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|---|---|
-| Code chosen by calibration | whole | | 6 | 1 | 13 | 12 |
-| Transient gain after calibration (main, main_tt) | whole | 15 dB min | 20.00 | 19.62 | 20.39 | 20.06 |
-| Voltage gain at 2.44 GHz (gain) | whole | 15 dB min | 20.42 | 19.98 | 20.87 | 20.48 |
-| Gain peak frequency (peak_band, own row) | whole | 2.41 to 2.47 GHz | 2.442 | 2.448 | 2.440 | 2.470 |
-| S11, worst in band (s11) | whole | -8 dB max | -11.38 | -10.90 | -11.12 | -10.25 |
+| Code chosen by calibration | whole | | 6 | 2 | 13 | 12 |
+| Transient gain after calibration (main, main_tt) | whole | 15 dB min | 20.01 | 19.51 | 20.40 | 20.07 |
+| Voltage gain at 2.44 GHz (gain) | whole | 15 dB min | 20.44 | 20.04 | 20.89 | 20.49 |
+| Gain peak frequency (peak_band, own row) | whole | 2.41 to 2.47 GHz | 2.442 | 2.410 | 2.440 | 2.470 |
+| S11, worst in band (s11) | whole | -8 dB max | -11.38 | -10.93 | -11.12 | -10.24 |
 | Noise figure at 2.44 GHz (nf) | whole | 3.5 dB max | 1.46 | 1.94 | 1.02 | 1.11 |
-| Rollett K, least over codes 0, chosen and 15 (k) | whole | 1 min | 15.4 | 14.3 | 17.3 | 16.9 |
+| Rollett K, least over codes 0, chosen and 15 (k) | whole | 1 min | 15.3 | 14.3 | 17.2 | 16.8 |
 | abs(Delta), greatest over the same codes (delta) | whole | 1 max | 0.977 | 0.981 | 0.978 | 0.974 |
 | Calibration time (cal_time) | whole | 1.2 us max | 0.965 | 0.965 | 0.965 | 0.965 |
-| Loss of the chosen code (cal_loss) | whole | 0.5 dB max | 0.00 | 0.04 | 0.00 | 0.02 |
-| Power while amplifying (power) | whole | 8.4 mW max, tt | 5.61 | 4.61 | 6.66 | 4.46 |
-| Detector drop at the peak code, Vpk (cal_swing, own row) | whole | 250 mV min | 340 | 345 | 339 | 288 |
+| Loss of the chosen code (cal_loss) | whole | 0.5 dB max | 0.00 | 0.00 | 0.00 | 0.02 |
+| Power while amplifying (power) | whole | 8.4 mW max, tt | 5.64 | 4.63 | 6.70 | 4.48 |
+| Detector drop at the peak code, Vpk (cal_swing, own row) | whole | 250 mV min | 359 | 355 | 371 | 301 |
 | Tank resonance at code 0 (code0_resonance, own row) | whole | 2.48 GHz min | 2.808 | 2.580 | 3.080 | 3.088 |
-| Tank resonance at code 15 (code15_resonance, own row) | whole | 2.40 GHz max | 2.156 | 1.968 | 2.384 | 2.388 |
+| Tank resonance at code 15 (code15_resonance, own row) | whole | 2.40 GHz max | 2.156 | 1.968 | 2.388 | 2.392 |
 | Core current before enable | whole | | 4.64 mA | 4.24 mA | 4.98 mA | 4.08 mA |
-| Tone at the tank during calibration | whole | | 150 mV | 160 mV | 146 mV | 133 mV |
-| Tone back at the RF pin during calibration | whole | | 21.8 mV | 23.4 mV | 20.2 mV | 20.5 mV |
+| Tone at the tank during calibration | whole | | 150 mV | 153 mV | 146 mV | 134 mV |
+| Tone back at the RF pin during calibration | whole | | 21.8 mV | 23.2 mV | 20.2 mV | 20.5 mV |
 | Noise figure, stretch (nf_stretch) | whole | 2.5 dB max, tt | 1.46 | | | |
 | Gated clock edges after done (clock_gate, own row) | whole | 0 max | 0 | 0 | 0 | 0 |
 | Held level against settled, worst kind (settle, own row) | settle | 1 mV max | 0.09 | 0.40 | 0.06 | 0.05 |
+| Offset, lower and upper 3-sigma tails of 16 samples (offset, own row) | offsets | -5 to 5 mV | -4.28, 3.93 | -4.07, 3.76 | -4.45, 4.07 | -3.81, 3.44 |
 | Model gain against the whole circuit, worst code (model_agree) | model | 1 dB max | 0.13 | 0.14 | 0.12 | 0.11 |
+| Model's held level against the chain deck's, worst hold instant (model_hold, own row) | model | 1 mV max | 0.16 | 0.31 | 0.17 | 0.19 |
 | Model calibration loss with the end-code cases (model_cal_loss_corners, own row) | model | 0.5 dB max | 0.058 | 0.011 | 0.019 | 0.051 |
 | Model calibration time with the end-code cases (model_cal_time_corners, own row) | model | 1.2 us max | 0.97 | 0.97 | 0.97 | 0.97 |
 | Gain peak after the model's calibrations (model_peak_low, model_peak_high, own rows, pending) | model | 2.41 to 2.47 GHz | 2.413 to 2.464 | 2.409 to 2.450 | 2.437 to 2.465 | 2.438 to 2.478 |
-| Model's held level against the chain deck's, worst hold instant (model_hold, own row) | model | 1 mV max | 0.16 | 0.31 | 0.17 | 0.19 |
 | A-B ripple kept at the hold instants (ripple_ab_mv) | model | | 3.69 | 2.22 | 5.85 | 2.63 |
 | Detector swing at 150 mV input (detector_swing, own row) | detector | 250 mV min | 345 | 314 | 379 | 356 |
 | Detector settling to 2 % (detector_settle, own row) | detector | 60 ns max | 34.0 | 41.0 | 28.7 | 29.9 |
-| Input IP3, worst of -40, -35 and -30 dBm a tone, stretch (iip3) | iip3 | -10 dBm min, tt | -7.42 | | | |
+| Input IP3, worst of -40, -35 and -30 dBm a tone, stretch (iip3) | iip3 | -10 dBm min, tt | -7.29 | | | |
 | Failed checks of the logic bench (logic_bench) | logic | 0 max | 0 | | | |
 | Unknown outputs after reset (logic_reset) | logic | 0 max | 0 | | | |
 
-The model rows are from `make model-parameters` (one `signoff sim` of the
-model bench a corner without a mismatch sample) on the sources of this
-landing, which carry the rebuilt hold chain and Cf of 36.25 um (the model's own figures, fitted to block
-runs of the extracted core and the schematics of the detector, sampler and
-comparator). The settle and detector figures are from `signoff sim` of those
-benches at the four corners on the sources of e60f19b, the same circuit
-(design notes, section Held levels, where the signed residues, the offsets
-and the hold share are given).
+The ripple figures are printed by the model bench in the same run. The model
+calibration loss over 8 mismatch samples at typical (model_cal_loss) is 0.000
+to 0.058 dB and its time 0.97 us. The settle bench's signed residues per kind
+of code change are +0.003, -0.019, -0.093 and +0.063 mV at tt and +0.014,
+-0.094, +0.396 and +0.181 mV at ss_hot (first code, 7 to 8, 8 to 3, 3 to 4),
+and the design notes (section Held levels) give the rest of the hold chain's
+figures.
 
 The `match` bench runs four descriptions of the core's devices, each at its
 own code of most gain at 2.44 GHz: (a) the extracted fingers in the kit's
 default MOS model, which is what `whole` simulates, (b) the schematic's
 multi-finger devices with the extracted wiring, (c) the extracted fingers in
 the kit's RF model, and (d) the schematic's devices in the RF model. The
-figures below are from `signoff sim signoff/naptune.toml match` at the four
-corners on the sources of 5d4b402, whose circuit is that of 680cad2, at each
+figures below are from the same sign-off run, at each
 corner's own inductor spread ((a) and (c) also run at 0.9 and 1.1, and the
 ranges include them).
 
@@ -106,14 +105,14 @@ ranges include them).
 | S11 worst in band, (a) | | -12.3 to -10.4 | -10.9 to -9.1 | -12.5 to -11.1 | -11.7 to -10.3 |
 | S11 worst in band, (b) | -8 dB max | -11.5 | -11.2 | -11.2 | -10.3 |
 | S11 worst in band, (c) | -8 dB max | -12.0 to -10.5 | -11.5 to -9.7 | -11.5 to -10.7 | -11.1 to -10.0 |
-| Gain peak, (a) | | 2.428 to 2.442 | 2.408 | 2.440 to 2.458 | 2.446 to 2.462 |
-| Gain peak, (b) | 2.40 to 2.48 GHz | 2.454 | 2.424 | 2.448 | 2.454 |
-| Gain peak, (c) | 2.40 to 2.48 GHz | 2.444 to 2.466 | 2.446 to 2.452 | 2.458 to 2.466 | 2.464 to 2.474 |
-| Gain at 2.44 GHz, (b), (c) and (d) | 15 dB min | 19.9 to 20.6 | 19.7 to 20.4 | 19.5 to 20.8 | 19.6 to 20.5 |
-| Noise figure, (b), (c) and (d) | 3.5 dB max | 1.39 to 2.24 | 1.85 to 2.79 | 1.00 to 1.69 | 1.08 to 1.76 |
+| Gain peak, (a) | | 2.428 to 2.442 | 2.410 | 2.440 to 2.458 | 2.446 to 2.462 |
+| Gain peak, (b) | 2.40 to 2.48 GHz | 2.454 | 2.426 | 2.448 | 2.454 |
+| Gain peak, (c) | 2.40 to 2.48 GHz | 2.444 to 2.468 | 2.448 to 2.452 | 2.460 to 2.466 | 2.464 to 2.474 |
+| Gain at 2.44 GHz, (b), (c) and (d) | 15 dB min | 20.0 to 20.6 | 19.7 to 20.5 | 19.5 to 20.8 | 19.6 to 20.4 |
+| Noise figure, (b), (c) and (d) | 3.5 dB max | 1.39 to 2.24 | 1.84 to 2.79 | 1.00 to 1.69 | 1.08 to 1.77 |
 | Peak of (b) from (a) | 20 MHz | 12 | 16 | 8 | 8 |
-| Peak of (c) from (a) (match_shift_rf, pending) | 20 MHz | 4 to 38 | 38 to 44 | 0 to 26 | 2 to 28 |
-| Peak of (d) from (a) | 20 MHz | 6 | 12 | 0 | 2 |
+| Peak of (c) from (a) (match_shift_rf, pending) | 20 MHz | 4 to 40 | 38 to 42 | 2 to 26 | 2 to 28 |
+| Peak of (d) from (a) | 20 MHz | 6 | 10 | 0 | 2 |
 
 Every match row holds except match_shift_rf, which is pending with its
 attempts. The shift rows count each description at its own best code, so
@@ -131,57 +130,62 @@ independence of the device description.
 
 The stretch rows are stated on the schematic. `iip3` now reports the worst of
 three tone levels. On the extracted core at typical it keeps code 6 and reads
--2.97, -7.42 and +1.02 dBm at -40, -35 and -30 dBm a tone, with the
-third-order products rising 2.27 dB per dB, so the worst, -7.42 dBm, is
-2.6 dB inside the stretch limit. `make iip3` on the schematic at typical read -3.81 dBm
+-3.43, -7.29 and +0.24 dBm at -40, -35 and -30 dBm a tone, with the
+third-order products rising 2.31 dB per dB, so the worst, -7.29 dBm, is
+2.7 dB inside the stretch limit. `make iip3` on the schematic at typical read -3.81 dBm
 (worst of -2.33, -3.81 and -1.25 dBm, slope 2.88 dB per dB, code 8) on the
 sources before the pad (commit cb0b1ac's circuit), and was not run again for
 this circuit. `make nf-schematic` was not run again either. Its last figure,
 1.15 dB on the sources of f16306f, belongs to the earlier input network.
 
-The corner crossings are recorded in `doc/crossings.md` (`make crossings` on
-commit 82e2c39, whose circuit is that of 680cad2), where the settle bench misses its 1 mV at the
-crossings as it does at the corners. The model's calibration record is
-`doc/calibration_record.md` (`make calibration-record` on the parameters of
-31d8031, the model's own figures). With the hold chain in place of the fixed
-residues, ss_cold misses in 4 of its 525 offset and spread runs (2 before),
-all within a grid that reaches offsets of 6 mV and inductance of 0.85, beyond
-the 3-sigma offset and the specification's spread, and its worst loss stays
-4.0 dB.
+The corner crossings in `doc/crossings.md` (`make crossings` on commit
+82e2c39) belong to the earlier detector and sampler and to Cf of 36.4 um, and
+were not run again for this circuit. The model's calibration record is
+`doc/calibration_record.md` (`make calibration-record` on the model
+parameters of this landing, the model's own figures).
 
 CI time is budgeted per bench in runs and minutes, one ngspice thread a run,
-as the Verification section of the architecture sets it. The measured
-minutes below are single `signoff sim` runs on this machine (8 cores) with at
-most a few other runs beside them, on the sources of this landing.
+as the Verification section of the architecture sets it. `bash .ci/run` on a
+fresh clone of 83d6ea1 with an empty HOME, on this machine's 8 cores, passed
+its tests (458 of 458), ended SIGNOFF PASS on `signoff/lna_core.toml` and
+SIGNOFF OPEN on `signoff/naptune.toml` (47 of 50 rows met, the other three
+pending, all three planted faults caught), and took 23 min 32 s (1412 s),
+against the 30 minutes that CI aims at. The naptune sign-off's benches took
+1093 s and its faults 315 s. The minutes a run below are from that sign-off,
+with up to eight runs at once, read from each run folder's start and end.
 
 | Bench | Runs a sign-off | Budget, minutes a run | Measured, minutes a run | CPU-minutes measured |
 |---|---|---|---|---|
-| `whole` (calibration transient and AC deck) | 4 | 10 | 4.9 (tt) to 5.2 (ff_cold) | 20 |
-| `model` (8 samples at tt, 4 corners, 4 under its fault) | 16 | 1.5 | 2.6 (tt) | 42 |
-| `match` | 4 | 4 | 2.5 (tt) | 10 |
-| `settle` | 4 | 5 | 4.0 (tt) | 16 |
-| `offsets` (16 samples at each corner) | 64 | | 0.55 | 35 |
-| `iip3` | 1 | | 3.4 | 3.4 |
-| `bank` | 4 | | 0.9 | 3.7 |
-| `core` (8 samples, and 4 corners in `signoff/lna_core.toml`) | 12 | | 0.25 | 3 |
-| `detector` (4 corners, 2 crossings, 4 under its fault) | 10 | | 0.1 | 1 |
-| total of these | | | | about 134 |
+| `whole` (calibration transient and AC deck) | 4 | 10 | 5.9 to 6.0 | 24 |
+| `model` (8 samples at tt and 4 corners, then 4 under its fault) | 12 + 4 | 1.5 | 2.9 (3.1 at most) | 34 + about 12 |
+| `settle` | 4 | 5 | 4.4 (4.6 at most) | 18 |
+| `match` | 4 | 4 | 2.1 (2.6 at most) | 8 |
+| `offsets` (16 samples at each corner) | 64 | | 0.59 | 38 |
+| `iip3` | 1 | | 3.5 | 3.5 |
+| `bank` | 4 | | 0.9 | 3.6 |
+| `core` (8 samples) | 8 | | 0.2 | 1.7 |
+| `flow` | 1 | | 1.8 | 1.8 |
+| `detector` and `logic`, and their faults | | | under 0.1 | under 1 |
+| total | | | | about 145 |
 
-The transient benches (`whole_tran.sp` and `settle`) join the extracted
-core's parallel fingers into one instance each with m (design notes, section
-CI time), which halved them with the same figures. The model bench no longer
-runs the `settle` deck or the detector bench, and takes the hold chain from
-`benches/chain.sp` instead. It is still about a minute over its line: its
-sub-runs at typical are the core sweep twice (16 and 17 s), the offset bench
-(33 s), the chain deck (44 s), the AC deck (32 s) and the model in Icarus
-(about 12 s). `make test` runs the tests, the rule checks and both sign-offs
-side by side. Each bench's time-out (`minutes`, 30 where none is given) is
-at least four times its measured run.
-
-The clean-clone run of this landing is recorded below once it has been made.
+The tests (about 4 minutes on one core) and `signoff/lna_core.toml` (DRC,
+LVS, extraction and its core row) run beside the naptune sign-off in `make
+test`. The transient benches (`whole_tran.sp` and `settle`) join the
+extracted core's parallel fingers into one instance each with m (design
+notes, section CI time), which halved them with the same figures. The model
+bench no longer runs the `settle` deck or the detector bench, and takes the
+hold chain from `benches/chain.sp` instead. It is still over its line of
+1.5 minutes: its sub-runs at typical on a quiet machine are the core sweep
+twice (16 and 17 s), the offset bench (33 s), the chain deck (44 s), the AC
+deck (32 s) and the model in Icarus (about 12 s). The offset bench, 64 runs
+of 18 short transients, is the largest item that the table of the
+architecture does not name. On a machine with 2 cores the 145 CPU-minutes
+come to somewhat over 70 minutes, inside the 120 at which a submission stops
+landing, but that was not run. Each bench's time-out (`minutes`, 30 where
+none is given) is at least three times its measured run.
 
 The planted circuit fault (`tests/faults/detector_coupling_unit.patch`) types
-the detector's coupling capacitor 1 um long instead of 10 um, and row
+the detector's coupling capacitor 1.41 um long instead of 14.1 um, and row
 detector_swing catches it. The planted layout fault
 (`tests/faults/bank_pattern_typo.patch`) puts the bit 0 unit of the bank
 pattern on bit 1, and LVS of `signoff/lna_core.toml` catches it. The fault
@@ -241,7 +245,7 @@ A plain bench deck also runs by hand at typical, for example
 |---|---|---|
 | `lna` | `xschem/lna.sch` | Cdc 3.0 pF, M1 220/0.13 um as two halves of 25 fingers of 4.4 um (as drawn), Cex 14 um cap_cmim from gate to source, cascode M2 176/0.13 um with its gate at vdd |
 | `bias` | `xschem/bias.sch` | one 4.4 um finger of M1 as the mirror diode (1:50), 2 pF decoupling, R_B 24.5 kohm (rhigh) to the gate |
-| `bank` | `xschem/bank.sch` | 15 units of 152 fF in bits of 1, 2, 4 and 8, switches of 40 um per unit, pMOS pull-ups on the off drains driven by the code bit (about 2 kohm for bit 3), 36.4 um fixed capacitor (2.0 pF), 340 ohm rppd damping |
+| `bank` | `xschem/bank.sch` | 15 units of 152 fF in bits of 1, 2, 4 and 8, switches of 40 um per unit, pMOS pull-ups on the off drains driven by the code bit (about 2 kohm for bit 3), 36.25 um fixed capacitor (2.0 pF), 340 ohm rppd damping |
 | `lna_core` | `spice/lna_core.spice`, `layout/lna_core.tcl` | `lna`, `bias` and `bank`, the drawn block |
 | `detector` | `xschem/detector.sch` | 32/0.13 um square-law nMOS biased near threshold from a 12 uA diode, about 300 fF input coupling, 7.75 kohm rppd load to vdd with about 0.22 pF of filter, and a 1 kohm rppd to `det` |
 | `sampler` | `xschem/sampler.sch` | two 0.6 pF holds (20 um) through 8/16 um transmission gates with half-size dummies, swap network with break-before-make |
@@ -431,10 +435,10 @@ transistor level.
 
 | Bench | What it runs |
 |---|---|
-| `whole` (`benches/whole.tcl`) | The calibration transient from power-up with the logic (`benches/whole_tran.sp`), with a 2.44 GHz tone into `cal_in` until `done` and a 5 mV RF tone at the pin after it. Then `benches/whole_ac.sp` at the chosen code: gain and noise on a copy loaded only by the mixer pair with a 290 K source resistor, S-parameters on a second copy with a DC-blocked output port, a frequency sweep for the gain peak, a sweep of all 16 codes, the tank resonance of codes 0 and 15, and K and abs(Delta) at codes 0, the chosen code and 15. The transient also gives the detector's drop at the peak code and the calibration tone at the tank and back at the pin. The code reaches the bank through the logic's buffers in both decks. |
+| `whole` (`benches/whole.tcl`) | The calibration transient from power-up with the logic (`benches/whole_tran.sp`, on the extracted core with its parallel fingers joined), with a 2.44 GHz tone into `cal_in` until `done` and a 5 mV RF tone at the pin after it. Then `benches/whole_ac.sp` at the chosen code: gain and noise on a copy loaded only by the mixer pair with a 290 K source resistor, S-parameters on a second copy with a DC-blocked output port, a frequency sweep for the gain peak, a sweep of all 16 codes, the tank resonance of codes 0 and 15, and K and abs(Delta) at codes 0, the chosen code and 15. The transient also gives the detector's drop at the peak code and the calibration tone at the tank and back at the pin. The code reaches the bank through the logic's buffers in both decks. |
 | `iip3` (`benches/iip3.sp`) | A 16-code sweep for its own code of most gain at 2.44 GHz, then two tones at 2.40 and 2.41 GHz at -40, -35 and -30 dBm each; it prints each intercept and the slope of the third-order products, and reports the lowest intercept |
 | `match` (`benches/match.tcl`) | The input match, gain peak, gain and noise figure under four descriptions of the core's devices: (a) the extracted fingers in the kit's default MOS model, (b) the schematic's devices with the extracted wiring, (c) and (d) the same two in the kit's RF model (`rfmode=1`). Each takes its own code of most gain at 2.44 GHz; (a) and (c) also run with the on-chip inductors at 0.9 and 1.1 times |
-| `settle` (`benches/settle.sp`) | The IP with its inductors, tone and the logic's buffers driven at the logic's timing: the held level after each kind of code change of the search (the first code, 7 to 8, 8 to 3, 3 to 4) against the same hold after a long track at the same tone phase, signed |
+| `settle` (`benches/settle.tcl`, `benches/settle.sp`) | The IP with its inductors, tone and the logic's buffers driven at the logic's timing, on the extracted core with its parallel fingers joined: the held level after each kind of code change of the search (the first code, 7 to 8, 8 to 3, 3 to 4) against the same hold after a long track at the same tone phase, signed |
 | `detector` (`benches/detector.sp`) | Detector level against input amplitude, settling and ripple, with a 1.0 pF hold |
 | `offsets` (`benches/offsets.sp`) | Offset of sampler and comparator in both orders, swap charge sharing and comparator input capacitance |
 | `bank` (`benches/bank.sp`) | The bank's drains after each of seven code changes, through the logic's buffers, with the core biased |

@@ -72,7 +72,7 @@ wait.
 ## Electrical characteristics
 
 Every figure below comes from the sign-off run of `bash .ci/run` on a fresh
-clone of commit 680cad2 (2026-12-24), unless its source says otherwise. Min
+clone of commit 83d6ea1 (2026-12-25), unless its source says otherwise. Min
 and max are taken over the four corners of the locked limits: tt (1.20 V,
 27 C), ss_hot (1.08 V, 85 C, on-chip inductors x1.1), ff_cold (1.32 V, -40 C,
 x0.9) and ss_cold (1.08 V, -40 C, x0.9). Typ is tt. "Extracted" means the
@@ -84,23 +84,25 @@ sampler, comparator and the logic's buffers as schematics.
 |---|---|---|---|---|---|
 | Supply voltage | 1.08 | 1.20 | 1.32 | V | specification |
 | Temperature | -40 | 27 | 85 | C | specification |
-| Voltage gain at 2.44 GHz, RF pin to the mixer-loaded output | 19.98 | 20.42 | 20.87 | dB | `whole`, AC at the chosen code, extracted |
-| Voltage gain after calibration, transient | 19.62 | 20.00 | 20.39 | dB | `whole`, transient with the logic, extracted |
-| Gain peak frequency after calibration | 2.440 | 2.442 | 2.470 | GHz | `whole`, extracted |
-| S11, worst from 2.40 to 2.48 GHz | -11.38 | -11.38 | -10.25 | dB | `whole`, extracted |
+| Voltage gain at 2.44 GHz, RF pin to the mixer-loaded output | 20.04 | 20.44 | 20.89 | dB | `whole`, AC at the chosen code, extracted |
+| Voltage gain after calibration, transient | 19.51 | 20.01 | 20.40 | dB | `whole`, transient with the logic, extracted |
+| Gain peak frequency after calibration | 2.410 | 2.442 | 2.470 | GHz | `whole`, extracted |
+| S11, worst from 2.40 to 2.48 GHz | -11.38 | -11.38 | -10.24 | dB | `whole`, extracted |
 | Noise figure at 2.44 GHz | 1.02 | 1.46 | 1.94 | dB | `whole`, `.noise`, extracted |
-| Rollett K, least from 0.5 to 8 GHz at codes 0, chosen and 15 | 14.3 | 15.4 | 17.3 | | `whole`, extracted |
+| Rollett K, least from 0.5 to 8 GHz at codes 0, chosen and 15 | 14.3 | 15.3 | 17.2 | | `whole`, extracted |
 | abs(Delta), greatest from 0.5 to 8 GHz at the same codes | 0.974 | 0.977 | 0.981 | | `whole`, extracted |
-| Input IP3, worst of three levels, 2.40 and 2.41 GHz tones | | -7.42 | | dBm | `iip3`, extracted |
-| Supply power while amplifying, mixer excluded | 4.46 | 5.61 | 6.66 | mW | `whole`, extracted |
+| Input IP3, worst of three levels, 2.40 and 2.41 GHz tones | | -7.29 | | dBm | `iip3`, extracted |
+| Supply power while amplifying, mixer excluded | 4.48 | 5.64 | 6.70 | mW | `whole`, extracted |
 | Core current before enable | 4.08 | 4.64 | 4.98 | mA | `whole`, extracted |
 | Calibration time from enable | 0.965 | 0.965 | 0.965 | us | `whole`, extracted with the logic |
-| Gain of the chosen code below the best code | 0.00 | 0.00 | 0.04 | dB | `whole`, extracted |
-| Chosen code | 1 | 6 | 13 | | `whole` (ss_hot 1, ff_cold 13, ss_cold 12) |
-| Detector drop at the peak code with the tone | 288 | 340 | 345 | mV | `whole`, extracted |
+| Gain of the chosen code below the best code | 0.00 | 0.00 | 0.02 | dB | `whole`, extracted |
+| Chosen code | 2 | 6 | 13 | | `whole` (ss_hot 2, ff_cold 13, ss_cold 12) |
+| Detector drop at the peak code with the tone | 301 | 359 | 371 | mV | `whole`, extracted |
 | Tank resonance at code 0 | 2.580 | 2.808 | 3.088 | GHz | `whole`, extracted |
-| Tank resonance at code 15 | 1.968 | 2.156 | 2.388 | GHz | `whole`, extracted |
-| Held level against settled, worst kind of code change | 1.06 | 2.43 | 27.1 | mV | `settle`, extracted (signoff sim on 82e2c39) |
+| Tank resonance at code 15 | 1.968 | 2.156 | 2.392 | GHz | `whole`, extracted |
+| Held level against settled, worst kind of code change | 0.05 | 0.09 | 0.40 | mV | `settle`, extracted |
+| Detector supply current at 150 mV input | 71 | 91 | 118 | uA | `detector`, schematic (`signoff sim` on e60f19b) |
+| Comparator and sampler offset, 3-sigma tails of 16 samples | -4.45 | | 4.07 | mV | `offsets`, schematic |
 
 The specification's limits are at least 15 dB of gain, S11 of -8 dB or
 better, a noise figure of 3.5 dB or less, K above 1 with abs(Delta) below 1,
@@ -139,16 +141,16 @@ against the project's own 20 MHz (pending).
 
 | Block | Area (um2) | Source |
 |---|---|---|
-| `lna_core` (M1, M2, Cex, Cdc, bias, bank, Cf, Rq) | 13,244 | drawn, bounding box |
+| `lna_core` (M1, M2, Cex, Cdc, bias, bank, Cf, Rq) | 13,233 | drawn, bounding box |
 | Supply decoupling, 10 pF cap_cmim | about 7,000 | estimated, 81 um square plate with its border |
-| Sampler, two 1 pF holds and switches | about 2,200 | estimated, device areas with 30 % for wiring |
+| Sampler, two 0.6 pF holds and switches | about 1,500 | estimated, device areas with 30 % for wiring |
 | Detector | about 1,100 | estimated, device areas doubled for wiring |
 | Comparator | about 600 | estimated, device areas doubled for wiring |
 | Calibration coupling Cc | about 80 | estimated |
 | `peak_search`, placed and routed | 16,512 | the flow's 128.5 um square die, 4,558 um2 of cells |
 | RF pad, 80 um square | 6,400 | pad only, ESD diodes not estimated |
 
-The IP without the pad is about 40,700 um2, of which only the core is drawn.
+The IP without the pad is about 40,000 um2, of which only the core is drawn.
 
 ## Calibration tone at the RF pin
 
@@ -160,7 +162,7 @@ terminated in 50 ohm, over the last comparison of the calibration
 | Corner | Tone at the pin (mV peak) | Power into 50 ohm (dBm) | Tone at `out` (mV peak) |
 |---|---|---|---|
 | tt | 21.8 | -23.2 | 150 |
-| ss_hot | 23.4 | -22.6 | 160 |
+| ss_hot | 23.2 | -22.7 | 153 |
 | ff_cold | 20.2 | -23.9 | 146 |
 | ss_cold | 20.5 | -23.8 | 133 |
 
@@ -175,8 +177,8 @@ The real-number model (`model/naptune_model.sv`, described in the README)
 is fitted at each corner from the core and offset benches and the chain deck
 of the detector and sampler, and compared with the whole circuit's code sweep
 at 2.44 GHz and with the chain deck's held levels. The figures below are the
-model's, from one run of the model bench a corner on the sources of e65cf15
-with the extracted core. Its calibrations run
+model's, from the model bench in the sign-off run of 83d6ea1 with the
+extracted core. Its calibrations run
 the inductance at 0.9, 1.0 and 1.1 times with cap_cmim at 0.9, 1.0 and 1.1,
 and the resonance at code 0, code 15 and half a code outside each with
 offsets of plus and minus 5 mV.
@@ -184,10 +186,10 @@ offsets of plus and minus 5 mV.
 | Figure | tt | ss_hot | ff_cold | ss_cold | Limit |
 |---|---|---|---|---|---|
 | Largest gain error of the 16 codes (dB) | 0.13 | 0.14 | 0.12 | 0.11 | 1 |
-| Worst calibration loss (dB) | 0.057 | 0.025 | 0.000 | 0.051 | 0.5 |
+| Worst calibration loss (dB) | 0.058 | 0.011 | 0.019 | 0.051 | 0.5 |
 | Worst calibration time (us) | 0.97 | 0.97 | 0.97 | 0.97 | 1.2 |
-| Gain peak after calibration (GHz) | 2.413 to 2.464 | 2.407 to 2.452 | 2.440 to 2.465 | 2.438 to 2.478 | 2.41 to 2.47 (pending) |
-| Held level against the chain deck, worst (mV) | 0.34 | 2.05 | 0.32 | 0.42 | 1 (pending) |
+| Gain peak after calibration (GHz) | 2.413 to 2.464 | 2.409 to 2.450 | 2.437 to 2.465 | 2.438 to 2.478 | 2.41 to 2.47 (pending) |
+| Held level against the chain deck, worst (mV) | 0.16 | 0.31 | 0.17 | 0.19 | 1 |
 | Noise figure parameter (dB) | 1.46 | 1.94 | 1.02 | 1.10 | |
 
 Each hold follows the chain as fitted at that corner from the chain deck of
@@ -203,7 +205,7 @@ position), and its record is `doc/calibration_record.md`.
 synthesis, among them 28 flip-flops and the clock gate. Through the stock
 OpenROAD flow (`flow/flow.tcl`) it places and routes on a 128.5 um square die
 at 54 % utilization (4,558 um2 of cells). With 5 % derates, the worst setup
-slack is 7.36 ns and the worst hold slack 0.118 ns over the slow (1.08 V,
+slack is 7.17 ns and the worst hold slack 0.112 ns over the slow (1.08 V,
 125 C) and fast (1.32 V, -40 C) Liberty corners, and detailed routing leaves
 no violation. The logic bench around the model passes all 43 of its cases,
 and the reset test finds no unknown output.
@@ -238,13 +240,14 @@ averages the detector over 2 ns.
 - The logic's layout from the flow is not checked by LVS, because the flow's
   own `make lvs` fails as installed, and it is not merged with the core.
 - The model's holds follow one pole whose time constant is a line in the
-  held level, fitted from the chain deck at each corner. The circuit's held
-  levels after the later steps still miss the 1 mV budget (row settle,
-  pending), by up to 27 mV at ss_hot, and the model's held levels keep
-  within 1 mV of the chain deck's except at ss_hot (row model_hold, pending).
+  held level, fitted from the chain deck at each corner, and keep within
+  0.31 mV of that deck's held levels (row model_hold). At ss_cold with `det`
+  near 0.54 V the sampler's gate settles in about 14 ns instead of 7 to
+  10 ns (a short deck of the detector and sampler, schematic), which the
+  `settle` bench's levels do not reach.
 - The A-B ripple that the holds keep at their hold instants (the model
-  bench's `ripple_ab_mv`, 1.4 mV at typical) is printed but not in the
-  model.
+  bench's `ripple_ab_mv`, 2.2 to 5.9 mV over the corners, largest at
+  ff_cold) is printed but not in the model.
 - IIP3 is simulated at typical only, on the schematic and on the extracted
   core.
 - Calibration restarts only through reset. A supply or temperature change

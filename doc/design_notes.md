@@ -555,7 +555,8 @@ row's 3-sigma tails widen a little. The detector draws twice the current
 IP with the extracted core at a fortieth of the carrier period (0.42 s per
 ns), against the 3 minutes budgeted, and the model bench runs it again for
 every sample. A run at twice the step read 3.4 mV instead of 0.8 mV for the
-3 to 4 step at tt, so the step stays.
+3 to 4 step at tt, so the step stays. Joining the core's
+parallel fingers later brought it to about 4 minutes (section CI time).
 
 ## Benches for the margins
 
