@@ -142,7 +142,13 @@ The corner crossings in `doc/crossings.md` (`make crossings` on commit
 82e2c39) belong to the earlier detector and sampler and to Cf of 36.4 um, and
 were not run again for this circuit. The model's calibration record is
 `doc/calibration_record.md` (`make calibration-record` on the model
-parameters of this landing, the model's own figures).
+parameters of this landing, the model's own figures). With the faster hold
+chain none of its 2,620 runs loses more than 0.5 dB or takes more than
+1.2 us (ss_cold missed in 4 runs before, at offsets of 5.5 and 6 mV). Its
+gain peaks reach 2.403 to 2.481 GHz. The grid is taken about each corner's
+own passives, so its inductance of 0.85 to 1.15 reaches beyond the
+specification's spread, and it does not yet separate the runs inside that
+spread from those beyond it (`signoff/pending`, model_spread_grid).
 
 CI time is budgeted per bench in runs and minutes, one ngspice thread a run,
 as the Verification section of the architecture sets it. `bash .ci/run` on a
