@@ -170,7 +170,7 @@ set tone_current [expr {$tone_ratio * $cal_amp}]
 
 # sampler and comparator at this sample's seed
 lassign [run_deck offsets [file join $benches offsets.sp] {}] - offsets_log
-set printed [model::printed $offsets_log {offset_swap0_mv offset_swap1_mv hold_keep_pct cin_ff}]
+set printed [whole::figures $offsets_log {offset_swap0_mv offset_swap1_mv hold_keep_pct cin_ff}]
 lassign [model::offsets [dict get $printed offset_swap0_mv] [dict get $printed offset_swap1_mv]] comparator_offset sampler_shift
 set hold_share [expr {[dict get $printed hold_keep_pct] / 100.0}]
 set input_capacitance [dict get $printed cin_ff]

@@ -193,28 +193,6 @@ proc model::det3 {m} {
     return [expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}]
 }
 
-# 'name = value' lines that ngspice's print and the benches' echo give
-proc model::printed {log names} {
-    set found [dict create]
-    foreach line [split $log \n] {
-        if {[regexp {^(\w+)\s+=\s+(\S+)\s*$} $line -> name value]} {
-            if {[lsearch -exact $names $name] >= 0} {
-                if {![string is double -strict $value] || [string match -nocase *nan* $value]
-                        || [string match -nocase *inf* $value]} {
-                    error "$name is not a number: '$value'"
-                }
-                dict set found $name $value
-            }
-        }
-    }
-    foreach name $names {
-        if {![dict exists $found $name]} {
-            error "no $name in the log"
-        }
-    }
-    return $found
-}
-
 # Comparator offset and sampler shift from the two thresholds of the offset
 # bench, in volts at det: th0 = offset - shift and th1 = -offset - shift
 proc model::offsets {threshold0_mv threshold1_mv} {

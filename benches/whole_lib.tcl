@@ -192,7 +192,7 @@ proc whole::joined_netlist {netlist folder} {
 }
 
 # Figures 'name = number' of a plain deck's log, as signoff reads them. Any
-# ngspice error, or a figure that is missing or not a number, fails.
+# ngspice error, or a figure that is missing, nan, inf or not a number, fails.
 proc whole::figures {log names} {
     foreach line [split $log \n] {
         if {[regexp {^Error|^ERROR|failed!|no such vector|[Tt]imestep too small} $line]} {
@@ -201,13 +201,17 @@ proc whole::figures {log names} {
     }
     set found [dict create]
     foreach line [split $log \n] {
-        if {[regexp {^(\w+) = (.*)$} $line -> name value]} {
-            dict set found $name [string trim $value]
+        if {[regexp {^(\w+)\s+=\s+(\S+)\s*$} $line -> name value]} {
+            dict set found $name $value
         }
     }
     foreach name $names {
-        if {![dict exists $found $name] || ![string is double -strict [dict get $found $name]]} {
-            error "no number for $name"
+        if {![dict exists $found $name]} {
+            error "no $name in the log"
+        }
+        set value [dict get $found $name]
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "$name is not a number: '$value'"
         }
     }
     return $found

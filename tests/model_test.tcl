@@ -1,5 +1,6 @@
 # Tests of the model bench's fits and of the model's gain on a tank with a known answer
 
+source [file join [file dirname [file normalize [info script]]] .. benches whole_lib.tcl]
 source [file join [file dirname [file normalize [info script]]] .. benches model_lib.tcl]
 source [file join [file dirname [file normalize [info script]]] check.tcl]
 
@@ -72,10 +73,11 @@ check::near "no feedback" [lindex [model::feedback $impedances {0.1 0.1 0.1 0.1 
 check::fails "feedback from two codes" {model::feedback {{1 0} {2 0}} {0.1 0.1}}
 
 # printed figures and the offset bench's thresholds
-set printed [model::printed "offset_swap0_mv = 3.0\noffset_swap1_mv = -1.0\nother = 2\n" {offset_swap0_mv offset_swap1_mv}]
+set printed [whole::figures "offset_swap0_mv = 3.0\noffset_swap1_mv = -1.0\nother = 2\n" {offset_swap0_mv offset_swap1_mv}]
 check::near "printed value" [dict get $printed offset_swap1_mv] -1.0 1e-12
-check::fails "printed value missing" {model::printed "offset_swap0_mv = 3.0\n" {offset_swap0_mv offset_swap1_mv}}
-check::fails "printed value garbled" {model::printed "settle_ns = nan\n" {settle_ns}}
+check::fails "printed value missing" {whole::figures "offset_swap0_mv = 3.0\n" {offset_swap0_mv offset_swap1_mv}}
+check::fails "printed value garbled" {whole::figures "settle_ns = nan\n" {settle_ns}}
+check::fails "printed value with an ngspice error" {whole::figures "Error: no such vector hold_a\noffset_swap0_mv = 3.0\n" {offset_swap0_mv}}
 lassign [model::offsets 3.0 -1.0] offset shift
 check::near "comparator offset" $offset 2.0e-3 1e-12
 check::near "sampler shift" $shift -1.0e-3 1e-12

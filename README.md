@@ -330,23 +330,24 @@ dv/dt = (L - v) / tau(v)        tau(v) = tau_0.6 + slope (v - 0.6 V)
 ```
 
 because the transmission gate has least overdrive near mid-rail, so the
-pole slows as the level falls toward it (at ss_hot from about 24 ns at
-0.70 V to 37 ns at 0.49 V). During the settling wait both holds are on `det`
-and start empty, and they get a fixed pole of their own. A hold therefore
-keeps whatever part of each step its 3-cycle track leaves, which grows with
-the step, and the residue follows each calibration's own levels. There is no
-separate detector pole: `det` alone settles in about 4 ns, and the hold is
-the pole.
+pole slows as the level falls toward it. On the hold chain before this
+landing's detector and sampler that took the pole at ss_hot from about 24 ns
+at 0.70 V to 37 ns at 0.49 V. The present chain has almost no slope there.
+During the settling wait both holds are on `det` and start empty, and they
+get a fixed pole of their own. A hold therefore keeps whatever part of each
+step its 3-cycle track leaves, which grows with the step, and the residue
+follows each calibration's own levels. There is no separate detector pole,
+because `det` alone settles much faster than the hold.
 
-The fitted figures below come from the model bench in the runs that give
-the model rows under Results, with the schematics of the detector and
-sampler.
+The fitted figures below are from `make model-parameters` on the sources of
+this landing (`model/parameters/`), with the extracted core and the
+schematics of the detector and sampler.
 
 | Parameter | What it is | tt | ss_hot |
 |---|---|---|---|
-| `chain_tau_ns` | pole with one hold, at a held level of 0.6 V | 19.2 ns | 33.1 ns |
-| `chain_slope_ns` | its change per volt of held level | +12.4 ns | -87.3 ns |
-| `chain_tau_pair_ns` | pole with both holds on `det`, from empty | 25.6 ns | 42.3 ns |
+| `chain_tau_ns` | pole with one hold, at a held level of 0.6 V | 7.7 ns | 9.3 ns |
+| `chain_slope_ns` | its change per volt of held level | +6.5 ns | -0.7 ns |
+| `chain_tau_pair_ns` | pole with both holds on `det`, from empty | 10.9 ns | 14.9 ns |
 | `detector_input`, `detector_level` | settled held level against the tone's peak at the detector's input, 16 stairs and the search's own levels | | |
 
 The `model` bench (`benches/model.tcl`) fits every parameter at the corner and
