@@ -157,7 +157,10 @@ its tests (458 of 458), ended SIGNOFF PASS on `signoff/lna_core.toml` and
 SIGNOFF OPEN on `signoff/naptune.toml` (47 of 50 rows met, the other three
 pending, all three planted faults caught), and took 23 min 32 s (1412 s),
 against the 30 minutes that CI aims at. The naptune sign-off's benches took
-1093 s and its faults 315 s. The minutes a run below are from that sign-off,
+1093 s and its faults 315 s. A second clean-clone run, of 6e0695a (one
+reader of printed figures in the bench glue, no circuit or deck change),
+passed 459 of 459 tests with the same verdicts and the same three rows open,
+and took 23 min 41 s (1421 s). The minutes a run below are from that sign-off,
 with up to eight runs at once, read from each run folder's start and end.
 
 | Bench | Runs a sign-off | Budget, minutes a run | Measured, minutes a run | CPU-minutes measured |
