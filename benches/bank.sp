@@ -20,7 +20,7 @@ rs pin 0 50
 xlg pin rf_g ind_q30 l=8.7n
 xcore rf_g gate out src ibias code3 code2 code1 code0 vdd 0 lna_core
 xls src 0 ind_q10 l={0.8n*lspread} cp=5f
-xld vdd out ind_q10 l={1.2n*lspread} cp=20f
+xld vdd out ind_q10 l={0.96n*lspread} cp=20f
 xmix out vmix 0 mixer_pair
 
 * Codes 15, 0, 8, 7, 8, 15 and 0, one every 160 ns from 100 ns, so every bit

@@ -15,7 +15,7 @@
 .include mixer_pair.spice
 
 * start values, both set again in the control block
-.param code=6 lg=5.6n pin_dbm=-30
+.param code=6 lg=5.7n pin_dbm=-30
 .param tone_amp={sqrt(8*50*1e-3*10**(pin_dbm/10))}
 .option method=gear reltol=1e-4
 

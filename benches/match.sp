@@ -15,7 +15,7 @@
 
 .include ../spice/naptune.spice
 .include mixer_pair.spice
-.param code=8 lg=5.6n ports=1
+.param code=8 lg=5.7n ports=1
 .option method=gear
 
 * supplies and bench reference

@@ -12,7 +12,7 @@ set benches [file join $root benches]
 set tone_hz 2.44e9
 set period [expr {1.0 / $tone_hz}]
 set lspread [expr {[info exists env(SIGNOFF_LSPREAD)] ? $env(SIGNOFF_LSPREAD) : 1.0}]
-set load_inductance [expr {1.2e-9 * $lspread}]
+set load_inductance [expr {0.96e-9 * $lspread}]
 set load_resistance [expr {2.0 * $model::pi * $tone_hz * $load_inductance / 10.0}]
 set stairs 16
 

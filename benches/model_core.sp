@@ -13,7 +13,7 @@
 * end of stand-alone set-up
 
 .include mixer_pair.spice
-.param code=0 lg=5.6n
+.param code=0 lg=5.7n
 .option method=gear
 
 vdd vdd 0 {vdd}
@@ -39,7 +39,7 @@ xlg pin rf_g ind_q30 l={lg}
 xcore rf_g gate out src ibias code3 code2 code1 code0 vdd 0 lna_core
 xpad rf_g vdd 0 rf_pad
 xls src 0 ind_q10 l={0.8n*lspread} cp=5f
-xld vdd out ind_q10 l={1.2n*lspread} cp=20f
+xld vdd out ind_q10 l={0.96n*lspread} cp=20f
 vcal cal_src 0 dc 0 ac 0
 rcal cal_src cal_in 50
 xcc cal_in gate cap_cmim w=6.5e-6 l=6.5e-6

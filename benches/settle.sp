@@ -16,7 +16,7 @@
 .include ../spice/naptune.spice
 .include ../spice/peak_search_if.spice
 .include mixer_pair.spice
-.param lg=5.6n cal_amp=0.45
+.param lg=5.7n cal_amp=0.45
 .option method=gear
 
 * Supplies as in the whole bench, but up from the operating point, so the

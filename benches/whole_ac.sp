@@ -15,7 +15,7 @@
 
 .include ../spice/naptune.spice
 .include mixer_pair.spice
-.param code=8 lg=5.6n
+.param code=8 lg=5.7n
 .option method=gear
 
 * supplies and bench reference

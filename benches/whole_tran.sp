@@ -17,7 +17,7 @@
 .include ../spice/peak_search_if.spice
 .include mixer_pair.spice
 .model peak_search_rtl d_cosim simulation="ivlng" delay=50p sim_args=["peak_search.vvp"]
-.param lg=5.6n cal_amp=0.45 rf_amp=5m
+.param lg=5.7n cal_amp=0.45 rf_amp=5m
 .option method=gear
 
 * IP supply, ramped at power-up, and the mixer's own

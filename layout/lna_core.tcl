@@ -12,12 +12,10 @@ set pullup_l {0.26 0.13 0.13 0.13}
 set cdc_side 44.5
 set cex_side 14.0
 set cdec_side 36.3
-set cf_side 36.25
-set unit_side 10.0
+set cf_side 41.5
+set unit_side 11.2
 set rb_w 0.5
 set rb_l 7.5
-set rq_w 4.0
-set rq_l 5.0
 
 # Bank pattern by bit, bottom row first. D is the dummy unit, with both plates on out.
 set bank_rows {{2 3 3 2} {3 D 1 3} {3 1 0 3} {2 3 3 2}}
@@ -277,23 +275,8 @@ foreach offset {3.0 9.0} {
     via via4 $vx [expr {$trunk_y1 + 0.1}] [expr {$vx + 1.0}] [expr {$trunk_y1 + 0.4}]
 }
 
-# Output pull-up resistor: top head up to out, bottom head to the vdd rail
-set rq_x [expr {$tap_right + 2.0}]
-set rq_y 1.3
-set rq_height [expr {$rq_l + 0.86}]
-place rq rppd $rq_x $rq_y w $rq_w l $rq_l bar 0 guard 0
-set rq_x1 [expr {$rq_x + 0.4}]
-set rq_x2 [expr {$rq_x + $rq_w - 0.4}]
-rect m3 [expr {$rq_x1 - 0.1}] [expr {$rq_y + $rq_height - 0.4}] [expr {$rq_x2 + 0.1}] [expr {$rq_y + $rq_height + 0.9}]
-rect via2 $rq_x1 [expr {$rq_y + $rq_height - 0.33}] $rq_x2 [expr {$rq_y + $rq_height - 0.05}]
-stack 3 6 $rq_x1 [expr {$rq_y + $rq_height + 0.1}] $rq_x2 [expr {$rq_y + $rq_height + 0.8}]
-rect m6 [expr {$rq_x1 - 0.32}] 1.5 [expr {$rq_x2 + 0.32}] [expr {$rq_y + $rq_height + 1.12}]
-rect m3 [expr {$rq_x1 - 0.1}] 0.5 [expr {$rq_x2 + 0.1}] [expr {$rq_y + 0.375}]
-rect via2 $rq_x1 [expr {$rq_y + 0.05}] $rq_x2 [expr {$rq_y + 0.33}]
-rect via3 $rq_x1 0.6 $rq_x2 1.2
-
 # Bank switches, each with its pull-up in a well of its own
-set switch_x [expr {$rq_x + $rq_w + 2.5}]
+set switch_x [expr {$tap_right + 8.5}]
 set x $switch_x
 set bar_y1 [expr {$cascode_y + $switch_height}]
 set bar_y2 [expr {$bar_y1 + 0.8}]

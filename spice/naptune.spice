@@ -11,7 +11,7 @@ xpad rf_g vdd vss rf_pad
 
 * on-chip inductors, outside the drawn core
 xls src vss ind_q10 l={0.8n*lspread} cp=5f
-xld vdd out ind_q10 l={1.2n*lspread} cp=20f
+xld vdd out ind_q10 l={0.96n*lspread} cp=20f
 
 * calibration path
 xcc cal_in gate cap_cmim w=6.5e-6 l=6.5e-6

@@ -3,7 +3,7 @@
 
 source [file join [file dirname [info script]] cells.tcl]
 
-array set parameter {ldelay 1.0 wn 8.0 wp 16.0 fn 4 fp 8 ln 0.13 cap 20.0 wsn 3.0 wsp 6.0}
+array set parameter {ldelay 1.0 wn 16.0 wp 32.0 fn 8 fp 16 ln 0.13 cap 20.0 wsn 3.0 wsp 6.0}
 
 # name=value overrides
 if {[llength $argv] < 1} {
@@ -22,13 +22,26 @@ foreach argument [lrange $argv 1 end] {
 
 cell::begin {det ipin track_a ipin track_b ipin swap ipin inp opin inn opin vdd iopin vss iopin}
 
-# control inverters
-set index 0
-foreach {input output} {track_a track_a_n track_b track_b_n} {
-    set x [expr {200 * $index}]
-    cell::mos M[expr {1 + 2 * $index}] pmos 1.0 0.13 1 $output $input vdd vdd "" $x -300
-    cell::mos M[expr {2 + 2 * $index}] nmos 0.5 0.13 1 $output $input vss vss "" $x -100
-    incr index
+# Track gates, break before make. The logic ends one track on the edge that
+# starts the other, and a switch that turns on while the other is still
+# closing pulls det onto its old level, so each switch turns on only after
+# two slow inverters and turns off at once.
+set m 200
+set x 0
+foreach side {a b} {
+    set track track_$side
+    cell::mos M$m pmos 0.3 $parameter(ldelay) 1 ${track}_late_n $track vdd vdd "turn-on delay, long L" $x -700
+    cell::mos M[expr {$m + 1}] nmos 0.3 $parameter(ldelay) 1 ${track}_late_n $track vss vss "" $x -500
+    cell::mos M[expr {$m + 2}] pmos 0.3 $parameter(ldelay) 1 ${track}_late ${track}_late_n vdd vdd "" [expr {$x + 200}] -700
+    cell::mos M[expr {$m + 3}] nmos 0.3 $parameter(ldelay) 1 ${track}_late ${track}_late_n vss vss "" [expr {$x + 200}] -500
+    cell::mos M[expr {$m + 4}] pmos 1.0 0.13 1 ${track}_n $track vdd vdd "NAND of track and its late copy" [expr {$x + 400}] -700
+    cell::mos M[expr {$m + 5}] pmos 1.0 0.13 1 ${track}_n ${track}_late vdd vdd "" [expr {$x + 600}] -700
+    cell::mos M[expr {$m + 6}] nmos 1.0 0.13 1 ${track}_n $track ${track}_mid vss "" [expr {$x + 400}] -500
+    cell::mos M[expr {$m + 7}] nmos 1.0 0.13 1 ${track}_mid ${track}_late vss vss "" [expr {$x + 600}] -500
+    cell::mos M[expr {$m + 8}] pmos 2.0 0.13 1 ${track}_on ${track}_n vdd vdd "nMOS switch drive" [expr {$x + 800}] -700
+    cell::mos M[expr {$m + 9}] nmos 1.0 0.13 1 ${track}_on ${track}_n vss vss "" [expr {$x + 800}] -500
+    incr m 10
+    incr x 1200
 }
 
 # track switches with half-size dummies on the hold side
@@ -41,10 +54,10 @@ foreach {side capacitor x} {a 1 0 b 2 800} {
     set half_p [expr {$parameter(wp) / 2.0}]
     set fingers_n [expr {int($parameter(fn))}]
     set fingers_p [expr {int($parameter(fp))}]
-    cell::mos M$n nmos $parameter(wn) $parameter(ln) $fingers_n $hold $track det vss "track switch, wide for overdrive at mid-rail" $x 200
+    cell::mos M$n nmos $parameter(wn) $parameter(ln) $fingers_n $hold ${track}_on det vss "track switch, wide for det near 0.5 V at ss_cold" $x 200
     cell::mos M[expr {$n + 1}] pmos $parameter(wp) $parameter(ln) $fingers_p $hold $track_n det vdd "pMOS passes det near vdd" $x 400
     cell::mos M[expr {$n + 2}] nmos $half_n $parameter(ln) [expr {max(1, $fingers_n / 2)}] $hold $track_n $hold vss "dummy, half size" [expr {$x + 200}] 200
-    cell::mos M[expr {$n + 3}] pmos $half_p $parameter(ln) [expr {max(1, $fingers_p / 2)}] $hold $track $hold vdd "dummy, half size" [expr {$x + 200}] 400
+    cell::mos M[expr {$n + 3}] pmos $half_p $parameter(ln) [expr {max(1, $fingers_p / 2)}] $hold ${track}_on $hold vdd "dummy, half size" [expr {$x + 200}] 400
     cell::cap C$capacitor $parameter(cap) $parameter(cap) $hold vss "hold, 0.6 pF, 11 Cin, chain settles in 3 cycles" [expr {$x + 400}] 300
     incr n 4
 }
@@ -103,7 +116,7 @@ foreach {hold output on off} $switches {
     incr x 300
 }
 
-cell::text "control inverters" 0 -500
+cell::text "track gates, break before make" 0 -900
 cell::text "hold A and B" 0 0
 cell::text "swap network" 1600 0
 cell::text "swap delay, break before make" 2800 -900
