@@ -315,6 +315,19 @@ proc model::held_level {step values instant period {after 2e-9}} {
     return [list [lindex $averages end] [lindex $values $index]]
 }
 
+# What A keeps beyond its average at its hold instant, less the same for B,
+# largest over the steps. instants holds one {A B} pair of times a step.
+proc model::ripple_ab {step hold_a hold_b instants period} {
+    set ripple 0.0
+    foreach pair $instants {
+        lassign $pair instant_a instant_b
+        lassign [model::held_level $step $hold_a $instant_a $period] average_a kept_a
+        lassign [model::held_level $step $hold_b $instant_b $period] average_b kept_b
+        set ripple [expr {max($ripple, abs(($kept_a - $average_a) - ($kept_b - $average_b)))}]
+    }
+    return $ripple
+}
+
 # Start and final level of the best v = level + size exp(-t / tau) through
 # one window, as {level size}
 proc model::pole_window {times values tau} {
@@ -789,14 +802,15 @@ proc model::chain_analysis {log holds amplitudes start period stairs} {
     lassign [model::held_transfer $stair_inputs $stair_levels $held] detector_inputs detector_levels
 
     set deck_levels [dict create]
-    set ripple_ab 0.0
+    set instants {}
     foreach a_cycle {13 23 33 43} b_cycle {16 26 36 46} {
-        lassign [model::held_level $step $hold_a [expr {$start + $a_cycle * $cycle}] $period] average_a kept_a
-        lassign [model::held_level $step $hold_b [expr {$start + $b_cycle * $cycle}] $period] average_b kept_b
-        dict set deck_levels "A $a_cycle" $average_a
-        dict set deck_levels "B $b_cycle" $average_b
-        set ripple_ab [expr {max($ripple_ab, abs(($kept_a - $average_a) - ($kept_b - $average_b)))}]
+        set instant_a [expr {$start + $a_cycle * $cycle}]
+        set instant_b [expr {$start + $b_cycle * $cycle}]
+        dict set deck_levels "A $a_cycle" [lindex [model::held_level $step $hold_a $instant_a $period] 0]
+        dict set deck_levels "B $b_cycle" [lindex [model::held_level $step $hold_b $instant_b $period] 0]
+        lappend instants [list $instant_a $instant_b]
     }
+    set ripple_ab [model::ripple_ab $step $hold_a $hold_b $instants $period]
 
     return [dict create chain_tau $chain_tau chain_slope $chain_slope chain_tau_pair $chain_tau_pair \
         chain_rms $chain_rms chain_pair_rms $chain_pair_rms stair_tau $stair_tau stair_rms $stair_rms \

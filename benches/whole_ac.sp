@@ -110,13 +110,18 @@ echo "result k_chosen $k_chosen"
 echo "result delta_chosen $delta_chosen"
 destroy all
 
-* every code at 2.44 GHz
+* Every code over frequency, for its gain at 2.44 GHz, which lies on the
+* 1 MHz grid, and its gain peak, found as the chosen code's is
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $k
   reset
-  ac lin 1 2.44G 2.44G
-  let gk = db(v(out_a)/v(pin_a))
-  echo "sweep $k $&gk"
+  ac lin 301 2.30G 2.60G
+  let response = mag(v(out_a)/v(pin_a))
+  let at_tone = abs(real(frequency) - 2.44e9) lt 1e3
+  let gk = db(mean(response * at_tone) / mean(at_tone))
+  let at_top = response ge maximum(response)
+  let peak = mean(real(frequency) * at_top) / mean(at_top) / 1e9
+  echo "sweep $k $&gk $&peak"
   destroy all
 end
 

@@ -92,23 +92,31 @@ proc whole::results {log names} {
     return $found
 }
 
-# Lines 'sweep CODE GAIN_DB' of the code sweep, as a list of 16 gains.
+# A real number, neither nan nor inf
+proc whole::finite {value} {
+    expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
+}
+
+# Lines 'sweep CODE GAIN_DB PEAK_GHZ' of the code sweep, as {gains peaks}
+# over the 16 codes. Every line that starts with sweep must be whole.
 proc whole::sweep {log} {
     set gains {}
-    set expected 0
+    set peaks {}
     foreach line [split $log \n] {
-        if {[regexp {^sweep\s+(\S+)\s+(\S+)\s*$} $line -> code gain]} {
-            if {$code ne $expected || ![string is double -strict $gain]} {
-                error "garbled sweep line: '$line'"
-            }
-            lappend gains $gain
-            incr expected
+        if {![regexp {^sweep(\s|$)} $line]} {
+            continue
         }
+        if {![regexp {^sweep\s+(\d+)\s+(\S+)\s+(\S+)\s*$} $line -> code gain peak]
+                || $code ne [llength $gains] || ![whole::finite $gain] || ![whole::finite $peak] || $peak <= 0.0} {
+            error "garbled sweep line: '$line'"
+        }
+        lappend gains $gain
+        lappend peaks $peak
     }
     if {[llength $gains] != 16} {
         error "the code sweep has [llength $gains] codes, not 16"
     }
-    return $gains
+    return [list $gains $peaks]
 }
 
 # Gain of the chosen code below the best of all codes, in dB.
@@ -215,4 +223,137 @@ proc whole::figures {log names} {
         }
     }
     return $found
+}
+
+# Lines 'hold STEP A_NS B_NS' of the calibration transient, the hold instants
+# of the steps that ran, as {A B} pairs in seconds. A falls once a step and B
+# once more, at the end of the settling wait.
+proc whole::hold_instants {log a_falls b_falls} {
+    foreach value [list $a_falls $b_falls] {
+        if {![whole::finite $value] || $value != round($value)} {
+            error "track fall count '$value' is not a whole number"
+        }
+    }
+    if {$a_falls < 1 || $a_falls > 4} {
+        error "the search ran [expr {int($a_falls)}] steps, not one to four"
+    }
+    if {$b_falls != $a_falls + 1} {
+        error "track_b falls [expr {int($b_falls)}] times against track_a's [expr {int($a_falls)}]"
+    }
+    set instants {}
+    foreach line [split $log \n] {
+        if {![regexp {^hold(\s|$)} $line]} {
+            continue
+        }
+        if {![regexp {^hold\s+(\d+)\s+(\S+)\s+(\S+)\s*$} $line -> number a_ns b_ns]
+                || $number != [llength $instants] + 1 || ![whole::finite $a_ns] || ![whole::finite $b_ns]
+                || $a_ns <= 0.0 || $b_ns <= $a_ns} {
+            error "garbled hold line: '$line'"
+        }
+        if {[llength $instants] > 0 && $a_ns <= [lindex $instants end 1] * 1e9} {
+            error "hold instants do not rise at '$line'"
+        }
+        lappend instants [list [expr {$a_ns * 1e-9}] [expr {$b_ns * 1e-9}]]
+    }
+    if {[llength $instants] != $a_falls} {
+        error "the transient printed [llength $instants] hold instants for [expr {int($a_falls)}] steps"
+    }
+    return $instants
+}
+
+# A-B ripple at the hold instants from the transient's file of det and the
+# holds on an even grid, as the model bench reads the chain deck. In volts.
+proc whole::ripple_ab {text instants period} {
+    if {[llength $instants] == 0} {
+        error "no hold instant to read the ripple at"
+    }
+    lassign [model::chain_read $text] step - - hold_a hold_b
+    return [model::ripple_ab $step $hold_a $hold_b $instants $period]
+}
+
+# Lines 'transfer LEVEL DET' of the detector deck, which must run exactly the
+# given levels in order. Returns det's settled level at each.
+proc whole::transfer {log levels} {
+    set settled {}
+    foreach line [split $log \n] {
+        if {![regexp {^transfer(\s|$)} $line]} {
+            continue
+        }
+        set index [llength $settled]
+        if {![regexp {^transfer\s+(\S+)\s+(\S+)\s*$} $line -> level value] || $index >= [llength $levels]
+                || ![whole::finite $level] || ![whole::finite $value]
+                || abs($level - [lindex $levels $index]) > 1e-9 * abs([lindex $levels $index])} {
+            error "garbled transfer line: '$line'"
+        }
+        lappend settled $value
+    }
+    if {[llength $settled] != [llength $levels]} {
+        error "the detector deck ran [llength $settled] levels, not [llength $levels]"
+    }
+    return $settled
+}
+
+# Detector slope in mV/dB from det's settled levels at two tones step_db
+# apart, the weaker tone first. det falls as the tone rises.
+proc whole::slope {level_low level_high step_db} {
+    foreach value [list $level_low $level_high $step_db] {
+        if {![whole::finite $value]} {
+            error "slope input '$value' is not a number"
+        }
+    }
+    if {$step_db <= 0.0} {
+        error "the tones are not apart"
+    }
+    set slope [expr {1000.0 * ($level_low - $level_high) / $step_db}]
+    if {$slope <= 0.0} {
+        error "det does not fall as the tone rises ([format %.4f $slope] mV/dB)"
+    }
+    return $slope
+}
+
+# Dead zone in dB: the offset, twice the residue and the A-B ripple, all in
+# mV at det, over the detector's slope
+proc whole::dead_zone {offset_mv residue_mv ripple_mv slope_mv_db} {
+    foreach value [list $offset_mv $residue_mv $ripple_mv $slope_mv_db] {
+        if {![whole::finite $value] || $value < 0.0} {
+            error "dead zone input '$value' is not a number of zero or more"
+        }
+    }
+    if {$slope_mv_db == 0.0} {
+        error "the detector has no slope"
+    }
+    return [expr {($offset_mv + 2.0 * $residue_mv + $ripple_mv) / $slope_mv_db}]
+}
+
+# Codes whose gain lies within the dead zone of the best, as {code gain peak}
+# rows in code order. The best code is always among them.
+proc whole::latchable {gains peaks dead_zone} {
+    if {[llength $gains] == 0 || [llength $gains] != [llength $peaks]} {
+        error "the latchable codes need a gain and a peak for every code"
+    }
+    if {![whole::finite $dead_zone] || $dead_zone < 0.0} {
+        error "dead zone '$dead_zone' is not a number of zero or more"
+    }
+    set best [tcl::mathfunc::max {*}$gains]
+    set rows {}
+    set code 0
+    foreach gain $gains peak $peaks {
+        if {$gain >= $best - $dead_zone} {
+            lappend rows [list $code $gain $peak]
+        }
+        incr code
+    }
+    return $rows
+}
+
+# The detector deck cut down to its level sweep, run at the given levels.
+# The settling run and the figures after the sweep are left out.
+proc whole::level_sweep {text levels} {
+    if {![regsub -line {^foreach level .*$} $text "foreach level [join $levels]" text]} {
+        error "the detector deck has no level sweep"
+    }
+    if {![regsub {\n\* settling after[^\n]*\n.*\n\.endc\n} $text "\n.endc\n" text]} {
+        error "the detector deck has no settling run after its level sweep"
+    }
+    return $text
 }

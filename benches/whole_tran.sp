@@ -54,6 +54,7 @@ xlogic clk rst_n enable decide code3 code2 code1 code0 track_a track_b swap stro
 xmix out vmix 0 mixer_pair
 
 .save v(clk) v(clock_gated) v(done) v(enable) v(half) v(out) v(pin) v(track_a) v(track_b) v(vdd) i(vsup) v(code3) v(code2) v(code1) v(code0) v(xdut.det) i(l.xdut.xld.l1)
++ v(xdut.xsamp.hold_a) v(xdut.xsamp.hold_b)
 .tran 20p 1.5u 0 10.2p
 
 .control
@@ -128,6 +129,13 @@ meas tran cal_s integ out_sin from=$&t_a to=$&t_b
 meas tran cal_c integ out_cos from=$&t_a to=$&t_b
 let cal_mv = 2000 * sqrt(cal_s^2 + cal_c^2) / (t_b - t_a)
 echo "result cal_out_mv $&cal_mv"
+* the code on the bank in that window
+meas tran last3 find v(code3) at=$&t_b
+meas tran last2 find v(code2) at=$&t_b
+meas tran last1 find v(code1) at=$&t_b
+meas tran last0 find v(code0) at=$&t_b
+let last_code = 8*(last3 gt v_sup/2) + 4*(last2 gt v_sup/2) + 2*(last1 gt v_sup/2) + (last0 gt v_sup/2)
+echo "result last_code $&last_code"
 
 * the calibration tone that leaves through the RF pin, same window
 meas tran leak_s integ pin_sin from=$&t_a to=$&t_b
@@ -154,5 +162,49 @@ echo "result power_mw $&power_mw"
 set wr_singlescale
 set wr_vecnames
 wrdata calibration v(xdut.det) v(code3) v(code2) v(code1) v(code0) v(done) v(vdd)
+
+* Hold instants of the steps that ran. B also falls at the end of the
+* settling wait, so a step's B instant is B's next fall after A's.
+let high = v(track_a) gt v(half)
+let a_falls = floor(mean((high[0,points - 2] - high[1,points - 1]) gt 0.5) * (points - 1) + 0.5)
+let high = v(track_b) gt v(half)
+let b_falls = floor(mean((high[0,points - 2] - high[1,points - 1]) gt 0.5) * (points - 1) + 0.5)
+echo "result track_a_falls $&a_falls"
+echo "result track_b_falls $&b_falls"
+let hold_step = 0
+let last_hold = 0
+repeat $&a_falls
+  let hold_step = hold_step + 1
+  let b_fall = hold_step + 1
+  meas tran fall_a when v(track_a)=v(half) fall=$&hold_step
+  meas tran fall_b when v(track_b)=v(half) fall=$&b_fall
+  let fall_a_ns = fall_a * 1e9
+  let fall_b_ns = fall_b * 1e9
+  echo "hold $&hold_step $&fall_a_ns $&fall_b_ns"
+  let last_hold = fall_b
+  unlet fall_a
+  unlet fall_b
+end
+
+* det and the holds on a grid of a 40th of the tone period from zero to 4 ns
+* past the last hold, so that every 40 points make one whole period. The run's
+* own steps are uneven and its 20 ps print step is no divisor of the period.
+let grid_step = 1 / (40 * 2.44e9)
+let grid_end = last_hold + 4n
+if grid_end gt time[points - 1]
+  echo "Error: the run ends before the last hold instant"
+end
+let grid = grid_step * vector(floor(grid_end / grid_step) + 1)
+let det_now = v(xdut.det)
+let hold_a_now = v(xdut.xsamp.hold_a)
+let hold_b_now = v(xdut.xsamp.hold_b)
+set tran_plot = $curplot
+setplot new
+let time = {$tran_plot}.grid
+setscale time
+let det = interpolate({$tran_plot}.det_now)
+let hold_a = interpolate({$tran_plot}.hold_a_now)
+let hold_b = interpolate({$tran_plot}.hold_b_now)
+wrdata holds det hold_a hold_b
 .endc
 .end

@@ -1,6 +1,7 @@
 # Tests of the whole bench's glue and of its small-signal deck on a passive network
 
 source [file join [file dirname [file normalize [info script]]] .. benches whole_lib.tcl]
+source [file join [file dirname [file normalize [info script]]] .. benches model_lib.tcl]
 source [file join [file dirname [file normalize [info script]]] check.tcl]
 
 # reading results
@@ -18,19 +19,95 @@ check::fails "timestep too small" {whole::results "doAnalyses: TRAN:  Timestep t
 # code sweep and calibration loss, with the best code before and after the chosen one
 set lines {}
 foreach code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} gain {10 11 12 13 14 15 16 17 18 17.5 17 16 15 14 13 12} {
-    append lines "sweep $code $gain\n"
+    append lines "sweep $code $gain [format %.3f [expr {2.52 - 0.01 * $code}]]\n"
 }
-set gains [whole::sweep $lines]
+lassign [whole::sweep "ngspice chatter\n$lines"] gains peaks
+check::equal "sweep gains" [lrange $gains 7 9] {17 18 17.5}
+check::equal "sweep peaks" [lrange $peaks 7 9] {2.450 2.440 2.430}
 check::near "loss below the best" [whole::cal_loss $gains 5] 3.0 1e-9
 check::near "loss above the best" [whole::cal_loss $gains 10] 1.0 1e-9
 check::near "loss at the best" [whole::cal_loss $gains 8] 0.0 1e-9
 check::near "best is the first code" [whole::cal_loss {20 19 18 17 16 15 14 13 12 11 10 9 8 7 6 5} 15] 15.0 1e-9
 check::near "best is the last code" [whole::cal_loss {5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20} 0] 15.0 1e-9
-check::fails "sweep short of codes" {whole::sweep "sweep 0 1\nsweep 1 2\n"}
+check::fails "sweep short of codes" {whole::sweep "sweep 0 1 2.4\nsweep 1 2 2.4\n"}
+check::fails "sweep without a code" {whole::sweep [regsub -line {^sweep 5 .*\n} $lines {}]}
 check::fails "sweep out of order" {whole::sweep [string map {"sweep 3 " "sweep 4 "} $lines]}
-check::fails "sweep garbled gain" {whole::sweep [string map {"sweep 3 13" "sweep 3 x"} $lines]}
+check::fails "sweep garbled gain" {whole::sweep [string map {"sweep 3 13 " "sweep 3 x "} $lines]}
+check::fails "sweep garbled peak" {whole::sweep [string map {"sweep 3 13 2.490" "sweep 3 13 2.4g0"} $lines]}
+check::fails "sweep peak not finite" {whole::sweep [string map {"sweep 3 13 2.490" "sweep 3 13 nan"} $lines]}
+check::fails "sweep line without its peak" {whole::sweep [string map {"sweep 3 13 2.490" "sweep 3 13"} $lines]}
+check::fails "sweep line with a field too many" {whole::sweep [string map {"sweep 3 13 2.490" "sweep 3 13 2.490 1"} $lines]}
+check::fails "sweep code printed twice" {whole::sweep "$lines[lindex [split $lines \n] 15]\n"}
 check::fails "code outside the sweep" {whole::cal_loss $gains 16}
 check::fails "code not a number" {whole::cal_loss $gains ""}
+
+# codes within the dead zone of the best, code 8 at 18 dB
+check::equal "dead zone of nothing" [whole::latchable $gains $peaks 0.0] {{8 18 2.440}}
+check::equal "dead zone to an equal gain" [whole::latchable $gains $peaks 0.5] {{8 18 2.440} {9 17.5 2.430}}
+check::equal "dead zone over four codes" [lmap row [whole::latchable $gains $peaks 1.0] {lindex $row 0}] {7 8 9 10}
+check::equal "best at the end code" [lmap row [whole::latchable {9 8 7} {2.5 2.4 2.3} 1.5] {lindex $row 0}] {0 1}
+check::fails "negative dead zone" {whole::latchable $gains $peaks -0.1}
+check::fails "dead zone not a number" {whole::latchable $gains $peaks nan}
+check::fails "a code without its peak" {whole::latchable $gains [lrange $peaks 0 14] 0.5}
+
+# detector slope and dead zone
+check::near "slope" [whole::slope 0.700 0.690 0.5] 20.0 1e-9
+check::fails "det rising with the tone" {whole::slope 0.690 0.700 0.5}
+check::fails "det flat" {whole::slope 0.7 0.7 0.5}
+check::fails "slope of a garbled level" {whole::slope 0.7 "" 0.5}
+check::near "dead zone" [whole::dead_zone 5.0 1.0 3.0 20.0] 0.5 1e-12
+check::near "dead zone without ripple" [whole::dead_zone 5.0 1.0 0.0 14.0] 0.5 1e-12
+check::fails "dead zone without slope" {whole::dead_zone 5.0 1.0 3.0 0.0}
+check::fails "negative ripple" {whole::dead_zone 5.0 1.0 -3.0 20.0}
+check::fails "ripple not a number" {whole::dead_zone 5.0 1.0 inf 20.0}
+
+# the detector deck's level sweep
+set levels {0.142 0.15 0.158}
+check::equal "transfer read" [whole::transfer "transfer 0.142 0.71\njunk\ntransfer 0.15 0.70\ntransfer 0.158 0.69\n" $levels] {0.71 0.70 0.69}
+check::fails "transfer short of a level" {whole::transfer "transfer 0.142 0.71\ntransfer 0.15 0.70\n" $levels}
+check::fails "transfer at another level" {whole::transfer "transfer 0.142 0.71\ntransfer 0.2 0.70\ntransfer 0.158 0.69\n" $levels}
+check::fails "transfer garbled" {whole::transfer "transfer 0.142 0.71\ntransfer 0.15 0.7o\ntransfer 0.158 0.69\n" $levels}
+check::fails "transfer level too many" {whole::transfer "transfer 0.142 0.71\ntransfer 0.15 0.70\ntransfer 0.158 0.69\ntransfer 0.2 0.6\n" $levels}
+set text [whole::level_sweep [whole::compose [file join $check::root benches detector.sp] {} {}] $levels]
+check::equal "levels put in" [regexp -line {^foreach level 0.142 0.15 0.158$} $text] 1
+check::equal "settling run left out" [regexp {alterparam delay|swing150_mv} $text] 0
+check::equal "deck still closed" [regexp {\n\.endc\n} $text] 1
+check::fails "deck without a level sweep" {whole::level_sweep "* none\n.control\n.endc\n.end\n" $levels}
+
+# hold instants of the steps that ran
+set holds "hold 1 500.5 560.5\nhold 2 700.5 760.5\n"
+set instants [whole::hold_instants $holds 2 3]
+check::equal "two steps ran" [llength $instants] 2
+check::near "second B instant" [lindex $instants 1 1] 760.5e-9 1e-15
+check::equal "four steps ran" [llength [whole::hold_instants "${holds}hold 3 900 960\nhold 4 1100 1160\n" 4 5]] 4
+check::fails "no hold instant" {whole::hold_instants "" 0 1}
+check::fails "hold lines short of the falls" {whole::hold_instants $holds 3 4}
+check::fails "B without its settling fall" {whole::hold_instants $holds 2 2}
+check::fails "five steps" {whole::hold_instants "${holds}hold 3 900 960\nhold 4 1100 1160\nhold 5 1300 1360\n" 5 6}
+check::fails "hold line garbled" {whole::hold_instants [string map {760.5 76o.5} $holds] 2 3}
+check::fails "B before A" {whole::hold_instants [string map {760.5 690} $holds] 2 3}
+check::fails "steps out of order" {whole::hold_instants [string map {"hold 2" "hold 3"} $holds] 2 3}
+check::fails "fall count not whole" {whole::hold_instants $holds 2.5 3}
+
+# A-B ripple from holds on a grid of 40 points a period. Both carry 2 mV of
+# tone while tracking. Step 1: A keeps 3 mV over its average and B -1 mV.
+# Step 2: A keeps 1 mV and B 0.5 mV.
+set period [expr {1.0 / 2.44e9}]
+set step [expr {$period / 40}]
+set text "time det hold_a hold_b\n"
+for {set index 0} {$index < 4000} {incr index} {
+    set time [expr {$index * $step}]
+    set tone [expr {0.002 * sin(2 * $model::pi * 2.44e9 * $time + 0.3)}]
+    set a [expr {$index < 1000 ? 0.6 + $tone : $index < 2000 ? 0.603 : $index < 3000 ? 0.62 + $tone : 0.621}]
+    set b [expr {$index < 1500 ? 0.65 + $tone : $index < 2500 ? 0.649 : $index < 3500 ? 0.64 + $tone : 0.6405}]
+    append text [format "%.9e 0.5 %.6f %.6f\n" $time $a $b]
+}
+set instants [list [list [expr {1000 * $step}] [expr {1500 * $step}]] [list [expr {3000 * $step}] [expr {3500 * $step}]]]
+check::near "A-B ripple, worst step" [whole::ripple_ab $text $instants $period] 0.004 2e-6
+check::near "A-B ripple, second step" [whole::ripple_ab $text [lrange $instants 1 1] $period] 0.0005 2e-6
+check::fails "ripple without a hold instant" {whole::ripple_ab $text {} $period}
+check::fails "hold instant past the file" {whole::ripple_ab $text [list [list [expr {3000 * $step}] [expr {3990 * $step}]]] $period}
+check::fails "holds file garbled" {whole::ripple_ab [string map {" 0.5 " " 0.5x "} $text] $instants $period}
 
 # clock edges after done, checked against the pin's running clock
 check::equal "gated clock edges" [whole::gated_edges 25 0 1.0 1.5 0.02] 0
@@ -78,31 +155,40 @@ check::near "least K, at code 0" [dict get $figures k_min] 1.7 0.03
 check::near "greatest Delta, at code 15" [dict get $figures delta_max] 0.398 0.01
 check::near "passive tank, code 0" [dict get $figures code0_ghz] 2.44 0.0041
 check::near "passive tank, code 15" [dict get $figures code15_ghz] 2.44 0.0041
-check::near "passive code sweep" [whole::cal_loss [whole::sweep $log] 3] 0.0 1e-6
+lassign [whole::sweep $log] gains peaks
+check::near "passive code sweep" [whole::cal_loss $gains 3] 0.0 1e-6
+check::near "passive gain of every code" [tcl::mathfunc::min {*}$gains] -3.522 0.02
+check::near "passive peak, lowest code" [tcl::mathfunc::min {*}$peaks] 2.44 0.0011
+check::near "passive peak, highest code" [tcl::mathfunc::max {*}$peaks] 2.44 0.0011
 
 # a stand-in that is missing must fail the run
 dict set stand_ins ../spice/naptune.spice [file join $cases no_such_file.spice]
 check::fails "missing netlist" {whole::results [passive_run missing $stand_ins] {gain_db}}
 
 # the calibration transient on a passive stand-in, with the logic and its buffers
-set folder [file join $check::work passive_tran]
-file mkdir $folder
-set text [whole::compose [file join $check::root benches whole_tran.sp] \
-    [list ".param vdd=1.2 lspread=1.0" ".include \"[file join $check::root spice inductors.spice]\"" \
-        ".lib cornerMOSlv.lib mos_tt" ".include sg13g2_stdcell.spice"] \
-    [dict create ../spice/naptune.spice [file join $cases passive_naptune_tran.spice] \
-        mixer_pair.spice [file join $cases open_mixer.spice]]]
-regsub -line {^\.param lg=\S+} $text ".param lg=1e-15" text
-# the stand-in's detector is worked out for a 0.2 V tone
-if {![regsub -line {cal_amp=\S+} $text "cal_amp=0.2" text]} {
-    error "whole_tran.sp has no cal_amp"
+proc passive_tran {name stand_in} {
+    set cases [file join $check::root tests cases]
+    set folder [file join $check::work $name]
+    file mkdir $folder
+    set text [whole::compose [file join $check::root benches whole_tran.sp] \
+        [list ".param vdd=1.2 lspread=1.0" ".include \"[file join $check::root spice inductors.spice]\"" \
+            ".lib cornerMOSlv.lib mos_tt" ".include sg13g2_stdcell.spice"] \
+        [dict create ../spice/naptune.spice [file join $cases $stand_in] \
+            mixer_pair.spice [file join $cases open_mixer.spice]]]
+    regsub -line {^\.param lg=\S+} $text ".param lg=1e-15" text
+    # the stand-in's detector is worked out for a 0.2 V tone
+    if {![regsub -line {cal_amp=\S+} $text "cal_amp=0.2" text]} {
+        error "whole_tran.sp has no cal_amp"
+    }
+    file copy -force [file join $check::root build rtl peak_search.vvp] $folder
+    whole::spiceinit $folder
+    return [whole::run $folder $name $text]
 }
-file copy -force [file join $check::root build rtl peak_search.vvp] $folder
-whole::spiceinit $folder
-set status [catch {whole::run $folder passive_tran $text} log]
+set folder [file join $check::work passive_tran]
+set status [catch {passive_tran passive_tran passive_naptune_holds.spice} log]
 check::equal "passive transient ran" $status 0
 set figures [whole::results $log {code cal_us tran_gain_db power_mw core_pre_ma cal_out_mv cal_pin_mv cal_swing_mv
-    clk_edges clock_gated_edges done_us end_us}]
+    clk_edges clock_gated_edges done_us end_us last_code track_a_falls track_b_falls}]
 check::equal "no gated clock edge after done" [whole::gated_edges [dict get $figures clk_edges] \
     [dict get $figures clock_gated_edges] [dict get $figures done_us] [dict get $figures end_us] 0.02] 0
 check::equal "tie at the first step" [dict get $figures code] 7
@@ -113,6 +199,16 @@ check::near "passive power" [dict get $figures power_mw] 6.07 0.03
 check::near "no tone without a path" [dict get $figures cal_out_mv] 0.0 0.01
 check::near "no tone back at the pin" [dict get $figures cal_pin_mv] 0.0 0.01
 check::near "detector drop" [dict get $figures cal_swing_mv] 150.0 2.0
+check::equal "code of the tie's B hold" [dict get $figures last_code] 8
+set instants [whole::hold_instants $log [dict get $figures track_a_falls] [dict get $figures track_b_falls]]
+check::equal "one step ran" [llength $instants] 1
+set channel [open [file join $folder holds]]
+set holds [read $channel]
+close $channel
+check::near "stand-in's A-B ripple" [whole::ripple_ab $holds $instants $period] 0.004 0.05e-3
+
+# a circuit without the hold nodes voids the transient
+check::fails "transient without holds" {whole::results [passive_tran passive_no_holds passive_naptune_tran.spice] {code}}
 
 # the IP3 deck on stand-ins with a known cubic term
 proc iip3_run {name stand_in} {
