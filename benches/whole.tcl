@@ -52,7 +52,8 @@ if {![regsub -line {^\.param code=\d+} $text ".param code=$code" text]} {
 set log [whole::run $folder whole_ac $text]
 set ac_names {gain_db peak_ghz nf_db s11_db k_min delta_max k_chosen delta_chosen code0_ghz code15_ghz}
 set ac [whole::results $log $ac_names]
-lassign [whole::sweep $log] gains peaks
+set gains [whole::sweep $log]
+set peaks [whole::sweep_peaks $log]
 set loss [whole::cal_loss $gains $code]
 
 # The best code's tone at the tank: the tone of the last comparison, taken

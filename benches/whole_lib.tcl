@@ -99,7 +99,7 @@ proc whole::finite {value} {
 
 # Lines 'sweep CODE GAIN_DB PEAK_GHZ' of the code sweep, as {gains peaks}
 # over the 16 codes. Every line that starts with sweep must be whole.
-proc whole::sweep {log} {
+proc whole::sweep_table {log} {
     set gains {}
     set peaks {}
     foreach line [split $log \n] {
@@ -117,6 +117,15 @@ proc whole::sweep {log} {
         error "the code sweep has [llength $gains] codes, not 16"
     }
     return [list $gains $peaks]
+}
+
+# The code sweep's gains at 2.44 GHz, and their gain peaks in GHz
+proc whole::sweep {log} {
+    lindex [whole::sweep_table $log] 0
+}
+
+proc whole::sweep_peaks {log} {
+    lindex [whole::sweep_table $log] 1
 }
 
 # Gain of the chosen code below the best of all codes, in dB.

@@ -21,7 +21,8 @@ set lines {}
 foreach code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} gain {10 11 12 13 14 15 16 17 18 17.5 17 16 15 14 13 12} {
     append lines "sweep $code $gain [format %.3f [expr {2.52 - 0.01 * $code}]]\n"
 }
-lassign [whole::sweep "ngspice chatter\n$lines"] gains peaks
+set gains [whole::sweep "ngspice chatter\n$lines"]
+set peaks [whole::sweep_peaks $lines]
 check::equal "sweep gains" [lrange $gains 7 9] {17 18 17.5}
 check::equal "sweep peaks" [lrange $peaks 7 9] {2.450 2.440 2.430}
 check::near "loss below the best" [whole::cal_loss $gains 5] 3.0 1e-9
@@ -33,7 +34,7 @@ check::fails "sweep short of codes" {whole::sweep "sweep 0 1 2.4\nsweep 1 2 2.4\
 check::fails "sweep without a code" {whole::sweep [regsub -line {^sweep 5 .*\n} $lines {}]}
 check::fails "sweep out of order" {whole::sweep [string map {"sweep 3 " "sweep 4 "} $lines]}
 check::fails "sweep garbled gain" {whole::sweep [string map {"sweep 3 13 " "sweep 3 x "} $lines]}
-check::fails "sweep garbled peak" {whole::sweep [string map {"sweep 3 13 2.490" "sweep 3 13 2.4g0"} $lines]}
+check::fails "sweep garbled peak" {whole::sweep_peaks [string map {"sweep 3 13 2.490" "sweep 3 13 2.4g0"} $lines]}
 check::fails "sweep peak not finite" {whole::sweep [string map {"sweep 3 13 2.490" "sweep 3 13 nan"} $lines]}
 check::fails "sweep line without its peak" {whole::sweep [string map {"sweep 3 13 2.490" "sweep 3 13"} $lines]}
 check::fails "sweep line with a field too many" {whole::sweep [string map {"sweep 3 13 2.490" "sweep 3 13 2.490 1"} $lines]}
@@ -155,7 +156,8 @@ check::near "least K, at code 0" [dict get $figures k_min] 1.7 0.03
 check::near "greatest Delta, at code 15" [dict get $figures delta_max] 0.398 0.01
 check::near "passive tank, code 0" [dict get $figures code0_ghz] 2.44 0.0041
 check::near "passive tank, code 15" [dict get $figures code15_ghz] 2.44 0.0041
-lassign [whole::sweep $log] gains peaks
+set gains [whole::sweep $log]
+set peaks [whole::sweep_peaks $log]
 check::near "passive code sweep" [whole::cal_loss $gains 3] 0.0 1e-6
 check::near "passive gain of every code" [tcl::mathfunc::min {*}$gains] -3.522 0.02
 check::near "passive peak, lowest code" [tcl::mathfunc::min {*}$peaks] 2.44 0.0011
