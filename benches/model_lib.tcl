@@ -316,13 +316,15 @@ proc model::held_level {step values instant period {after 2e-9}} {
 }
 
 # What A keeps beyond its average at its hold instant, less the same for B,
-# largest over the steps. instants holds one {A B} pair of times a step.
+# largest over the steps. instants holds one {A B} pair of times a step. Each
+# hold is read half a nanosecond after its instant, once its switch is open
+# and before the first strobe, which rises with B's instant, kicks both holds.
 proc model::ripple_ab {step hold_a hold_b instants period} {
     set ripple 0.0
     foreach pair $instants {
         lassign $pair instant_a instant_b
-        lassign [model::held_level $step $hold_a $instant_a $period] average_a kept_a
-        lassign [model::held_level $step $hold_b $instant_b $period] average_b kept_b
+        lassign [model::held_level $step $hold_a $instant_a $period 0.5e-9] average_a kept_a
+        lassign [model::held_level $step $hold_b $instant_b $period 0.5e-9] average_b kept_b
         set ripple [expr {max($ripple, abs(($kept_a - $average_a) - ($kept_b - $average_b)))}]
     }
     return $ripple

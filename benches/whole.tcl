@@ -36,9 +36,7 @@ set clock_edges [whole::gated_edges [dict get $tran clk_edges] [dict get $tran c
     [dict get $tran done_us] [dict get $tran end_us] 0.02]
 set code [expr {int(round([dict get $tran code]))}]
 
-# A-B ripple at the hold instants of the steps that ran. The first strobe
-# rises with B's instant, so B's value 2 ns later carries the comparator's
-# kick on both holds, which A's value, read a step earlier, does not.
+# A-B ripple at the hold instants of the steps that ran
 set instants [whole::hold_instants $log [dict get $tran track_a_falls] [dict get $tran track_b_falls]]
 set channel [open [file join $folder holds]]
 set ripple_mv [expr {1e3 * [whole::ripple_ab [read $channel] $instants $period]}]
