@@ -17,7 +17,7 @@ set load_resistance [expr {2.0 * $model::pi * $tone_hz * $load_inductance / 10.0
 set stairs 16
 
 # The offset row holds 3 sigma within 5 mV at every corner, so 5 mV stands
-# for 3 sigma in the end-code cases.
+# for 3 sigma in the calibrations.
 set three_sigma 5.0e-3
 
 # signoff supplies the corner's header and the cells; by hand we run typical
@@ -84,10 +84,11 @@ proc tank_at_tone {place} {
 set core_deck [file join $benches model_core.sp]
 lassign [run_deck core $core_deck {}] core_place core_log
 set cref [dict get [whole::results $core_log {cref_f}] cref_f]
-
-# the kit's MIM model is area times cap_carea plus 40 aF per um of edge
-set area_capacitance [expr {($cref - 40e-18 * 40.0) / 100.0}]
-set raised [format %.6e [expr {1.1 * $area_capacitance}]]
+set area_capacitance [model::area_capacitance $cref]
+# against the kit's typical 1.5 fF/um2
+set cmim_corner [expr {$area_capacitance / 1.5e-15}]
+set mim_step 0.1
+set raised [format %.6e [expr {(1.0 + $mim_step) * $area_capacitance}]]
 lassign [run_deck core_mim $core_deck [list ".param cap_carea = $raised"]] mim_place mim_log
 
 set codes {}
@@ -97,7 +98,7 @@ set mim_parts {}
 set other_parts {}
 foreach code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} part [tank_at_tone $core_place] raised_part [tank_at_tone $mim_place] {
     lassign $part capacitance conductance
-    set mim [expr {([lindex $raised_part 0] - $capacitance) / 0.1}]
+    set mim [expr {([lindex $raised_part 0] - $capacitance) / $mim_step}]
     lappend codes $code
     lappend capacitances $capacitance
     lappend conductances $conductance
@@ -108,21 +109,40 @@ lassign [model::line $codes $mim_parts] c_mim c_mim_unit
 lassign [model::line $codes $other_parts] c_par c_par_unit
 lassign [model::line $codes $conductances] g_loss g_loss_unit
 
+# Each code's gain and tank sweeps from one core run, with its tank
+# impedance and tone level at 2.44 GHz
+proc code_sweeps {place log} {
+    global tone_hz
+    set sweeps [dict create gains {} tanks {} impedances {} tones {}]
+    for {set code 0} {$code < 16} {incr code} {
+        set gain [model::columns [read_file [file join $place gain_$code]] 2]
+        set tank [model::columns [read_file [file join $place tank_$code]] 3]
+        if {[llength $gain] != [llength $tank]} {
+            error "gain and tank sweeps of code $code differ in length in $place"
+        }
+        lassign [model::row_at $tank $tone_hz] - zr zi
+        if {![regexp -line "^tone $code (\\S+)$" $log -> tone] || ![string is double -strict $tone]} {
+            error "no tone level for code $code in $place"
+        }
+        dict lappend sweeps gains $gain
+        dict lappend sweeps tanks $tank
+        dict lappend sweeps impedances [list $zr $zi]
+        dict lappend sweeps tones $tone
+    }
+    return $sweeps
+}
+set sweeps [code_sweeps $core_place $core_log]
+set mim_sweeps [code_sweeps $mim_place $mim_log]
+
 # Feedback through the cascode, from every code's gain over its tank impedance
 # at the tone, and the code with the most gain
-set impedances {}
+set impedances [dict get $sweeps impedances]
 set tone_transconductances {}
 set best_code 0
 set best_gain 0.0
-for {set code 0} {$code < 16} {incr code} {
-    set gains($code) [model::columns [read_file [file join $core_place gain_$code]] 2]
-    set tanks($code) [model::columns [read_file [file join $core_place tank_$code]] 3]
-    if {[llength $gains($code)] != [llength $tanks($code)]} {
-        error "gain and tank sweeps of code $code differ in length"
-    }
-    lassign [model::row_at $gains($code) $tone_hz] - gain
-    lassign [model::row_at $tanks($code) $tone_hz] - zr zi
-    lappend impedances [list $zr $zi]
+foreach gain_rows [dict get $sweeps gains] impedance $impedances code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
+    lassign [model::row_at $gain_rows $tone_hz] - gain
+    lassign $impedance zr zi
     lappend tone_transconductances [expr {$gain / hypot($zr, $zi)}]
     if {$gain > $best_gain} {
         set best_gain $gain
@@ -131,42 +151,25 @@ for {set code 0} {$code < 16} {incr code} {
 }
 lassign [model::feedback $impedances $tone_transconductances] - feedback_real feedback_imag
 
-# Input stage from 2.2 to 2.7 GHz, with the feedback taken off and averaged
-# over the codes, and the tone's drain current per volt at its source
-set frequencies {}
-set transconductances {}
-set tone_ratio 0.0
-set tone_levels {}
-for {set code 0} {$code < 16} {incr code} {
-    set index 0
-    foreach gain_row $gains($code) tank_row $tanks($code) {
-        lassign $gain_row frequency gain
-        lassign $tank_row - zr zi
-        if {$frequency >= 2.2e9 - 1.0 && $frequency <= 2.7e9 + 1.0} {
-            if {$code == 0} {
-                lappend frequencies $frequency
-                lappend transconductances 0.0
-            }
-            set factor [model::feedback_factor $feedback_real $feedback_imag $zr $zi]
-            lset transconductances $index [expr {[lindex $transconductances $index] + $gain / hypot($zr, $zi) * $factor / 16.0}]
-            incr index
-        }
-    }
-    if {![regexp -line "^tone $code (\\S+)$" $core_log -> tone] || ![string is double -strict $tone]} {
-        error "no tone level for code $code"
-    }
-    lappend tone_levels $tone
-    lassign [lindex $impedances $code] zr zi
-    set factor [model::feedback_factor $feedback_real $feedback_imag $zr $zi]
-    set tone_ratio [expr {$tone_ratio + $tone / hypot($zr, $zi) * $factor / 16.0}]
-}
-lassign [model::input_stage $frequencies $transconductances] gm_peak f_input q_input
-
 # the whole circuit's calibration tone
 if {![regexp {cal_amp=(\S+)} [read_file [file join $benches whole_tran.sp]] -> cal_amp]} {
     error "whole_tran.sp has no cal_amp"
 }
-set tone_current [expr {$tone_ratio * $cal_amp}]
+
+# Input stage from 2.2 to 2.7 GHz and the tone's drain current, at the corner
+# and with the MIM area capacitance raised, for their change with cap_cmim
+# (Cex, Cdc and the tone's coupling capacitor). The feedback is the corner's
+# in both.
+set stage {}
+foreach run [list $sweeps $mim_sweeps] {
+    lassign [model::stage_sweep [dict get $run gains] [dict get $run tanks] $feedback_real $feedback_imag] \
+        frequencies transconductances
+    set ratio [model::tone_ratio [dict get $run tones] [dict get $run impedances] $feedback_real $feedback_imag]
+    lappend stage [list {*}[model::input_stage $frequencies $transconductances] [expr {$ratio * $cal_amp}]]
+}
+lassign [lindex $stage 0] gm_peak f_input q_input tone_current
+lassign [model::mim_slopes [lindex $stage 0] [lindex $stage 1] $mim_step] gm_peak_mim f_input_mim q_input_mim tone_current_mim
+set tone_levels [dict get $sweeps tones]
 
 # sampler and comparator at this sample's seed
 lassign [run_deck offsets [file join $benches offsets.sp] {}] - offsets_log
@@ -235,11 +238,13 @@ set noise_figure_db [dict get [whole::results $ac_log {nf_db}] nf_db]
 set parameters [file join $folder model_parameters.txt]
 set channel [open $parameters w]
 foreach name {l_tank r_tank c_par c_par_unit c_mim c_mim_unit g_loss g_loss_unit gm_peak f_input q_input
-        feedback_real feedback_imag tone_current chain_tau_ns chain_slope_ns chain_tau_pair_ns hold_share
-        sampler_shift comparator_offset noise_figure_db} \
+        gm_peak_mim f_input_mim q_input_mim feedback_real feedback_imag tone_current tone_current_mim
+        chain_tau_ns chain_slope_ns chain_tau_pair_ns hold_share sampler_shift comparator_offset ripple_ab
+        noise_figure_db lspread cmim_corner} \
         value [list $load_inductance $load_resistance $c_par $c_par_unit $c_mim $c_mim_unit $g_loss $g_loss_unit \
-        $gm_peak $f_input $q_input $feedback_real $feedback_imag $tone_current $chain_tau_ns $chain_slope_ns $chain_tau_pair_ns \
-        $hold_share $sampler_shift $comparator_offset $noise_figure_db] {
+        $gm_peak $f_input $q_input $gm_peak_mim $f_input_mim $q_input_mim $feedback_real $feedback_imag \
+        $tone_current $tone_current_mim $chain_tau_ns $chain_slope_ns $chain_tau_pair_ns \
+        $hold_share $sampler_shift $comparator_offset $ripple_ab $noise_figure_db $lspread $cmim_corner] {
     puts $channel [format "%s %.9e" $name $value]
 }
 foreach input $detector_inputs level $detector_levels {
@@ -300,30 +305,26 @@ for {set code 0} {$code < 16} {incr code} {
     set gain_error [expr {max($gain_error, abs($error_db))}]
 }
 
-# Calibrations over the tank spread at this sample's offsets, then with the
-# peak at each end code and half a code outside it, at plus and minus 3 sigma
+# Calibrations over the specification's spread about nominal, then with the
+# peak at each end code and half a code outside it
+set plan [model::calibration_plan [model::spread_grid $lspread $area_capacitance] $three_sigma $ripple_ab]
 set output ""
 set calibrations_start [clock milliseconds]
-foreach inductance {0.9 1.0 1.1} {
-    foreach cmim {0.9 1.0 1.1} {
-        append output [model_run [list +inductance_scale=$inductance +cmim_scale=$cmim]] \n
-    }
-}
-foreach peak_code {-0.5 0 15 15.5} {
-    foreach sign {1 -1} {
-        set offset [expr {$sign * $three_sigma}]
-        append output [model_run [list +peak_code=$peak_code +comparator_offset=$offset]] \n
-    }
+foreach arguments $plan {
+    append output [model_run $arguments] \n
 }
 lappend sub_runs calibrations [expr {([clock milliseconds] - $calibrations_start) / 1000.0}]
 set runs [model::calibrations $output]
-if {[llength $runs] != 17} {
-    error "[llength $runs] of 17 calibrations reported"
+if {[llength $runs] != [llength $plan]} {
+    error "[llength $runs] of [llength $plan] calibrations reported"
 }
 foreach run $runs {
     puts "calibration $run"
 }
 set worst [model::worst $runs]
+foreach {name key} {cal_loss_db loss_run cal_us time_run peak_low_ghz low_run peak_high_ghz high_run} {
+    puts [format "worst %s %.4f at %s" $name [dict get $worst $name] [model::describe [dict get $worst $key]]]
+}
 
 puts [format "chain: tau %.2f ns at 0.6 V and %+.1f ns/V (rms %.3f mV) with one hold, %.2f ns with both from empty (rms %.3f mV), det alone %.2f ns (rms %.3f mV), source %.1f ohm, path %s" \
     $chain_tau_ns $chain_slope_ns [expr {$chain_rms * 1e3}] $chain_tau_pair_ns [expr {$chain_pair_rms * 1e3}] \
@@ -333,6 +334,9 @@ puts [format "model parameters: c_par %.1f fF, c_mim %.1f fF, unit %.2f fF MIM a
     [expr {$c_par * 1e15}] [expr {$c_mim * 1e15}] [expr {$c_mim_unit * 1e15}] [expr {$c_par_unit * 1e15}] \
     [expr {$g_loss * 1e3}] [expr {$gm_peak * 1e3}] [expr {$f_input / 1e9}] $q_input \
     [expr {$feedback_real * 1e3}] [expr {$feedback_imag * 1e3}] [expr {$tone_current * 1e3}]]
+puts [format "cap_cmim: area capacitance %.4f of typical; per 10 %% of cap_cmim, gm %+.2f %%, f_input %+.2f %%, Q %+.2f %%, tone %+.2f %%" \
+    $cmim_corner [expr {10.0 * $gm_peak_mim / $gm_peak}] [expr {10.0 * $f_input_mim / $f_input}] \
+    [expr {10.0 * $q_input_mim / $q_input}] [expr {10.0 * $tone_current_mim / $tone_current}]]
 foreach {name seconds} $sub_runs {
     puts [format "sub-run %s took %.1f s" $name $seconds]
 }

@@ -200,6 +200,163 @@ proc model::offsets {threshold0_mv threshold1_mv} {
         [expr {-($threshold0_mv + $threshold1_mv) / 2000.0}]]
 }
 
+# The MIM area capacitance, from a lone 10 um by 10 um cap_cmim. The kit's
+# model is area times cap_carea plus 40 aF per um of edge.
+proc model::area_capacitance {capacitance} {
+    set area [expr {($capacitance - 40e-18 * 40.0) / 100.0}]
+    if {!($area > 0.0)} {
+        error "the reference capacitor gives no area capacitance ($capacitance F)"
+    }
+    return $area
+}
+
+# The input stage's transconductance from 2.2 to 2.7 GHz: each code's gain
+# over its tank impedance with the feedback taken off, averaged over the
+# codes. gains and tanks hold one sweep for each code, on one grid.
+# Returns {frequencies transconductances}.
+proc model::stage_sweep {gains tanks feedback_real feedback_imag} {
+    if {[llength $gains] == 0 || [llength $gains] != [llength $tanks]} {
+        error "the input stage needs a gain and a tank sweep for every code"
+    }
+    set count [llength $gains]
+    set frequencies {}
+    set transconductances {}
+    set first 1
+    foreach gain_rows $gains tank_rows $tanks {
+        if {[llength $gain_rows] != [llength $tank_rows]} {
+            error "gain and tank sweeps differ in length"
+        }
+        set index 0
+        foreach gain_row $gain_rows tank_row $tank_rows {
+            lassign $gain_row frequency gain
+            lassign $tank_row tank_frequency zr zi
+            if {abs($frequency - $tank_frequency) > 1.0} {
+                error "gain and tank sweeps are on different grids"
+            }
+            if {$frequency < 2.2e9 - 1.0 || $frequency > 2.7e9 + 1.0} {
+                continue
+            }
+            if {$first} {
+                lappend frequencies $frequency
+                lappend transconductances 0.0
+            } elseif {$index >= [llength $frequencies] || abs([lindex $frequencies $index] - $frequency) > 1.0} {
+                error "the codes' sweeps are on different grids"
+            }
+            set factor [model::feedback_factor $feedback_real $feedback_imag $zr $zi]
+            lset transconductances $index [expr {[lindex $transconductances $index] + $gain / hypot($zr, $zi) * $factor / $count}]
+            incr index
+        }
+        if {$index != [llength $frequencies]} {
+            error "the codes' sweeps are on different grids"
+        }
+        set first 0
+    }
+    if {[llength $frequencies] < 3} {
+        error "the input stage has fewer than three points from 2.2 to 2.7 GHz"
+    }
+    return [list $frequencies $transconductances]
+}
+
+# The tone's drain current per volt at its source, from each code's tone at
+# out over its tank impedance {zr zi} with the feedback taken off, averaged
+# over the codes
+proc model::tone_ratio {tones impedances feedback_real feedback_imag} {
+    if {[llength $tones] == 0 || [llength $tones] != [llength $impedances]} {
+        error "the tone needs a level and a tank impedance for every code"
+    }
+    set ratio 0.0
+    foreach tone $tones impedance $impedances {
+        lassign $impedance zr zi
+        set factor [model::feedback_factor $feedback_real $feedback_imag $zr $zi]
+        set ratio [expr {$ratio + $tone / hypot($zr, $zi) * $factor / [llength $tones]}]
+    }
+    return $ratio
+}
+
+# Change of each figure per unit of cmim_scale, from its values at the
+# corner and with the MIM area capacitance raised by step (0.1 for 10 %)
+proc model::mim_slopes {corner raised step} {
+    if {[llength $corner] != [llength $raised] || $step == 0.0} {
+        error "the cap_cmim slopes need both runs' figures and a step"
+    }
+    set slopes {}
+    foreach value $corner value_raised $raised {
+        lappend slopes [expr {($value_raised - $value) / $step}]
+    }
+    return $slopes
+}
+
+# The specification's spread about nominal, inductance and cap_cmim each at
+# 0.90 to 1.10 in steps of 0.05, as the model's scales about the corner's own
+# passives: the corner's inductor scale and its MIM area capacitance over the
+# kit's typical 1.5 fF/um2 are taken off. Returns {inductance cmim
+# inductance_scale cmim_scale} for each of the 25 points.
+proc model::spread_grid {lspread area_capacitance} {
+    if {!($lspread > 0.0) || !($area_capacitance > 0.0)} {
+        error "the spread grid needs the corner's inductor scale and area capacitance"
+    }
+    set cmim_corner [expr {$area_capacitance / 1.5e-15}]
+    set points {}
+    foreach inductance {0.90 0.95 1.00 1.05 1.10} {
+        foreach cmim {0.90 0.95 1.00 1.05 1.10} {
+            lappend points [list $inductance $cmim [expr {$inductance / $lspread}] [expr {$cmim / $cmim_corner}]]
+        }
+    }
+    return $points
+}
+
+# The model bench's calibrations, as one list of plusargs each. Every grid
+# point runs at the sample's offset without hold error, then at plus and
+# minus 3 sigma with plus and minus the deck's A-B ripple as the hold error.
+# The end-code cases follow at the corner's own passives, with the same four
+# offsets and hold errors.
+proc model::calibration_plan {grid three_sigma ripple} {
+    set signs {{1 1} {1 -1} {-1 1} {-1 -1}}
+    set plan {}
+    foreach point $grid {
+        lassign $point - - inductance_scale cmim_scale
+        set scales [list +inductance_scale=$inductance_scale +cmim_scale=$cmim_scale]
+        lappend plan $scales
+        foreach pair $signs {
+            lassign $pair offset_sign hold_sign
+            lappend plan [concat $scales [list +comparator_offset=[expr {$offset_sign * $three_sigma}] \
+                +hold_error=[expr {$hold_sign * $ripple}]]]
+        }
+    }
+    foreach peak_code {-0.5 0 15 15.5} {
+        foreach pair $signs {
+            lassign $pair offset_sign hold_sign
+            lappend plan [list +peak_code=$peak_code +comparator_offset=[expr {$offset_sign * $three_sigma}] \
+                +hold_error=[expr {$hold_sign * $ripple}]]
+        }
+    }
+    return $plan
+}
+
+# A calibration that misses the specification: more than 0.5 dB of loss,
+# more than 1.2 us, or a gain peak outside 2.40 to 2.48 GHz where some code
+# could have put it inside
+proc model::miss {run} {
+    return [expr {[dict get $run loss_db] > 0.5 || [dict get $run cal_us] > 1.2
+        || ([dict get $run reachable] && ([dict get $run peak_ghz] < 2.40 || [dict get $run peak_ghz] > 2.48))}]
+}
+
+# One calibration in words, scales against nominal
+proc model::describe {run} {
+    set text [format "inductance %.3f and cap_cmim %.3f of nominal, offset %+.3f mV, hold error %+.3f mV" \
+        [dict get $run inductance_nominal] [dict get $run cmim_nominal] [dict get $run offset_mv] \
+        [dict get $run hold_error_mv]]
+    if {[dict exists $run peak_code]} {
+        append text [format ", peak placed at code %g" [dict get $run peak_code]]
+    }
+    append text [format ", code %d (best %d), loss %.3f dB, %.3f us, peak %.3f GHz" [dict get $run code] \
+        [dict get $run best] [dict get $run loss_db] [dict get $run cal_us] [dict get $run peak_ghz]]
+    if {![dict get $run reachable]} {
+        append text ", band out of the bank's reach"
+    }
+    return $text
+}
+
 # Lines 'calibration NAME VALUE ...' of the model's calibration runs, as dicts
 proc model::calibrations {text} {
     set runs {}
@@ -221,13 +378,14 @@ proc model::calibrations {text} {
 }
 
 # Worst of the calibrations: loss, time, and the lowest and highest gain
-# peak of those whose bank could reach the band
+# peak of those whose bank could reach the band, each with the first run
+# that gave it (loss_run, time_run, low_run and high_run)
 proc model::worst {runs} {
     if {[llength $runs] == 0} {
         error "no calibration ran"
     }
-    set loss 0.0
-    set time 0.0
+    set loss ""
+    set time ""
     set low ""
     set high ""
     foreach run $runs {
@@ -236,22 +394,31 @@ proc model::worst {runs} {
                 error "a calibration lacks $name"
             }
         }
-        set loss [expr {max($loss, [dict get $run loss_db])}]
-        set time [expr {max($time, [dict get $run cal_us])}]
+        if {$loss eq "" || [dict get $run loss_db] > $loss} {
+            set loss [dict get $run loss_db]
+            set loss_run $run
+        }
+        if {$time eq "" || [dict get $run cal_us] > $time} {
+            set time [dict get $run cal_us]
+            set time_run $run
+        }
         if {[dict get $run reachable]} {
             set peak [dict get $run peak_ghz]
             if {$low eq "" || $peak < $low} {
                 set low $peak
+                set low_run $run
             }
             if {$high eq "" || $peak > $high} {
                 set high $peak
+                set high_run $run
             }
         }
     }
     if {$low eq ""} {
         error "no calibration had the band within the bank's range"
     }
-    return [dict create cal_loss_db $loss cal_us $time peak_low_ghz $low peak_high_ghz $high]
+    return [dict create cal_loss_db [expr {max($loss, 0.0)}] cal_us $time peak_low_ghz $low peak_high_ghz $high \
+        loss_run $loss_run time_run $time_run low_run $low_run high_run $high_run]
 }
 
 # The chain deck's wrdata file: time, det, hold A and hold B on an even grid,

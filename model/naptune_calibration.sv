@@ -3,7 +3,8 @@
 // until done, enable at 400 ns, clock at 50 MHz. It prints the chosen code,
 // the time from enable to done, the loss against the best code at 2.44 GHz and
 // the gain peak of the chosen code, and whether any code could put that peak
-// in the band. +peak_code=X first sets the inductance so
+// in the band, with the run's scales against the corner's passives and against
+// nominal. +peak_code=X first sets the inductance so
 // that the tank resonates at the tone at code X, and +table prints the gain of
 // every code at 2.44 GHz instead.
 
@@ -52,6 +53,7 @@ module naptune_calibration;
     always #(PERIOD_NS / 2.0) clk = ~clk;
 
     real peak_code;
+    string placed;
     real enable_time;
     real best_gain;
     real chosen_gain;
@@ -71,11 +73,15 @@ module naptune_calibration;
             for (int setting = 0; setting < 16; setting++)
                 $display("model_gain %0d %.4f", setting, model.gain_db(real'(setting), 2.44e9));
             $display("noise_figure_db %.4f", model.noise_figure_db);
+            $display("ripple_ab_mv %.4f", model.ripple_ab * 1.0e3);
             $finish(0);
         end
 
-        if ($value$plusargs("peak_code=%f", peak_code))
+        placed = "";
+        if ($value$plusargs("peak_code=%f", peak_code)) begin
             model.inductance_scale = model.inductance_scale_for(peak_code);
+            placed = $sformatf(" peak_code %.2f", peak_code);
+        end
 
         #(100.0 - 0.1);
         rst_n = 1'b1;
@@ -112,10 +118,13 @@ module naptune_calibration;
                 reachable = 1;
         end
 
-        $display("calibration inductance_scale %.4f cmim_scale %.4f offset_mv %.3f code %0d best %0d cal_us %.4f loss_db %.4f peak_ghz %.4f reachable %0d",
-            model.inductance_scale, model.cmim_scale, model.comparator_offset * 1.0e3, code, best_code,
+        $write("calibration inductance_scale %.4f cmim_scale %.4f inductance_nominal %.4f cmim_nominal %.4f",
+            model.inductance_scale, model.cmim_scale, model.inductance_scale * model.lspread,
+            model.cmim_scale * model.cmim_corner);
+        $display(" offset_mv %.3f hold_error_mv %.3f code %0d best %0d cal_us %.4f loss_db %.4f peak_ghz %.4f reachable %0d%s",
+            model.comparator_offset * 1.0e3, model.hold_error * 1.0e3, code, best_code,
             (done_time - enable_time) / 1000.0, best_gain - chosen_gain,
-            model.peak_frequency(real'(code)) / 1.0e9, reachable);
+            model.peak_frequency(real'(code)) / 1.0e9, reachable, placed);
         $finish(0);
     end
 

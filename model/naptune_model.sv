@@ -6,8 +6,10 @@
 // gives through one pole, the detector's output resistance and the sampler's
 // switch into the hold capacitor, whose time constant follows the level the
 // switch passes. A hold thus carries the part of each step that its track
-// leaves. The comparator judges the held difference
-// against the sample's offset in each input order.
+// leaves. The comparator judges the held difference, with any error that the
+// holds keep at their hold instants, against the sample's offset in each
+// input order. The input stage and the tone follow cap_cmim's scale along
+// lines fitted at the corner.
 // Parameters come from block simulations at one corner, in a file of
 // 'name value' lines named by +model_params=FILE.
 
@@ -39,10 +41,14 @@ module naptune_model (
     real g_loss;            // S, loss conductance at code 0
     real g_loss_unit;       // S per code
 
-    // Input stage: transconductance from the pin, a resonance at f_input
+    // Input stage: transconductance from the pin, a resonance at f_input,
+    // and the change of each per unit of cmim_scale
     real gm_peak;           // S
     real f_input;           // Hz
     real q_input;
+    real gm_peak_mim;       // S
+    real f_input_mim;       // Hz
+    real q_input_mim;
 
     // Feedback from out to the input through the cascode: gm / (1 - F Z)
     real feedback_real;     // S
@@ -50,6 +56,7 @@ module naptune_model (
 
     // Calibration tone: peak drain current into the tank
     real tone_current;      // A
+    real tone_current_mim;  // A per unit of cmim_scale
 
     // Held level at 2.44 GHz against peak input at out, settled
     real detector_input[DETECTOR_POINTS];   // V peak at out
@@ -66,12 +73,19 @@ module naptune_model (
     real hold_share;        // of the held difference, kept at the swap
     real sampler_shift;     // V
     real comparator_offset; // V
+    real ripple_ab;         // V, the chain deck's A-B ripple at the hold instants
 
     real noise_figure_db;   // at 2.44 GHz, from .noise
 
-    // Spread of the passives, for one calibration
+    // The corner's own passives against nominal
+    real lspread;           // inductor scale
+    real cmim_corner;       // MIM area capacitance over the kit's typical
+
+    // Spread of the passives about the corner's own, and the error that the
+    // holds keep in A - B, for one calibration
     real inductance_scale;
     real cmim_scale;
+    real hold_error;        // V
 
     // Parameter file
     task automatic load_parameters();
@@ -103,16 +117,23 @@ module naptune_model (
         gm_peak = UNSET;
         f_input = UNSET;
         q_input = UNSET;
+        gm_peak_mim = UNSET;
+        f_input_mim = UNSET;
+        q_input_mim = UNSET;
         feedback_real = UNSET;
         feedback_imag = UNSET;
         tone_current = UNSET;
+        tone_current_mim = UNSET;
         chain_tau_ns = UNSET;
         chain_slope_ns = UNSET;
         chain_tau_pair_ns = UNSET;
         hold_share = UNSET;
         sampler_shift = UNSET;
         comparator_offset = UNSET;
+        ripple_ab = UNSET;
         noise_figure_db = UNSET;
+        lspread = UNSET;
+        cmim_corner = UNSET;
 
         count = 0;
         input_count = 0;
@@ -147,12 +168,20 @@ module naptune_model (
                     f_input = value;
                 else if (name == "q_input")
                     q_input = value;
+                else if (name == "gm_peak_mim")
+                    gm_peak_mim = value;
+                else if (name == "f_input_mim")
+                    f_input_mim = value;
+                else if (name == "q_input_mim")
+                    q_input_mim = value;
                 else if (name == "feedback_real")
                     feedback_real = value;
                 else if (name == "feedback_imag")
                     feedback_imag = value;
                 else if (name == "tone_current")
                     tone_current = value;
+                else if (name == "tone_current_mim")
+                    tone_current_mim = value;
                 else if (name == "chain_tau_ns")
                     chain_tau_ns = value;
                 else if (name == "chain_slope_ns")
@@ -165,8 +194,14 @@ module naptune_model (
                     sampler_shift = value;
                 else if (name == "comparator_offset")
                     comparator_offset = value;
+                else if (name == "ripple_ab")
+                    ripple_ab = value;
                 else if (name == "noise_figure_db")
                     noise_figure_db = value;
+                else if (name == "lspread")
+                    lspread = value;
+                else if (name == "cmim_corner")
+                    cmim_corner = value;
                 else if (name == "detector_input") begin
                     if (input_count == DETECTOR_POINTS)
                         $fatal(1, "naptune_model: more than %0d detector points", DETECTOR_POINTS);
@@ -190,31 +225,57 @@ module naptune_model (
                 || c_par_unit == UNSET || c_mim == UNSET || c_mim_unit == UNSET
                 || g_loss == UNSET || g_loss_unit == UNSET || gm_peak == UNSET
                 || f_input == UNSET || q_input == UNSET
-                || feedback_real == UNSET || feedback_imag == UNSET || tone_current == UNSET
+                || gm_peak_mim == UNSET || f_input_mim == UNSET || q_input_mim == UNSET
+                || feedback_real == UNSET || feedback_imag == UNSET
+                || tone_current == UNSET || tone_current_mim == UNSET
                 || chain_tau_ns == UNSET || chain_slope_ns == UNSET || chain_tau_pair_ns == UNSET
                 || hold_share == UNSET
-                || sampler_shift == UNSET || comparator_offset == UNSET || noise_figure_db == UNSET)
+                || sampler_shift == UNSET || comparator_offset == UNSET || noise_figure_db == UNSET
+                || ripple_ab == UNSET || lspread == UNSET || cmim_corner == UNSET)
             $fatal(1, "naptune_model: %s lacks a parameter", file_name);
         if (input_count < 4 || level_count != input_count)
             $fatal(1, "naptune_model: %s holds %0d detector inputs and %0d levels", file_name,
                 input_count, level_count);
         detector_points = input_count;
-        if (count != 21 + 2 * detector_points)
+        if (count != 28 + 2 * detector_points)
             $fatal(1, "naptune_model: %s holds %0d values, not every parameter once", file_name, count);
         for (int index = 1; index < detector_points; index++)
             if (detector_input[index] <= detector_input[index - 1])
                 $fatal(1, "naptune_model: detector inputs must rise");
         if (l_tank <= 0.0 || gm_peak <= 0.0 || f_input <= 0.0 || chain_tau_ns <= 0.0
-                || chain_tau_pair_ns <= 0.0 || hold_share <= 0.0)
+                || chain_tau_pair_ns <= 0.0 || hold_share <= 0.0 || lspread <= 0.0
+                || cmim_corner <= 0.0 || ripple_ab < 0.0)
             $fatal(1, "naptune_model: a parameter that must be positive is not");
 
-        // the spread of this run, and an offset that replaces the sample's
+        // the spread of this run, its hold error, and an offset that replaces the sample's
         if (!$value$plusargs("inductance_scale=%f", inductance_scale))
             inductance_scale = 1.0;
         if (!$value$plusargs("cmim_scale=%f", cmim_scale))
             cmim_scale = 1.0;
+        if (!$value$plusargs("hold_error=%f", hold_error))
+            hold_error = 0.0;
         void'($value$plusargs("comparator_offset=%f", comparator_offset));
+        if (inductance_scale <= 0.0 || cmim_scale <= 0.0 || input_peak() <= 0.0
+                || input_centre() <= 0.0 || input_quality() < 0.0 || tone_drive() <= 0.0)
+            $fatal(1, "naptune_model: the input stage or the tone runs out at cmim_scale %.4f", cmim_scale);
     endtask
+
+    // Input stage and tone at this run's cap_cmim
+    function automatic real input_peak();
+        return gm_peak + gm_peak_mim * (cmim_scale - 1.0);
+    endfunction
+
+    function automatic real input_centre();
+        return f_input + f_input_mim * (cmim_scale - 1.0);
+    endfunction
+
+    function automatic real input_quality();
+        return q_input + q_input_mim * (cmim_scale - 1.0);
+    endfunction
+
+    function automatic real tone_drive();
+        return tone_current + tone_current_mim * (cmim_scale - 1.0);
+    endfunction
 
     // Tank capacitance and loss at a code, which may be fractional
     function automatic real tank_capacitance(input real setting);
@@ -255,8 +316,8 @@ module naptune_model (
     function automatic real transconductance(input real frequency);
         real detune;
 
-        detune = frequency / f_input - f_input / frequency;
-        return gm_peak / $sqrt(1.0 + (q_input * detune) ** 2);
+        detune = frequency / input_centre() - input_centre() / frequency;
+        return input_peak() / $sqrt(1.0 + (input_quality() * detune) ** 2);
     endfunction
 
     // Voltage gain from the RF pin to out
@@ -273,19 +334,35 @@ module naptune_model (
         return l_tank / (tank_capacitance(setting) * (r_tank ** 2 + (omega * l_tank) ** 2));
     endfunction
 
-    // Frequency of the largest gain at a code, on a 1 MHz grid
+    // Frequency of the largest gain at a code from 1.8 to 3.3 GHz, on a 1 MHz
+    // grid. A 10 MHz scan finds the peak and the 1 MHz points within one
+    // scan step of it settle it, which keeps a calibration's 17 searches cheap.
     function automatic real peak_frequency(input real setting);
         real best_gain;
         real best_frequency;
+        real centre;
         real frequency;
+        real gain;
 
         best_gain = -1.0e9;
         best_frequency = 0.0;
-        for (int step = 0; step <= 1500; step++) begin
-            frequency = 1.8e9 + step * 1.0e6;
-            if (gain_db(setting, frequency) > best_gain) begin
-                best_gain = gain_db(setting, frequency);
+        for (int step = 0; step <= 150; step++) begin
+            frequency = 1.8e9 + step * 10.0e6;
+            gain = gain_db(setting, frequency);
+            if (gain > best_gain) begin
+                best_gain = gain;
                 best_frequency = frequency;
+            end
+        end
+        centre = best_frequency;
+        for (int step = -9; step <= 9; step++) begin
+            frequency = centre + step * 1.0e6;
+            if (frequency >= 1.8e9 && frequency <= 3.3e9 && step != 0) begin
+                gain = gain_db(setting, frequency);
+                if (gain > best_gain) begin
+                    best_gain = gain;
+                    best_frequency = frequency;
+                end
             end
         end
         return best_frequency;
@@ -339,7 +416,7 @@ module naptune_model (
         if (forced_amplitude >= 0.0)
             tone_amplitude = forced_amplitude;
         else
-            tone_amplitude = tone_on ? tone_current * tank_response(real'(code), TONE_HZ) : 0.0;
+            tone_amplitude = tone_on ? tone_drive() * tank_response(real'(code), TONE_HZ) : 0.0;
         detector = detector_transfer(tone_amplitude);
         if (track_a && track_b) begin
             hold_a = hold_a + (detector - hold_a) * (1.0 - $exp(-STEP_NS / chain_tau_pair_ns));
@@ -352,12 +429,13 @@ module naptune_model (
 
     // After the swap the comparator sees the reversed difference, less the
     // share lost to the swap's own nodes. Both thresholds were measured at det,
-    // so the offset is scaled with the same share.
+    // so the offset is scaled with the same share. The hold error belongs to
+    // the held difference, so it turns round with it.
     always @(posedge strobe) begin
         if (!swap)
-            comparator_input = (hold_a - hold_b + sampler_shift) - comparator_offset;
+            comparator_input = (hold_a - hold_b + hold_error + sampler_shift) - comparator_offset;
         else
-            comparator_input = hold_share * (-(hold_a - hold_b + sampler_shift) - comparator_offset);
+            comparator_input = hold_share * (-(hold_a - hold_b + hold_error + sampler_shift) - comparator_offset);
         decide <= comparator_input > 0.0;
     end
 

@@ -56,6 +56,92 @@ check::fails "flat transconductance" {model::input_stage {2.2e9 2.4e9 2.6e9} {0.
 check::fails "negative transconductance" {model::input_stage {2.2e9 2.4e9 2.6e9} {0.1 -0.1 0.1}}
 check::fails "two points" {model::input_stage {2.2e9 2.4e9} {0.1 0.1}}
 
+# The input stage at the corner and with cap_cmim 10 % up, f0 2.63 to
+# 2.574 GHz, Q 3.9 to 4.1 and the peak 0.174 to 0.178 S, as slopes per unit
+# of cmim_scale
+proc stage_gains {peak centre quality} {
+    set gains {}
+    foreach f {2.2e9 2.3e9 2.4e9 2.5e9 2.6e9 2.7e9} {
+        lappend gains [expr {$peak / sqrt(1.0 + ($quality * ($f / $centre - $centre / $f)) ** 2)}]
+    }
+    return $gains
+}
+set corner [model::input_stage $frequencies [stage_gains 0.174 2.63e9 3.9]]
+set raised [model::input_stage $frequencies [stage_gains 0.178 2.574e9 4.1]]
+lassign [model::mim_slopes $corner $raised 0.1] gm_slope f_slope q_slope
+check::near "transconductance per unit of cap_cmim" $gm_slope 0.04 1e-5
+check::near "input resonance per unit of cap_cmim" $f_slope -0.56e9 1e4
+check::near "input Q per unit of cap_cmim" $q_slope 2.0 1e-3
+check::fails "slopes of unequal runs" {model::mim_slopes {1 2} {1} 0.1}
+check::fails "slopes without a step" {model::mim_slopes {1} {1} 0.0}
+
+# The input stage through the tank sweeps of three codes, with a known
+# feedback taken off, and the tone's current per volt the same way
+set gain_sweeps {}
+set tank_sweeps {}
+set impedances {}
+set tones {}
+foreach magnitude {40 70 55} phase {30 0 -30} {
+    set gain_rows {}
+    set tank_rows {}
+    foreach f {2.1e9 2.2e9 2.3e9 2.4e9 2.5e9 2.6e9 2.7e9 2.8e9} {
+        set zr [expr {$magnitude * cos(($phase + ($f - 2.44e9) / 1e7) * $pi / 180.0)}]
+        set zi [expr {$magnitude * sin(($phase + ($f - 2.44e9) / 1e7) * $pi / 180.0)}]
+        set gm [expr {0.174 / sqrt(1.0 + (3.9 * ($f / 2.63e9 - 2.63e9 / $f)) ** 2)}]
+        lappend gain_rows [list $f [expr {$gm * hypot($zr, $zi) / [model::feedback_factor 2.0e-4 8.0e-4 $zr $zi]}]]
+        lappend tank_rows [list $f $zr $zi]
+    }
+    lappend gain_sweeps $gain_rows
+    lappend tank_sweeps $tank_rows
+    set zr [expr {$magnitude * cos($phase * $pi / 180.0)}]
+    set zi [expr {$magnitude * sin($phase * $pi / 180.0)}]
+    lappend impedances [list $zr $zi]
+    lappend tones [expr {0.0036 * hypot($zr, $zi) / [model::feedback_factor 2.0e-4 8.0e-4 $zr $zi]}]
+}
+lassign [model::stage_sweep $gain_sweeps $tank_sweeps 2.0e-4 8.0e-4] stage_frequencies stage_gains
+check::equal "input stage from 2.2 to 2.7 GHz" [llength $stage_frequencies] 6
+check::near "input stage through the tanks" [lindex [model::input_stage $stage_frequencies $stage_gains] 1] 2.63e9 1e3
+check::near "tone through the tanks" [model::tone_ratio $tones $impedances 2.0e-4 8.0e-4] 0.0036 1e-12
+check::fails "a code without its tank sweep" {model::stage_sweep $gain_sweeps [lrange $tank_sweeps 0 1] 0 0}
+check::fails "a code on its own grid" {model::stage_sweep [lreplace $gain_sweeps 1 1 [lreplace [lindex $gain_sweeps 1] 3 3]] \
+    [lreplace $tank_sweeps 1 1 [lreplace [lindex $tank_sweeps 1] 3 3]] 0 0}
+check::fails "a code with a point more" {model::stage_sweep [lreplace $gain_sweeps 0 0 [lreplace [lindex $gain_sweeps 0] 6 6]] \
+    [lreplace $tank_sweeps 0 0 [lreplace [lindex $tank_sweeps 0] 6 6]] 0 0}
+check::fails "tank and gain on two grids" {model::stage_sweep [list [lrange [lindex $gain_sweeps 0] 1 end]] \
+    [list [lrange [lindex $tank_sweeps 0] 0 end-1]] 0 0}
+check::fails "a tone without its tank" {model::tone_ratio $tones [lrange $impedances 0 1] 0 0}
+
+# MIM area capacitance from the 10 um reference, 40 aF/um of edge taken off
+check::near "area capacitance, typical" [model::area_capacitance [expr {150e-15 + 1.6e-15}]] 1.5e-15 1e-24
+check::near "area capacitance, worst case" [model::area_capacitance [expr {165e-15 + 1.6e-15}]] 1.65e-15 1e-24
+check::fails "no area capacitance" {model::area_capacitance 1.0e-15}
+
+# The spread about nominal as the model's scales at each kind of corner
+set grid [model::spread_grid 1.0 1.5e-15]
+check::equal "grid points" [llength $grid] 25
+check::equal "typical grid, first point" [lrange [lindex $grid 0] 0 1] {0.90 0.90}
+check::near "typical grid keeps the inductance" [lindex $grid 0 2] 0.9 1e-12
+check::near "typical grid keeps cap_cmim" [lindex $grid 24 3] 1.1 1e-12
+set grid [model::spread_grid 1.1 1.65e-15]
+check::near "slow corner, nominal inductance" [lindex $grid 12 2] [expr {1.0 / 1.1}] 1e-12
+check::near "slow corner, nominal cap_cmim" [lindex $grid 12 3] [expr {1.0 / 1.1}] 1e-12
+check::near "slow corner, lowest cap_cmim" [lindex $grid 0 3] [expr {0.9 / 1.1}] 1e-12
+check::equal "slow corner, one cap_cmim step" [lrange [lindex $grid 1] 0 1] {0.90 0.95}
+set grid [model::spread_grid 0.9 1.35e-15]
+check::near "cold corner, highest inductance" [lindex $grid 24 2] [expr {1.1 / 0.9}] 1e-12
+check::near "cold corner, highest cap_cmim" [lindex $grid 24 3] [expr {1.1 / 0.9}] 1e-12
+check::fails "grid without an inductor scale" {model::spread_grid 0.0 1.5e-15}
+
+# 25 points at five offsets and hold errors, and 16 end-code runs
+set plan [model::calibration_plan [model::spread_grid 1.0 1.5e-15] 5.0e-3 3.0e-3]
+check::equal "calibrations planned" [llength $plan] 141
+check::equal "sample's offset first" [lindex $plan 0] {+inductance_scale=0.9 +cmim_scale=0.9}
+check::equal "3 sigma with the ripple" [lrange [lindex $plan 1] 2 end] {+comparator_offset=0.005 +hold_error=0.003}
+check::equal "minus 3 sigma against the ripple" [lrange [lindex $plan 4] 2 end] {+comparator_offset=-0.005 +hold_error=-0.003}
+check::equal "last grid point" [lrange [lindex $plan 120] 0 1] {+inductance_scale=1.1 +cmim_scale=1.1}
+check::equal "end codes" [lindex $plan 125] {+peak_code=-0.5 +comparator_offset=0.005 +hold_error=0.003}
+check::equal "last end code" [lindex $plan end] {+peak_code=15.5 +comparator_offset=-0.005 +hold_error=-0.003}
+
 # feedback of known F over codes that sweep the tank's phase
 set impedances {}
 set gains {}
@@ -101,6 +187,27 @@ check::fails "no calibration" {model::worst {}}
 check::fails "calibration garbled" {model::calibrations "calibration code x loss_db 0.1\n"}
 check::fails "calibration lacks a figure" {model::worst [model::calibrations "calibration code 3 loss_db 0.1\n"]}
 check::fails "no reachable calibration" {model::worst [model::calibrations "calibration loss_db 0 cal_us 1 peak_ghz 2.6 reachable 0\n"]}
+
+# the run behind each extreme, and what counts as a miss
+set lines "calibration inductance_nominal 0.9 cmim_nominal 1.1 offset_mv 5 hold_error_mv -3 code 3 best 3 loss_db 0.1 cal_us 0.97 peak_ghz 2.45 reachable 1\n"
+append lines "calibration inductance_nominal 1.0 cmim_nominal 1.0 offset_mv -5 hold_error_mv 3 code 4 best 5 loss_db 0.3 cal_us 0.97 peak_ghz 2.41 reachable 1\n"
+append lines "calibration inductance_nominal 1.1 cmim_nominal 0.9 offset_mv 0 hold_error_mv 0 code 0 best 0 loss_db 0.0 cal_us 0.98 peak_ghz 2.55 reachable 0 peak_code -0.5\n"
+set runs [model::calibrations $lines]
+set worst [model::worst $runs]
+check::near "run of the worst loss" [dict get $worst loss_run offset_mv] -5 1e-12
+check::near "run of the worst time" [dict get $worst time_run inductance_nominal] 1.1 1e-12
+check::near "run of the lowest peak" [dict get $worst low_run code] 4 1e-12
+check::near "run of the highest peak" [dict get $worst high_run cmim_nominal] 1.1 1e-12
+check::equal "run in words" [model::describe [lindex $runs 1]] \
+    "inductance 1.000 and cap_cmim 1.000 of nominal, offset -5.000 mV, hold error +3.000 mV, code 4 (best 5), loss 0.300 dB, 0.970 us, peak 2.410 GHz"
+check::equal "end-code run in words" [string match "*peak placed at code -0.5,*band out of the bank's reach" [model::describe [lindex $runs 2]]] 1
+check::equal "no miss" [model::miss [lindex $runs 0]] 0
+check::equal "unreachable peak is no miss" [model::miss [lindex $runs 2]] 0
+check::equal "loss miss" [model::miss {loss_db 0.51 cal_us 0.97 peak_ghz 2.44 reachable 1}] 1
+check::equal "time miss" [model::miss {loss_db 0.0 cal_us 1.21 peak_ghz 2.44 reachable 1}] 1
+check::equal "low peak miss" [model::miss {loss_db 0.0 cal_us 0.97 peak_ghz 2.399 reachable 1}] 1
+check::equal "high peak miss" [model::miss {loss_db 0.0 cal_us 0.97 peak_ghz 2.481 reachable 1}] 1
+check::equal "band edge is no miss" [model::miss {loss_db 0.5 cal_us 1.2 peak_ghz 2.48 reachable 1}] 0
 
 # One pole through windows of known time constant, each with its own start
 # and end, sampled once a period
@@ -281,5 +388,73 @@ check::equal "slow chain misses the peak at 2" [chosen [chain_calibration 120.0 
 
 set status [catch {exec vvp -N $image +model_params=[file join $cases no_such_file.txt] +table 2>@1} output]
 check::equal "missing parameter file stops the model" [regexp {FATAL} $output] 1
+
+# Parameter files edited from model_ideal.txt, in the work folder
+proc edited_parameters {name substitutions} {
+    global cases folder
+    set channel [open [file join $cases model_ideal.txt]]
+    set text [read $channel]
+    close $channel
+    foreach {pattern replacement} $substitutions {
+        if {![regsub -line -all $pattern $text $replacement text]} {
+            error "model_ideal.txt has no line for '$pattern'"
+        }
+    }
+    set file [file join $folder $name.txt]
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
+    return $file
+}
+proc model_output {file arguments} {
+    global image
+    catch {exec vvp -N $image +model_params=$file {*}$arguments 2>@1} output
+    return $output
+}
+
+# a file from before the cap_cmim slopes, the ripple and the corner's passives
+foreach name {gm_peak_mim f_input_mim q_input_mim tone_current_mim ripple_ab lspread cmim_corner} {
+    set output [model_output [edited_parameters without_$name [list "^$name .*\n" {}]] {+table}]
+    check::equal "a file without $name stops the model" [regexp -line {^FATAL.*lacks a parameter} $output] 1
+}
+set output [model_output [edited_parameters twice [list {^(ripple_ab .*)$} "\\1\nripple_ab 0.0"]] {+table}]
+check::equal "a parameter twice stops the model" [regexp -line {^FATAL.*not every parameter once} $output] 1
+set output [model_output [edited_parameters negative [list {^cmim_corner .*$} "cmim_corner -1.0"]] {+table}]
+check::equal "a negative corner capacitance stops the model" [regexp {FATAL} $output] 1
+set output [model_output [edited_parameters ripple [list {^ripple_ab .*$} "ripple_ab 3.5e-3"]] {+table}]
+check::equal "ripple read" [regexp -line {^ripple_ab_mv 3.5000$} $output] 1
+
+# cap_cmim 10 % up moves the tank by 0.3 pF at code 5 and the input stage
+# along its slopes: 0.21 S at its peak, a resonance at 2.34 GHz and Q 3
+set moving [edited_parameters moving [list {^gm_peak_mim .*$} "gm_peak_mim 0.1" {^f_input_mim .*$} "f_input_mim -1.0e9" \
+    {^q_input .*$} "q_input 2.0" {^q_input_mim .*$} "q_input_mim 10.0"]]
+set output [model_output $moving {+table +cmim_scale=1.1}]
+regexp -line {^model_gain 5 (\S+)$} $output -> moved
+set transconductance [expr {0.21 / sqrt(1.0 + (3.0 * (2.44 / 2.34 - 2.34 / 2.44)) ** 2)}]
+check::near "gain with cap_cmim up" $moved [expr {20 * log10($transconductance / hypot(0.01, 2 * $pi * 2.44e9 * 0.3e-12))}] 1e-3
+set output [model_output $moving {+table}]
+regexp -line {^model_gain 5 (\S+)$} $output -> kept
+check::near "gain at the corner's own cap_cmim" $kept [expr {20 * log10(0.2 / sqrt(1.0 + (2.0 * 0.0) ** 2) / 0.01)}] 1e-3
+set output [model_output [edited_parameters fading [list {^tone_current_mim .*$} "tone_current_mim 0.02"]] {+cmim_scale=0.9}]
+check::equal "a tone that runs out stops the model" [regexp -line {^FATAL.*runs out} $output] 1
+
+# The hold error moves the held difference in both strobes, as the
+# sampler's shift does, and not as the comparator's offset does
+proc chosen_code {output} {
+    if {![regexp { code (\d+) best (\d+) } $output -> code best]} {
+        error "no chosen code in: $output"
+    }
+    return $code
+}
+set ideal [file join $cases model_ideal.txt]
+set shifted [edited_parameters shifted [list {^sampler_shift .*$} "sampler_shift 1.0e-3"]]
+set held [model_output $ideal {+peak_code=9 +hold_error=1.0e-3}]
+check::equal "hold error in the calibration line" [regexp { hold_error_mv 1.000 } $held] 1
+check::equal "hold error as a sampler shift" [chosen_code $held] [chosen_code [model_output $shifted {+peak_code=9}]]
+check::equal "hold error moves the search" [expr {[chosen_code $held] != 9}] 1
+check::equal "hold error of the other sign" [chosen_code [model_output $ideal {+peak_code=9 +hold_error=-1.0e-3}]] \
+    [chosen_code [model_output [edited_parameters unshifted [list {^sampler_shift .*$} "sampler_shift -1.0e-3"]] {+peak_code=9}]]
+check::equal "scales against nominal" [regexp { inductance_nominal 0.9000 cmim_nominal 1.2000 } \
+    [model_output [edited_parameters cold [list {^lspread .*$} "lspread 0.9" {^cmim_corner .*$} "cmim_corner 1.2"]] {}]] 1
 
 check::summary
