@@ -131,7 +131,7 @@ proc miss_items {corner runs} {
         }
         set run [lindex $group 0]
         set text [model::describe $run]
-        regsub {offset \S+ mV} $text "offset [join $offsets {, }] mV" text
+        regsub {offset \S+ mV} $text "offset [join [lsort -real $offsets] {, }] mV" text
         lappend items "- $corner: $text"
     }
     return $items

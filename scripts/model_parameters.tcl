@@ -13,7 +13,7 @@ set jobs {}
 foreach corner $corners {
     set config build/design/cfg/parameters_$corner.toml
     file copy -force signoff/naptune.toml $config
-    lappend jobs $corner [open "|signoff sim $config model --corner $corner --samples 0 2>@1" r]
+    lappend jobs $corner [open "|signoff sim $config model --corner $corner -j 1 --samples 0 2>@1" r]
 }
 
 set failed 0
