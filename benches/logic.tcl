@@ -3,8 +3,8 @@
 
 namespace eval logic {
     # Runs of logic_tb: name, parameter file, plusargs and the cases it reports.
-    # The offset row holds 3 sigma within 5 mV at every corner, so 5 mV stands
-    # for 3 sigma, at the end codes and between codes.
+    # The offset row holds 3 sigma within 3.5 mV at every corner, and the
+    # cases run at 5 mV, beyond it, at the end codes and between codes.
     variable runs {
         {sweep      tt     {+suite=sweep}                          16}
         {ends_plus  ss_hot {+suite=ends +comparator_offset=0.005}  4}

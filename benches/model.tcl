@@ -16,9 +16,9 @@ set load_inductance [expr {0.96e-9 * $lspread}]
 set load_resistance [expr {2.0 * $model::pi * $tone_hz * $load_inductance / 10.0}]
 set stairs 16
 
-# The offset row holds 3 sigma within 5 mV at every corner, so 5 mV stands
+# The offset row holds 3 sigma within 3.5 mV at every corner, so 3.5 mV stands
 # for 3 sigma in the calibrations.
-set three_sigma 5.0e-3
+set three_sigma 3.5e-3
 
 # signoff supplies the corner's header and the cells; by hand we run typical
 if {[info exists env(SIGNOFF_HEADER)]} {

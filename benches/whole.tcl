@@ -77,9 +77,9 @@ lassign [whole::transfer $log $levels] settled_low - settled_high
 set slope [whole::slope $settled_low $settled_high 0.5]
 
 # Dead zone and the codes it lets the search latch. Row offset holds the
-# 3-sigma comparator and sampler offset to 5.0 mV, and row settle the residue
+# 3-sigma comparator and sampler offset to 3.5 mV, and row settle the residue
 # to 1.0 mV, which counts once for each hold.
-set dead_zone [whole::dead_zone 5.0 1.0 $ripple_mv $slope]
+set dead_zone [whole::dead_zone 3.5 1.0 $ripple_mv $slope]
 set latchable [whole::latchable $gains $peaks $dead_zone]
 set latch_peaks [lmap row $latchable {lindex $row 2}]
 
