@@ -377,9 +377,11 @@ the README gives the sign-off run behind each figure.
        detector and sampler. The costs were run with it: the detector draws
        up to 193 uA (ff_cold), the hold keeps 76 to 80 % of the difference
        at the swap instead of 84 to 87 %, and the A-B ripple at the hold
-       instants is up to 5.8 mV (ff_cold, chain deck). At ss_cold with
-       ``det`` near 0.54 V the gate still reads 14 ns, which stays in
-       ``signoff/pending``.
+       instants is up to 5.8 mV (ff_cold, chain deck). The higher-Q tank
+       later took ``det`` to 0.50 V at ss_cold, where the gate read 12 ns, so
+       the track switches went to 16/32 um (9.7 ns at ss_cold), and each now
+       turns on only after the other has opened (design notes, section Peak
+       placement).
      - Row settle at every corner (0.05 to 0.40 mV), rows offset,
        detector_swing, detector_swing_hot, detector_settle and cal_swing,
        and every row of ``whole``.
@@ -413,21 +415,53 @@ the README gives the sign-off run behind each figure.
        specification's spread (10 of 300 model calibrations), and the tie
        rule at a higher loaded Q was not bounded.
      - serious
-     - Not built yet. The loaded Q, the dead zone, the bank's step and the
-       input network's tilt are still to be chosen together, and ``whole``
-       does not print the latchable codes' peaks yet.
-     - ``signoff/pending`` (latchable_peaks, model_peak_low and
-       model_peak_high).
+     - The tank went to Q_T of 7.3 to 8.1 at a lower impedance (no damping
+       resistor, Ld 0.96 nH, Cf and the units scaled up, Lg 5.7 nH), the
+       sampler's switches turn on only once the other has opened, which cut
+       the A-B error and the offset, and row offset holds 3.5 mV. ``whole``
+       prints the detector's slope, the A-B ripple, the dead zone and the
+       peak of every latchable code. The tie rule's bound on Q_T (about 11.5
+       at ss_hot, 8 with the ripple counted) and the tank's load budget are
+       in the design notes. Inside 2.41 to 2.47 GHz the 4-bit step cannot
+       hold every model calibration at ss_hot's fast-passive end (2.479 GHz),
+       so model_peak_low and model_peak_high stay pending with their
+       attempts.
+     - Rows latch_peak_low and latch_peak_high at every corner, rows
+       peak_band, offset, model_cal_loss_corners and the model's end-code
+       cases, and ``tests/whole_test.tcl``.
    * - R5-5
      - match_shift_rf compares each description at its own code, so it
        carries the bank's quantisation.
      - minor
-     - The row stays pending with its attempts. Each description's S11 and
+     - The row keeps its analysis and six recorded attempts as its
+       out_of_reach record, and stays pending. Each description's S11 and
        peak are held by rows of their own.
      - Rows match_s11_rf, match_peak_rf and the pending match_shift_rf.
    * - R5-6
      - The model's spread moved the tank's cap_cmim alone and was taken
        about the corner's own passives.
      - minor
-     - Not built yet.
-     - ``signoff/pending`` (model_spread_grid).
+     - The grid is 0.90 to 1.10 of nominal in steps of 0.05, cap_cmim moves
+       the input stage and the tone as well as the tank, and each point runs
+       at the sample's offset and at plus and minus 3 sigma with either sign
+       of the A-B ripple. ``make calibration-record`` reports the runs inside
+       the spread and beyond it apart and names each miss.
+     - Rows model_cal_loss_corners, model_cal_time_corners, model_peak_low
+       and model_peak_high, ``tests/model_test.tcl`` and the calibration
+       record.
+   * - M-4
+     - ``whole`` read hold B 2 ns after its instant, inside the first
+       strobe's kick on both holds, so the A-B ripple read 12 to 20 mV.
+     - minor
+     - Both the chain deck and ``whole`` read each hold half a nanosecond
+       after its instant.
+     - ``tests/whole_test.tcl`` and rows latch_peak_low and
+       latch_peak_high.
+   * - M-5
+     - The logic ends one track on the edge that starts the other, and a
+       switch that closed while the other was opening pulled ``det`` onto
+       the held level (A-B error up to 9.4 mV at ff_cold).
+     - serious
+     - Break before make in the sampler: a track switch turns on through two
+       slow inverters and turns off at once.
+     - Rows offset and model_hold, and the model bench's ripple figure.

@@ -7,7 +7,7 @@ set m1_fingers 50
 set m2_fingers 40
 set switch_finger_w 5.0
 set switch_fingers {8 16 32 64}
-set pullup_w {0.5 0.5 1.0 2.0}
+set pullup_w {0.75 0.75 1.5 3.0}
 set pullup_l {0.26 0.13 0.13 0.13}
 set cdc_side 44.5
 set cex_side 14.0

@@ -44,7 +44,8 @@ proc corner_figures {parameters} {
 # offsets from -6 to 6 mV with the deck's ripple of either sign or none.
 # Beyond it: inductance at 0.85 and 1.15 of nominal over the same cap_cmim,
 # and the peak placed at every quarter code from -0.5 to 15.5 at the corner's
-# own passives, both at plus and minus 5 mV with either sign of the ripple.
+# own passives, both at plus and minus 5 mV with either sign of the ripple, beyond
+# the offset row's 3.5 mV.
 proc record {corner} {
     set parameters model/parameters/$corner.txt
     if {![file exists $parameters]} {
@@ -174,7 +175,7 @@ foreach {title text index} {
     "Inductance and cap_cmim each at 0.90 to 1.10 of nominal in steps of 0.05. Every point runs at the sample's offset without hold error, and at each offset from -6 to 6 mV in 1 mV steps with a hold error of minus the ripple, none and plus the ripple."
     1
     "Beyond it, wider inductance"
-    "Inductance at 0.85 and 1.15 of nominal with cap_cmim at 0.90 to 1.10, each at the sample's offset and at plus and minus 5 mV (3 sigma) with either sign of the ripple."
+    "Inductance at 0.85 and 1.15 of nominal with cap_cmim at 0.90 to 1.10, each at the sample's offset and at plus and minus 5 mV, beyond the offset row's 3.5 mV, with either sign of the ripple."
     2
     "Beyond it, peak position"
     "The inductance is solved for a resonance at the tone at every quarter code from -0.5 to 15.5, with the corner's own cap_cmim, at plus and minus 5 mV with either sign of the ripple."

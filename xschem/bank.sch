@@ -80,23 +80,23 @@ C {lab_pin.sym} 580 300 0 0 {name=l43 lab=code3}
 C {lab_pin.sym} 620 270 0 1 {name=l44 lab=n3}
 C {lab_pin.sym} 620 330 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 620 300 0 1 {name=l46 lab=vss}
-T {off drains pulled to vdd by the code bit, 2 kohm for bit 3} 0 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MP0 l=0.26u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {off drains pulled to vdd by the code bit, 1.3 kohm for bit 3} 0 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MP0 l=0.26u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.255p ad=0.255p ps=2.18u pd=2.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -20 600 0 0 {name=l47 lab=code0}
 C {lab_pin.sym} 20 570 0 1 {name=l48 lab=vdd}
 C {lab_pin.sym} 20 630 0 1 {name=l49 lab=n0}
 C {lab_pin.sym} 20 600 0 1 {name=l50 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=MP1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=MP1 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.255p ad=0.255p ps=2.18u pd=2.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 180 600 0 0 {name=l51 lab=code1}
 C {lab_pin.sym} 220 570 0 1 {name=l52 lab=vdd}
 C {lab_pin.sym} 220 630 0 1 {name=l53 lab=n1}
 C {lab_pin.sym} 220 600 0 1 {name=l54 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MP2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.51p ad=0.51p ps=3.68u pd=3.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 380 600 0 0 {name=l55 lab=code2}
 C {lab_pin.sym} 420 570 0 1 {name=l56 lab=vdd}
 C {lab_pin.sym} 420 630 0 1 {name=l57 lab=n2}
 C {lab_pin.sym} 420 600 0 1 {name=l58 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MP3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MP3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 580 600 0 0 {name=l59 lab=code3}
 C {lab_pin.sym} 620 570 0 1 {name=l60 lab=vdd}
 C {lab_pin.sym} 620 630 0 1 {name=l61 lab=n3}

@@ -25,10 +25,10 @@ the ripple.
 
 | Corner | Runs | Worst loss (dB) | Worst time (us) | Misses | Gain peak (GHz) | Peaks outside 2.41 to 2.47 GHz | Band out of reach |
 |---|---|---|---|---|---|---|---|
-| tt | 1000 | 0.125 | 0.970 | 12 | 2.407 to 2.486 | 68 | 0 |
-| ss_hot | 1000 | 0.131 | 0.970 | 20 | 2.415 to 2.490 | 64 | 0 |
-| ff_cold | 1000 | 0.117 | 0.970 | 0 | 2.402 to 2.474 | 78 | 0 |
-| ss_cold | 1000 | 0.114 | 0.970 | 2 | 2.404 to 2.488 | 93 | 0 |
+| tt | 1000 | 0.056 | 0.970 | 0 | 2.426 to 2.469 | 0 | 0 |
+| ss_hot | 1000 | 0.120 | 0.970 | 0 | 2.426 to 2.479 | 54 | 0 |
+| ff_cold | 1000 | 0.139 | 0.970 | 0 | 2.407 to 2.470 | 5 | 0 |
+| ss_cold | 1000 | 0.025 | 0.970 | 0 | 2.419 to 2.472 | 66 | 0 |
 
 ## Beyond it, wider inductance
 
@@ -38,10 +38,10 @@ the ripple.
 
 | Corner | Runs | Worst loss (dB) | Worst time (us) | Misses | Gain peak (GHz) | Peaks outside 2.41 to 2.47 GHz | Band out of reach |
 |---|---|---|---|---|---|---|---|
-| tt | 50 | 0.077 | 0.970 | 0 | 2.413 to 2.478 | 2 | 0 |
-| ss_hot | 50 | 0.137 | 0.970 | 2 | 2.414 to 2.491 | 8 | 0 |
-| ff_cold | 50 | 0.110 | 0.970 | 2 | 2.405 to 2.481 | 11 | 0 |
-| ss_cold | 50 | 0.083 | 0.970 | 2 | 2.409 to 2.486 | 13 | 0 |
+| tt | 50 | 0.081 | 0.970 | 0 | 2.424 to 2.474 | 2 | 0 |
+| ss_hot | 50 | 0.158 | 0.970 | 4 | 2.425 to 2.487 | 12 | 0 |
+| ff_cold | 50 | 0.083 | 0.970 | 0 | 2.412 to 2.466 | 0 | 0 |
+| ss_cold | 50 | 0.061 | 0.970 | 0 | 2.427 to 2.468 | 0 | 0 |
 
 ## Beyond it, peak position
 
@@ -51,37 +51,14 @@ either sign of the ripple.
 
 | Corner | Runs | Worst loss (dB) | Worst time (us) | Misses | Gain peak (GHz) | Peaks outside 2.41 to 2.47 GHz | Band out of reach |
 |---|---|---|---|---|---|---|---|
-| tt | 260 | 0.117 | 0.970 | 0 | 2.413 to 2.471 | 2 | 0 |
-| ss_hot | 260 | 0.129 | 0.970 | 0 | 2.403 to 2.464 | 4 | 4 |
-| ff_cold | 260 | 0.117 | 0.970 | 4 | 2.439 to 2.482 | 50 | 0 |
-| ss_cold | 260 | 0.109 | 0.970 | 28 | 2.438 to 2.488 | 106 | 0 |
+| tt | 260 | 0.107 | 0.970 | 0 | 2.407 to 2.468 | 4 | 0 |
+| ss_hot | 260 | 0.142 | 0.970 | 0 | 2.409 to 2.467 | 4 | 4 |
+| ff_cold | 260 | 0.074 | 0.970 | 0 | 2.422 to 2.477 | 18 | 0 |
+| ss_cold | 260 | 0.087 | 0.970 | 0 | 2.420 to 2.477 | 38 | 0 |
 
 ## Misses
 
 Runs that differ in the offset alone are listed once, with their offsets.
 
-- tt: inductance 1.000 and cap_cmim 0.900 of nominal, offset -6, -5, -4, -3, 3, 4, 5, 6 mV, hold error -3.687 mV, code 8 (best 9), loss 0.079 dB, 0.970 us, peak 2.481 GHz
-- tt: inductance 1.100 and cap_cmim 0.900 of nominal, offset -6, -5, 5, 6 mV, hold error -3.687 mV, code 5 (best 6), loss 0.104 dB, 0.770 us, peak 2.486 GHz
-- ss_hot: inductance 0.900 and cap_cmim 0.900 of nominal, offset -6, -5, 5, 6 mV, hold error -2.221 mV, code 11 (best 12), loss 0.131 dB, 0.570 us, peak 2.490 GHz
-- ss_hot: inductance 1.100 and cap_cmim 0.900 of nominal, offset -6, -5, -4, -3, -2, 2, 3, 4, 5, 6 mV, hold error -2.221 mV, code 5 (best 6), loss 0.051 dB, 0.770 us, peak 2.481 GHz
-- ss_hot: inductance 1.100 and cap_cmim 0.900 of nominal, offset -6, -5, -4, 4, 5, 6 mV, hold error +0.000 mV, code 5 (best 6), loss 0.051 dB, 0.770 us, peak 2.481 GHz
-- ss_hot: inductance 0.850 and cap_cmim 0.900 of nominal, offset -5, 5 mV, hold error -2.221 mV, code 13 (best 14), loss 0.137 dB, 0.770 us, peak 2.491 GHz
-- ff_cold: inductance 1.150 and cap_cmim 0.900 of nominal, offset -5, 5 mV, hold error -5.852 mV, code 4 (best 5), loss 0.089 dB, 0.970 us, peak 2.481 GHz
-- ff_cold: inductance 1.002 and cap_cmim 0.900 of nominal, offset -5, 5 mV, hold error -5.852 mV, peak placed at code 9, code 8 (best 9), loss 0.117 dB, 0.970 us, peak 2.482 GHz
-- ff_cold: inductance 0.972 and cap_cmim 0.900 of nominal, offset -5, 5 mV, hold error -5.852 mV, peak placed at code 10, code 9 (best 10), loss 0.116 dB, 0.770 us, peak 2.481 GHz
-- ss_cold: inductance 1.000 and cap_cmim 0.900 of nominal, offset -6, 6 mV, hold error -2.626 mV, code 8 (best 9), loss 0.114 dB, 0.970 us, peak 2.488 GHz
-- ss_cold: inductance 1.150 and cap_cmim 0.900 of nominal, offset -5, 5 mV, hold error -2.626 mV, code 4 (best 5), loss 0.077 dB, 0.970 us, peak 2.486 GHz
-- ss_cold: inductance 1.344 and cap_cmim 0.900 of nominal, offset -5, 5 mV, hold error -2.626 mV, peak placed at code 1, code 0 (best 1), loss 0.076 dB, 0.970 us, peak 2.488 GHz
-- ss_cold: inductance 1.290 and cap_cmim 0.900 of nominal, offset -5, 5 mV, hold error -2.626 mV, peak placed at code 2, code 1 (best 2), loss 0.073 dB, 0.770 us, peak 2.487 GHz
-- ss_cold: inductance 1.241 and cap_cmim 0.900 of nominal, offset -5, 5 mV, hold error -2.626 mV, peak placed at code 3, code 2 (best 3), loss 0.071 dB, 0.970 us, peak 2.486 GHz
-- ss_cold: inductance 1.194 and cap_cmim 0.900 of nominal, offset -5, 5 mV, hold error -2.626 mV, peak placed at code 4, code 3 (best 4), loss 0.069 dB, 0.570 us, peak 2.485 GHz
-- ss_cold: inductance 1.152 and cap_cmim 0.900 of nominal, offset -5, 5 mV, hold error -2.626 mV, peak placed at code 5, code 4 (best 5), loss 0.067 dB, 0.970 us, peak 2.485 GHz
-- ss_cold: inductance 1.112 and cap_cmim 0.900 of nominal, offset -5, 5 mV, hold error -2.626 mV, peak placed at code 6, code 5 (best 6), loss 0.065 dB, 0.770 us, peak 2.484 GHz
-- ss_cold: inductance 1.075 and cap_cmim 0.900 of nominal, offset -5, 5 mV, hold error -2.626 mV, peak placed at code 7, code 6 (best 7), loss 0.063 dB, 0.970 us, peak 2.483 GHz
-- ss_cold: inductance 1.040 and cap_cmim 0.900 of nominal, offset -5, 5 mV, hold error -2.626 mV, peak placed at code 8, code 7 (best 8), loss 0.061 dB, 0.370 us, peak 2.482 GHz
-- ss_cold: inductance 1.007 and cap_cmim 0.900 of nominal, offset -5, 5 mV, hold error -2.626 mV, peak placed at code 9, code 8 (best 9), loss 0.060 dB, 0.970 us, peak 2.482 GHz
-- ss_cold: inductance 0.977 and cap_cmim 0.900 of nominal, offset -5, 5 mV, hold error -2.626 mV, peak placed at code 10, code 9 (best 10), loss 0.058 dB, 0.770 us, peak 2.481 GHz
-- ss_cold: inductance 0.914 and cap_cmim 0.900 of nominal, offset -5, 5 mV, hold error -2.626 mV, peak placed at code 12.25, code 11 (best 12), loss 0.109 dB, 0.570 us, peak 2.486 GHz
-- ss_cold: inductance 0.889 and cap_cmim 0.900 of nominal, offset -5, 5 mV, hold error -2.626 mV, peak placed at code 13.25, code 12 (best 13), loss 0.106 dB, 0.970 us, peak 2.485 GHz
-- ss_cold: inductance 0.865 and cap_cmim 0.900 of nominal, offset -5, 5 mV, hold error -2.626 mV, peak placed at code 14.25, code 13 (best 14), loss 0.103 dB, 0.770 us, peak 2.485 GHz
-- ss_cold: inductance 0.842 and cap_cmim 0.900 of nominal, offset -5, 5 mV, hold error -2.626 mV, peak placed at code 15.25, code 14 (best 15), loss 0.101 dB, 0.970 us, peak 2.484 GHz
+- ss_hot: inductance 0.850 and cap_cmim 0.900 of nominal, offset -5, 5 mV, hold error -2.332 mV, code 13 (best 14), loss 0.158 dB, 0.770 us, peak 2.487 GHz
+- ss_hot: inductance 1.150 and cap_cmim 0.900 of nominal, offset -5, 5 mV, hold error -2.332 mV, code 4 (best 5), loss 0.080 dB, 0.970 us, peak 2.482 GHz

@@ -845,3 +845,154 @@ short of `finish`. `flow/flow.tcl` now clears MAKEFLAGS, MFLAGS and MAKELEVEL
 before it starts the flow, and `make test` starts each sign-off without them.
 The flow bench run by hand with `-k -j4` in MAKEFLAGS then gave 7.169 ns of
 setup slack, 0.112 ns of hold slack and no routing violation.
+
+## Peak placement
+
+These were met while making every code that the search can latch peak inside
+2.40 to 2.48 GHz. "Design calculation" means the model's gain equation with
+its fitted parameters of the named circuit, evaluated outside the bench: each
+code's gain at 2.44 GHz and its gain peak, the detector's fitted transfer for
+the held levels, and a search with the offset and an A-B error on the held
+difference, over the specification's spread about nominal.
+
+**Latchable codes reached 2.39 and 2.49 GHz inside the spread.** With a
+loaded Q, Q_T, of 5.2 to 5.7 the dead zone of the margins' circuit, the
+offset row's 5 mV, twice the 1 mV of row settle and the A-B ripple (2.2 to
+5.9 mV) over the detector's slope (58 to 72 mV/dB), was 0.13 to 0.18 dB. At
+Q_T of 5.3 that takes in tanks up to about 40 MHz from 2.44 GHz beside the
+bank's 30 to 56 MHz step. The input network adds its tilt, and cap_cmim moves
+it as well as the tank, because Cex and Cdc are cap_cmim: the model bench's
+run with the MIM capacitance 10 % up puts the input's resonance 1.9 to 2.2 %
+lower and its Q 3 to 6 % higher. The design calculation on that circuit put
+latchable codes at 2.392 to 2.494 GHz over the spread. A higher Q_T narrows
+the tanks that a dead zone admits and cuts the tilt, but the gain rises with
+it (23.3 dB at Q_T 7.4 with the damping resistor taken out alone), and the
+input IP3 stretch wants the output swing small. So the tank went to a higher
+Q at a lower impedance: the 340 ohm rppd damping (2.9 mS of about 10.7 mS) is
+gone, Ld went from 1.2 to 0.96 nH, Cf from 36.25 to 41.5 um a side (2.0 to
+2.6 pF) and the bank's units from 10 to 11.2 um (152 to 190 fF) to keep the
+tuning range, and Lg from 5.6 to 5.7 nH to put the input about 1 % lower. The
+switches keep their size, so each unit's switch has a Q of about 24 instead
+of 30. Design calculations of the alternatives, the first three on the
+margins' parameters with the tank scaled, the last on the built circuit's own:
+
+| Tank | Gain | Least end-code margin | Latchable peaks over the spread |
+|---|---|---|---|
+| Q_T 5.3, Ld 1.2 nH with damping (the margins' circuit) | 20.1 to 20.9 dB | 16.3 mV | 2.392 to 2.494 GHz |
+| damping taken out, Ld 1.2 nH | 23.2 to 23.7 dB | 23.0 mV | 2.409 to 2.480 GHz |
+| no damping, Ld 0.9 nH, Lg 1 % up, tone 0.85 of today's | 21.1 to 22.2 dB | 9.6 mV | 2.407 to 2.474 GHz |
+| no damping, Ld 0.96 nH, Lg 5.7 nH, today's tone (built) | 21.0 to 22.0 dB | 14.4 mV | 2.408 to 2.480 GHz |
+
+The end-code margin is the difference of the held levels of codes 7 and 8
+with the tank tuned to code 0 or 15, the first comparison's tie rule.
+Keeping the tone where it was keeps that margin, because the larger tank
+impedance raises the drop at the peak code (about 430 mV at typical, against
+360 mV before).
+
+The built circuit, `signoff sim` of `whole` on the extracted core, and its
+model parameters (`make model-parameters`):
+
+| Figure | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| Q_T at the chosen code (model's fitted tank) | 7.4 | 7.3 | 8.1 | 7.9 |
+| Chosen code | 6 | 2 | 12 | 12 |
+| Step to the neighbouring codes' peaks, MHz | 39, 34 | 52, 40 | 30, 29 | 30, 28 |
+| Detector slope at the calibration tone, mV/dB | 74.9 | 75.6 | 79.5 | 65.0 |
+| A-B ripple at the hold instants, mV | 1.17 | 3.42 | 3.24 | 1.43 |
+| Dead zone with the offset row at 5 mV, dB | 0.109 | 0.138 | 0.129 | 0.130 |
+| Latchable codes and their peaks, GHz | 6: 2.445 | 2: 2.421 | 12: 2.457, 13: 2.428 | 12: 2.461, 13: 2.433 |
+| Gain at 2.44 GHz, dB | 21.47 | 21.04 | 22.08 | 21.55 |
+| Gain peak at the chosen code, GHz | 2.444 | 2.422 | 2.458 | 2.462 |
+
+The model's calibrations over the spread (next entries) keep every peak
+inside 2.407 to 2.479 GHz. Inside 2.41 to 2.47 GHz they cannot all be held
+with the 4-bit step: at ss_hot's fast-passive end (Ld and cap_cmim at 0.90
+to 1.00 of nominal) the best codes are 8 and 9, 39 MHz apart, code 9's tank
+sits about 15 MHz above 2.44 GHz, and the lower code has less switch loss,
+so the two are within 0.06 dB and a hold error of the
+ripple's size keeps code 8 at 2.479 GHz. Rows model_peak_low and
+model_peak_high stay in `signoff/pending` with their recorded attempts.
+
+**The loaded Q's bound from the tie rule.** At a fixed drop at the peak code
+the resonance's tails flatten as Q_T rises. Holding each corner's drop and
+raising Q_T by taking loss off the tank, the design calculation on the built
+circuit gives the end-code margin at ss_hot, the corner with the least:
+
+| Q_T at ss_hot | 7.3 (built) | 8.2 | 9.5 | 11.2 |
+|---|---|---|---|---|
+| Codes 7 and 8, peak at code 0 or 15, mV | 14.4 | 13.0 | 9.7 | 8.7 |
+
+The rule asks for the offset row's 3-sigma bound and twice the residue with a
+third to spare, 1.5 x (3.5 + 2 x 1) = 8.3 mV with the offset row at 3.5 mV
+(below), which puts the bound near Q_T of 11.5 at ss_hot. Counting the A-B
+ripple as well (up to 3.4 mV at ss_hot in `whole`) gives 13.4 mV and a bound
+near Q_T of 8. The other corners have more margin (19.6 mV at tt, 27.4 mV
+at ff_cold and 21.2 mV at ss_cold at the built Q). The model bench's
+end-code calibrations at plus and minus 3 sigma with either sign of the
+ripple as a hold error are the rule's proof, and lose 0.09 dB at most.
+
+**The tank's loads.** Conductance on `out` at 2.44 GHz, each load taken off
+in turn from an AC run of the core with its inductors at typical (design run
+on the extracted core):
+
+| Load | Code 0 | Code 8 | Code 15 |
+|---|---|---|---|
+| Ld's series loss, Q 10, as a parallel conductance | 6.73 mS | 6.73 mS | 6.73 mS |
+| Mixer input pair | 0.04 mS | 0.04 mS | 0.04 mS |
+| Detector | 0.11 mS | 0.11 mS | 0.11 mS |
+| Core: M2 through the cascode, the bank's switches and pull-ups, wiring | 2.34 mS | 2.43 mS | 2.45 mS |
+
+The inductor sets about three quarters of the loss, so Q_T sits near 7.5
+for an inductor Q of 10. The bank adds 0.11 mS from code 0 to 15, which is
+the lower codes' height advantage in the latchable-peak arithmetic.
+
+**The hold chain at mid-rail at ss_cold.** The larger tank swing took `det`
+down to 0.50 to 0.54 V at ss_cold's peak codes in the chain deck, where the
+8/16 um gate has little overdrive at -40 C and 1.08 V. The chain read
+12.2 ns at 0.6 V, slowing by 10.8 ns per volt toward lower levels, and the
+model's holds missed the deck's by 1.15 mV (row model_hold, `signoff sim` of
+`model`). The track switches are now 16/32 um, and the chain reads 9.7 ns at
+ss_cold, flat in the level, with the model within 0.60 mV.
+
+**One switch closed while the other opened.** The logic ends A's track on
+the clock edge that starts B's, and `det`, which has almost no capacitance of
+its own, jumps towards B's old level when B's gate opens. With A's gate still
+closing, A kept part of that jump. In the chain deck at ff_cold with the
+wider switches, A kept 2 to 5 mV above its average at every hold instant,
+and the A-B ripple read 9.4 mV (6.0 mV at ss_cold). A test run with B's rise
+0.5 ns later read 6.3 and 1.3 mV (design runs of the chain deck, schematic).
+Each track switch now turns on through two slow inverters and a NAND gate
+and turns off through the NAND gate at once. The model bench reads 2.95,
+2.33, 7.05 and 1.21 mV at tt, ss_hot, ff_cold and ss_cold. The offset fell
+with it: the 3-sigma tails of 16 samples are -2.33 to 2.61, -2.26 to 2.54,
+-2.32 to 2.73 and -2.03 to 2.52 mV (`signoff sim` of `offsets`), against
+-4.45 to 4.07 mV at worst before, so row offset now holds 3.5 mV, and the
+dead zone and the model's 3-sigma cases take 3.5 mV. A capacitor on `det`
+(0.18 and 0.38 pF) or a longer output resistor (2 and 3 kohm instead of 1)
+cut the tone on `det` by up to 2.6 times but left the ripple at the hold
+instants at 4.6 to 10.6 mV, and slowed the chain by up to 1.5 ns (design
+runs of the chain deck at ff_cold and ss_cold). A slow gate edge (2 ns) read
+1.5 mV, but it would let A keep part of the next code's level, which arrives
+within a nanosecond of the same edge.
+
+**The strobe's kick read as ripple.** `whole` first read each hold 2 ns
+after its instant, as the chain deck did. The first strobe rises on B's hold
+instant and kicks both holds by 9 to 13 mV within those 2 ns, so B's reading
+carried the kick and A's, a step earlier, did not, and the ripple read 20.4,
+14.2 and 12.4 mV at tt, ss_hot and ss_cold (`signoff sim` of `whole` on the
+margins' circuit). The comparator rejects a kick common to both holds. Both
+benches now read each hold half a nanosecond after its instant, once its
+switch has opened, which at typical comes before the kick reaches B.
+
+**The model's spread moved the tank alone.** The model's calibrations ran
+the inductance and the tank's MIM capacitance at 0.9, 1.0 and 1.1 of the
+corner's own passives, so they reached 0.81 to 1.21 of nominal and left the
+input network fixed. The grid is now 0.90 to 1.10 of nominal in steps of
+0.05 for both, from each corner's lspread and its MIM area capacitance, which
+the bench measures. The input stage's resonance, Q and transconductance and
+the calibration tone follow cap_cmim linearly from the bench's two core runs,
+and each grid point runs at the sample's offset and at plus and minus 3 sigma
+with either sign of the chain deck's A-B ripple as a hold error (141
+calibrations, about 20 s a run). The bench prints the run behind each
+extreme. `make calibration-record` keeps the runs inside the specification's
+spread apart from those beyond it.
