@@ -76,9 +76,11 @@ calibration-record: rtl
 	tclsh scripts/calibration_record.tcl
 
 # datasheet plots from typical runs of the whole circuit and the model
+# A missed row ends signoff sim non-zero but leaves the run's files, which the
+# plotting script reads and refuses when they are missing.
 datasheet: all layout_png
-	signoff sim signoff/naptune.toml whole --corner tt
-	signoff sim signoff/naptune.toml model --corner tt --samples 0
+	-signoff sim signoff/naptune.toml whole --corner tt
+	-signoff sim signoff/naptune.toml model --corner tt --samples 0
 	tclsh scripts/datasheet_plots.tcl
 
 unit: all

@@ -9,13 +9,13 @@ code that gives the most gain at 2.44 GHz, so the spread of the inductors
 supply is 1.08 to 1.32 V and the temperature range is -40 to 85 C.
 
 ```
- RF pin --Lg 5.6 nH (off-chip, Q 30)-- rf_g --||Cdc 3 pF--+------------- gate of M1
+ RF pin --Lg 5.7 nH (off-chip, Q 30)-- rf_g --||Cdc 3 pF--+------------- gate of M1
  (50 ohm)                                 |                |  cal_in --||-- Cc 65 fF
                   pad 31 fF, ESD diodes --+                +--||Cex 0.3 pF-- source of M1
          ibias 100 uA --> [bias: 1:50 mirror] --R_B 24.5k--+
                                                            M1 2 x 110/0.13 um, source -- Ls 0.8 nH (Q 10)
- vdd --Ld 1.2 nH (Q 10)--+-- M2 176/0.13 um drain = out --> mixer input pair
-                         |-- [bank: 15 x 152 fF + 2.0 pF fixed] <-- code[3:0]
+ vdd --Ld 0.96 nH (Q 10)-+-- M2 176/0.13 um drain = out --> mixer input pair
+                         |-- [bank: 15 x 190 fF + 2.6 pF fixed] <-- code[3:0]
                          +-- [detector] --> [sampler A/B + swap] --> [StrongARM + SR latch] --> decide
                                               ^ track_a/b, swap, strobe                         |
                                   [peak_search, 50 MHz, d_cosim + sg13g2 buffers] <--------------+
@@ -242,7 +242,7 @@ logic and the layout of the core (`build/layout/lna_core.gds`). Other targets:
 | `make nf-schematic` | `whole` on the schematic at typical, for the noise figure stated there |
 | `make crossings` | the block benches at the corner crossings and two calibrations with mismatch, recorded in `doc/crossings.md` |
 | `make model-parameters` | the model bench at the four corners, whose fitted parameters go to `model/parameters/` |
-| `make calibration-record` | the model's calibrations over offsets, tank spread and peak position, recorded in `doc/calibration_record.md` (about 24 min) |
+| `make calibration-record` | the model's calibrations over offsets, the passive spread about nominal and beyond it, and peak position, recorded in `doc/calibration_record.md` (about 13 min) |
 | `make datasheet` | `whole` and `model` at typical, and the datasheet's plots in `doc/plots/` (about 18 min) |
 
 A plain bench deck also runs by hand at typical, for example
@@ -254,10 +254,10 @@ A plain bench deck also runs by hand at typical, for example
 |---|---|---|
 | `lna` | `xschem/lna.sch` | Cdc 3.0 pF, M1 220/0.13 um as two halves of 25 fingers of 4.4 um (as drawn), Cex 14 um cap_cmim from gate to source, cascode M2 176/0.13 um with its gate at vdd |
 | `bias` | `xschem/bias.sch` | one 4.4 um finger of M1 as the mirror diode (1:50), 2 pF decoupling, R_B 24.5 kohm (rhigh) to the gate |
-| `bank` | `xschem/bank.sch` | 15 units of 152 fF in bits of 1, 2, 4 and 8, switches of 40 um per unit, pMOS pull-ups on the off drains driven by the code bit (about 2 kohm for bit 3), 36.25 um fixed capacitor (2.0 pF), 340 ohm rppd damping |
+| `bank` | `xschem/bank.sch` | 15 units of 190 fF (11.2 um) in bits of 1, 2, 4 and 8, switches of 40 um per unit, pMOS pull-ups on the off drains driven by the code bit (about 1.3 kohm for bit 3), 41.5 um fixed capacitor (2.6 pF); no damping resistor, so the tank's loaded Q is 7.3 to 8.1 |
 | `lna_core` | `spice/lna_core.spice`, `layout/lna_core.tcl` | `lna`, `bias` and `bank`, the drawn block |
 | `detector` | `xschem/detector.sch` | 32/0.13 um square-law nMOS biased near threshold from a 12 uA diode, about 300 fF input coupling, 7.75 kohm rppd load to vdd with about 0.22 pF of filter, and a 1 kohm rppd to `det` |
-| `sampler` | `xschem/sampler.sch` | two 0.6 pF holds (20 um) through 8/16 um transmission gates with half-size dummies, swap network with break-before-make |
+| `sampler` | `xschem/sampler.sch` | two 0.6 pF holds (20 um) through 16/32 um transmission gates with half-size dummies, each gate turning on only after two slow inverters and off at once, so one hold never closes while the other opens; swap network with break-before-make |
 | `comparator` | `xschem/comparator.sch` | StrongARM with a 32/1 um input pair and a NAND SR latch |
 | `naptune` | `spice/naptune.spice` | the core, the RF pad, Ls and Ld, detector, sampler, comparator, Cc (6.5 um cap_cmim) and 10 pF supply decoupling |
 | `rf_pad` | `spice/rf_pad.spice` | the kit's diodevss_2kv and diodevdd_2kv on `rf_g`, and 31 fF for an 80 um TopMetal2 pad, estimated from the kit's Magic extraction figures (3.23 aF/um2 and 31.2 aF/um of edge), because the kit's bondpad model is empty |
@@ -280,7 +280,7 @@ script is hand-written.
 
 `lna_core` is drawn by one Magic Tcl script that places the kit's devices
 through Magic's IHP generators and wires them by painting. Its bounding box
-is 13,244 um2 (signoff's area figure). The capacitors sit in one band (Cdec,
+is 14,884 um2 (signoff's area figure). The capacitors sit in one band (Cdec,
 Cdc, the bank and Cf, left to right) and the transistors in a band below, with
 Cex left of the input row under Cdec. M1 is split
 into two 25-finger halves with the bias finger MB between them and dummy
@@ -300,8 +300,8 @@ its inductors and the mixer pair, at the four corners). `make rules` measures
 LU.b and the wide-metal spacing with the project's own script, which has its
 own tests on small layouts that break each rule by a known margin. The
 extraction (`signoff extract signoff/lna_core.toml lna_core`, every extracted
-capacitor on the net summed) adds 134 fF on `out`, 66 fF on `gate`, 90 fF on
-`src` and 43, 73, 110 and 197 fF on the drains of bits 0 to 3.
+capacitor on the net summed) adds 137 fF on `out`, 66 fF on `gate`, 90 fF on
+`src` and 44, 75, 113 and 204 fF on the drains of bits 0 to 3.
 
 ## Model
 
@@ -315,8 +315,9 @@ gm(f) = gm_peak / sqrt(1 + Q_in^2 (f/f_in - f_in/f)^2)
 1/Z = 1/(r + j w L) + j w (C_par + k C_par,unit + s_mim (C_mim + k C_mim,unit)) + G + k G_unit
 ```
 
-where L and r are the load inductor and its series loss, s_mim scales the
-cap_cmim part for the tank spread, and F is the feedback from `out` to the
+where L and r are the load inductor and its series loss, s_mim scales every
+cap_cmim for the spread, gm_peak, f_in, Q_in and the calibration tone move
+linearly with s_mim (Cex and Cdc are cap_cmim too), and F is the feedback from `out` to the
 input through the cascode, which makes the transconductance higher where the
 tank is inductive. During calibration the tone's drain current sets the
 level at `out`, and each hold follows the level that the detector would
@@ -363,10 +364,14 @@ hold chain, and `whole_ac.sp` for the whole circuit's code sweep and noise
 figure. It then prints the largest gain error of the 16 codes against that
 sweep, the largest distance between the model's held levels and the chain
 deck's (`hold_err_mv`), the A-B ripple that the holds keep at their hold
-instants (`ripple_ab_mv`), and the worst loss, time and gain peak of 17
-calibrations: the inductance at 0.9, 1.0 and 1.1 times with cap_cmim at 0.9,
-1.0 and 1.1 at the sample's own offset, and the resonance placed at code 0,
-code 15 and half a code outside each at plus and minus 5 mV.
+instants (`ripple_ab_mv`), and the worst loss, time and gain peak of 141
+calibrations, each with the run behind it. The inductance and cap_cmim run
+at 0.90 to 1.10 of nominal in steps of 0.05 (the corner's own lspread and its
+measured MIM area capacitance give the scales), each point at the sample's
+own offset and at plus and minus 3 sigma (3.5 mV, the offset row's bound)
+with a hold error of either sign of the chain deck's A-B ripple, and the
+resonance is placed at code 0, code 15 and half a code outside each at plus
+and minus 3 sigma with either sign of the ripple.
 
 The chain deck (`benches/chain.sp`) holds the detector and the sampler from
 the netlist that signoff gives, with the comparator's input capacitance on
@@ -385,15 +390,19 @@ average at the same tone (design notes, section Model and logic). The
 model's detector and holds are then run through the same steps
 (`model/naptune_chain.sv`) and compared with the deck at the eight hold
 instants, half a carrier period before each track ends. Row model_hold holds
-that distance within 1 mV at every corner.
+that distance within 1 mV at every corner. The A-B ripple is what each hold
+keeps, half a nanosecond after its instant, beyond its average over the last
+carrier period, A's less B's, largest over the four steps.
 
 `make model-parameters` writes the fitted parameters of the four corners to
 `model/parameters/` (generated, with the script that makes them), which the
 logic bench and `make calibration-record` read. The script also takes corner
 names (`tclsh scripts/model_parameters.tcl tt ss_hot`) and then runs only
 those, at once. The calibration record runs the model over offsets from -6 to
-6 mV, inductance from 0.85 to 1.15 and every quarter code of peak position,
-and writes `doc/calibration_record.md`.
+6 mV over the spread about nominal, then beyond it (inductance at 0.85 and
+1.15 of nominal, and every quarter code of peak position), and writes
+`doc/calibration_record.md` with the runs inside and beyond the spread apart
+and every miss named.
 
 ## Logic
 
@@ -408,7 +417,7 @@ out of the co-simulation and its edges after `done` are counted.
 The `logic` bench (`benches/logic.tcl`) is a self-checking Icarus testbench
 around the model (`benches/logic_tb.sv`): the peak at every code with the
 typical parameters, the end codes and half a code outside them at plus and
-minus 5 mV with the ss_hot parameters, ties between codes, a reset in the
+minus 5 mV (beyond the offset row's 3.5 mV) with the ss_hot parameters, ties between codes, a reset in the
 middle of a search, enable held low, a second enable after `done`, and the
 clock gate's stop and restart, with protocol checks in every case. The reset
 test (`benches/reset_tb.sv`) drives the inputs unknown and then known through
@@ -445,7 +454,7 @@ transistor level.
 
 | Bench | What it runs |
 |---|---|
-| `whole` (`benches/whole.tcl`) | The calibration transient from power-up with the logic (`benches/whole_tran.sp`, on the extracted core with its parallel fingers joined), with a 2.44 GHz tone into `cal_in` until `done` and a 5 mV RF tone at the pin after it. Then `benches/whole_ac.sp` at the chosen code: gain and noise on a copy loaded only by the mixer pair with a 290 K source resistor, S-parameters on a second copy with a DC-blocked output port, a frequency sweep for the gain peak, a sweep of all 16 codes, the tank resonance of codes 0 and 15, and K and abs(Delta) at codes 0, the chosen code and 15. The transient also gives the detector's drop at the peak code and the calibration tone at the tank and back at the pin. The code reaches the bank through the logic's buffers in both decks. |
+| `whole` (`benches/whole.tcl`) | The calibration transient from power-up with the logic (`benches/whole_tran.sp`, on the extracted core with its parallel fingers joined), with a 2.44 GHz tone into `cal_in` until `done` and a 5 mV RF tone at the pin after it. Then `benches/whole_ac.sp` at the chosen code: gain and noise on a copy loaded only by the mixer pair with a 290 K source resistor, S-parameters on a second copy with a DC-blocked output port, a frequency sweep for the gain peak, a sweep of all 16 codes, the tank resonance of codes 0 and 15, and K and abs(Delta) at codes 0, the chosen code and 15. The transient also gives the detector's drop at the peak code, the calibration tone at the tank and back at the pin, and the A-B ripple at the hold instants; a short run of the detector deck at the best code's tone and 0.25 dB either side gives the detector's slope, and with them the dead zone (the offset row's 3.5 mV, twice the settle row's 1 mV and the ripple, over the slope) and the gain peak of every code within it of the best. The code reaches the bank through the logic's buffers in both decks. |
 | `iip3` (`benches/iip3.sp`) | A 16-code sweep for its own code of most gain at 2.44 GHz, then two tones at 2.40 and 2.41 GHz at -40, -35 and -30 dBm each; it prints each intercept and the slope of the third-order products, and reports the lowest intercept |
 | `match` (`benches/match.tcl`) | The input match, gain peak, gain and noise figure under four descriptions of the core's devices: (a) the extracted fingers in the kit's default MOS model, (b) the schematic's devices with the extracted wiring, (c) and (d) the same two in the kit's RF model (`rfmode=1`). Each takes its own code of most gain at 2.44 GHz; (a) and (c) also run with the on-chip inductors at 0.9 and 1.1 times |
 | `settle` (`benches/settle.tcl`, `benches/settle.sp`) | The IP with its inductors, tone and the logic's buffers driven at the logic's timing, on the extracted core with its parallel fingers joined: the held level after each kind of code change of the search (the first code, 7 to 8, 8 to 3, 3 to 4) against the same hold after a long track at the same tone phase, signed |
@@ -453,7 +462,7 @@ transistor level.
 | `offsets` (`benches/offsets.sp`) | Offset of sampler and comparator in both orders, swap charge sharing and comparator input capacitance |
 | `bank` (`benches/bank.sp`) | The bank's drains after each of seven code changes, through the logic's buffers, with the core biased |
 | `core` (`benches/core.sp`) | The core with Lg, Ls, Ld and the mixer pair: gain at 2.44 GHz and tank resonance of every code; with mismatch at typical in `signoff/naptune.toml`, and at every corner in `signoff/lna_core.toml` |
-| `model` (`benches/model.tcl`) | The model's fit from the core, offset and chain decks at the corner and seed, its gain error against the whole circuit's code sweep, its held levels against the chain deck's, the A-B ripple at the hold instants, and 17 calibrations of the model by the logic |
+| `model` (`benches/model.tcl`) | The model's fit from the core, offset and chain decks at the corner and seed, its gain error against the whole circuit's code sweep, its held levels against the chain deck's, the A-B ripple at the hold instants, and 141 calibrations of the model by the logic over the spread about nominal |
 | chain (`benches/chain.sp`, run by `model`) | The detector and sampler with a 2.44 GHz tone through the tank's impedance: a staircase of 16 levels with the holds off, then one search's code levels at the logic's track timing, both holds following the first code through the settling wait |
 | `logic` (`benches/logic.tcl`) | The logic's self-checking bench around the model and its reset test, in Icarus |
 | `flow` (`flow/flow.tcl`) | `peak_search` through the stock OpenROAD flow, with its setup and hold slack at the slow and fast corners and the router's violations |

@@ -25,23 +25,23 @@ the ripple.
 
 | Corner | Runs | Worst loss (dB) | Worst time (us) | Misses | Gain peak (GHz) | Peaks outside 2.41 to 2.47 GHz | Band out of reach |
 |---|---|---|---|---|---|---|---|
-| tt | 1000 | 0.056 | 0.970 | 0 | 2.426 to 2.469 | 0 | 0 |
-| ss_hot | 1000 | 0.120 | 0.970 | 0 | 2.426 to 2.479 | 54 | 0 |
-| ff_cold | 1000 | 0.139 | 0.970 | 0 | 2.407 to 2.470 | 5 | 0 |
-| ss_cold | 1000 | 0.025 | 0.970 | 0 | 2.419 to 2.472 | 66 | 0 |
+| tt | 1000 | 0.084 | 0.970 | 0 | 2.417 to 2.469 | 0 | 0 |
+| ss_hot | 1000 | 0.135 | 0.970 | 0 | 2.425 to 2.478 | 28 | 0 |
+| ff_cold | 1000 | 0.089 | 0.970 | 0 | 2.404 to 2.467 | 13 | 0 |
+| ss_cold | 1000 | 0.051 | 0.970 | 0 | 2.419 to 2.472 | 16 | 0 |
 
 ## Beyond it, wider inductance
 
 Inductance at 0.85 and 1.15 of nominal with cap_cmim at 0.90 to 1.10, each at
-the sample's offset and at plus and minus 5 mV (3 sigma) with either sign of
-the ripple.
+the sample's offset and at plus and minus 5 mV, beyond the offset row's 3.5 mV,
+with either sign of the ripple.
 
 | Corner | Runs | Worst loss (dB) | Worst time (us) | Misses | Gain peak (GHz) | Peaks outside 2.41 to 2.47 GHz | Band out of reach |
 |---|---|---|---|---|---|---|---|
-| tt | 50 | 0.081 | 0.970 | 0 | 2.424 to 2.474 | 2 | 0 |
-| ss_hot | 50 | 0.158 | 0.970 | 4 | 2.425 to 2.487 | 12 | 0 |
-| ff_cold | 50 | 0.083 | 0.970 | 0 | 2.412 to 2.466 | 0 | 0 |
-| ss_cold | 50 | 0.061 | 0.970 | 0 | 2.427 to 2.468 | 0 | 0 |
+| tt | 50 | 0.095 | 0.970 | 0 | 2.422 to 2.472 | 2 | 0 |
+| ss_hot | 50 | 0.178 | 0.970 | 4 | 2.423 to 2.487 | 8 | 0 |
+| ff_cold | 50 | 0.130 | 0.970 | 0 | 2.410 to 2.465 | 0 | 0 |
+| ss_cold | 50 | 0.009 | 0.970 | 0 | 2.413 to 2.465 | 0 | 0 |
 
 ## Beyond it, peak position
 
@@ -51,14 +51,14 @@ either sign of the ripple.
 
 | Corner | Runs | Worst loss (dB) | Worst time (us) | Misses | Gain peak (GHz) | Peaks outside 2.41 to 2.47 GHz | Band out of reach |
 |---|---|---|---|---|---|---|---|
-| tt | 260 | 0.107 | 0.970 | 0 | 2.407 to 2.468 | 4 | 0 |
-| ss_hot | 260 | 0.142 | 0.970 | 0 | 2.409 to 2.467 | 4 | 4 |
-| ff_cold | 260 | 0.074 | 0.970 | 0 | 2.422 to 2.477 | 18 | 0 |
-| ss_cold | 260 | 0.087 | 0.970 | 0 | 2.420 to 2.477 | 38 | 0 |
+| tt | 260 | 0.120 | 0.970 | 0 | 2.407 to 2.466 | 4 | 0 |
+| ss_hot | 260 | 0.148 | 0.970 | 0 | 2.408 to 2.465 | 4 | 4 |
+| ff_cold | 260 | 0.125 | 0.970 | 0 | 2.425 to 2.474 | 10 | 0 |
+| ss_cold | 260 | 0.025 | 0.970 | 0 | 2.422 to 2.477 | 36 | 0 |
 
 ## Misses
 
 Runs that differ in the offset alone are listed once, with their offsets.
 
-- ss_hot: inductance 0.850 and cap_cmim 0.900 of nominal, offset -5, 5 mV, hold error -2.332 mV, code 13 (best 14), loss 0.158 dB, 0.770 us, peak 2.487 GHz
-- ss_hot: inductance 1.150 and cap_cmim 0.900 of nominal, offset -5, 5 mV, hold error -2.332 mV, code 4 (best 5), loss 0.080 dB, 0.970 us, peak 2.482 GHz
+- ss_hot: inductance 0.850 and cap_cmim 0.900 of nominal, offset -5, 5 mV, hold error -2.304 mV, code 13 (best 14), loss 0.178 dB, 0.770 us, peak 2.487 GHz
+- ss_hot: inductance 1.150 and cap_cmim 0.900 of nominal, offset -5, 5 mV, hold error -2.304 mV, code 4 (best 5), loss 0.089 dB, 0.970 us, peak 2.481 GHz

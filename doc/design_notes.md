@@ -962,8 +962,9 @@ wider switches, A kept 2 to 5 mV above its average at every hold instant,
 and the A-B ripple read 9.4 mV (6.0 mV at ss_cold). A test run with B's rise
 0.5 ns later read 6.3 and 1.3 mV (design runs of the chain deck, schematic).
 Each track switch now turns on through two slow inverters and a NAND gate
-and turns off through the NAND gate at once. The model bench reads 2.95,
-2.33, 7.05 and 1.21 mV at tt, ss_hot, ff_cold and ss_cold. The offset fell
+and turns off through the NAND gate at once. The model bench reads 3.10,
+2.30, 6.99 and 1.08 mV at tt, ss_hot, ff_cold and ss_cold (`make
+model-parameters`). The offset fell
 with it: the 3-sigma tails of 16 samples are -2.33 to 2.61, -2.26 to 2.54,
 -2.32 to 2.73 and -2.03 to 2.52 mV (`signoff sim` of `offsets`), against
 -4.45 to 4.07 mV at worst before, so row offset now holds 3.5 mV, and the
@@ -974,6 +975,13 @@ instants at 4.6 to 10.6 mV, and slowed the chain by up to 1.5 ns (design
 runs of the chain deck at ff_cold and ss_cold). A slow gate edge (2 ns) read
 1.5 mV, but it would let A keep part of the next code's level, which arrives
 within a nanosecond of the same edge.
+
+**Larger units left the bank's drains late.** With 190 fF units on the same
+pull-ups, a drain was 15.05 mV from its final level 20 ns after a code change
+at ss_hot, against row bank_settle's 10 mV (`signoff sim` of `bank`). The
+pull-ups are now 1.5 times wider (0.75, 0.75, 1.5 and 3 um, about 1.3 kohm
+for bit 3), which gives 0.77 mV there. The gain at ss_hot fell from 21.04 to
+20.63 dB (`signoff sim` of `whole`).
 
 **The strobe's kick read as ripple.** `whole` first read each hold 2 ns
 after its instant, as the chain deck did. The first strobe rises on B's hold
