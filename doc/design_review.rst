@@ -423,7 +423,7 @@ the README gives the sign-off run behind each figure.
        peak of every latchable code. The tie rule's bound on Q_T (about 11.5
        at ss_hot, 8 with the ripple counted) and the tank's load budget are
        in the design notes. Inside 2.41 to 2.47 GHz the 4-bit step cannot
-       hold every model calibration at ss_hot's fast-passive end (2.479 GHz),
+       hold every model calibration at ss_hot's fast-passive end (2.478 GHz),
        so model_peak_low and model_peak_high stay pending with their
        attempts.
      - Rows latch_peak_low and latch_peak_high at every corner, rows

@@ -35,161 +35,155 @@ wait take 49 clock cycles (0.98 us).
 The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 The figures below come from the `signoff run` of `bash .ci/run` on a fresh
-clone of commit 83d6ea1 with an empty HOME (2026-12-25), at the four corners
+clone of commit 6baafde with an empty HOME (2026-12-25), at the four corners
 of the locked limits: tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C, inductors
-x1.1), ff_cold (1.32 V, -40 C, x0.9) and ss_cold (1.08 V, -40 C, x0.9), unless
-a row names another run. Every `whole`, `match` and `settle` figure comes
-from the extracted core (`lna_core` drawn in Magic, capacitance only, Lg, Ls
-and Ld put back as lumped models, the RF pad and its ESD diodes as the kit's
-models), with the detector, sampler, comparator and the logic's buffers as
-schematics. The `model` figures come from the model, fitted at each corner to
-block runs on the extracted core, and `logic` and `flow` from the RTL. Rows
-still missed are listed in `signoff/pending` with their best figures, so the
-naptune configuration ends SIGNOFF OPEN, and `signoff/lna_core.toml` ends
-SIGNOFF PASS.
+x1.1, cap_cmim x1.1), ff_cold (1.32 V, -40 C, x0.9, x0.9) and ss_cold (1.08 V,
+-40 C, x0.9, x0.9), unless a row names another run. Every `whole`, `match`
+and `settle` figure comes from the extracted core (`lna_core` drawn in Magic,
+capacitance only, Lg, Ls and Ld put back as lumped models, the RF pad and its
+ESD diodes as the kit's models), with the detector, sampler, comparator and
+the logic's buffers as schematics. The `model` figures come from the model,
+fitted at each corner to block runs on the extracted core, and `logic` and
+`flow` from the RTL. Rows still missed are listed in `signoff/pending` with
+their best figures, so the naptune configuration ends SIGNOFF OPEN, and
+`signoff/lna_core.toml` ends SIGNOFF PASS.
 
 | Row | Bench | Limit | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|---|---|
-| Code chosen by calibration | whole | | 6 | 2 | 13 | 12 |
-| Transient gain after calibration (main, main_tt) | whole | 15 dB min | 20.01 | 19.51 | 20.40 | 20.07 |
-| Voltage gain at 2.44 GHz (gain) | whole | 15 dB min | 20.44 | 20.04 | 20.89 | 20.49 |
-| Gain peak frequency (peak_band, own row) | whole | 2.41 to 2.47 GHz | 2.442 | 2.410 | 2.440 | 2.470 |
-| S11, worst in band (s11) | whole | -8 dB max | -11.38 | -10.93 | -11.12 | -10.24 |
-| Noise figure at 2.44 GHz (nf) | whole | 3.5 dB max | 1.46 | 1.94 | 1.02 | 1.11 |
-| Rollett K, least over codes 0, chosen and 15 (k) | whole | 1 min | 15.3 | 14.3 | 17.2 | 16.8 |
-| abs(Delta), greatest over the same codes (delta) | whole | 1 max | 0.977 | 0.981 | 0.978 | 0.974 |
+| Code chosen by calibration | whole | | 6 | 2 | 12 | 12 |
+| Transient gain after calibration (main, main_tt) | whole | 15 dB min | 20.48 | 19.90 | 21.28 | 20.78 |
+| Voltage gain at 2.44 GHz (gain) | whole | 15 dB min | 21.12 | 20.63 | 21.93 | 21.47 |
+| Gain peak frequency (peak_band, own row) | whole | 2.41 to 2.47 GHz | 2.444 | 2.420 | 2.456 | 2.462 |
+| Peaks of the latchable codes (latch_peak_low, latch_peak_high, own rows) | whole | 2.40 to 2.48 GHz | 2.444 | 2.420 | 2.428 to 2.457 | 2.433 to 2.461 |
+| Dead zone, and the detector's slope and A-B ripple behind it | whole | | 0.092 dB, 71.2 mV/dB, 1.02 mV | 0.117 dB, 71.2 mV/dB, 2.83 mV | 0.113 dB, 77.9 mV/dB, 3.31 mV | 0.109 dB, 64.2 mV/dB, 1.50 mV |
+| S11, worst in band (s11) | whole | -8 dB max | -11.55 | -10.78 | -11.39 | -10.49 |
+| Noise figure at 2.44 GHz (nf) | whole | 3.5 dB max | 1.45 | 1.93 | 1.00 | 1.08 |
+| Rollett K, least over codes 0, chosen and 15 (k) | whole | 1 min | 11.6 | 10.4 | 13.8 | 11.2 |
+| abs(Delta), greatest over the same codes (delta) | whole | 1 max | 0.985 | 0.988 | 0.983 | 0.985 |
 | Calibration time (cal_time) | whole | 1.2 us max | 0.965 | 0.965 | 0.965 | 0.965 |
-| Loss of the chosen code (cal_loss) | whole | 0.5 dB max | 0.00 | 0.00 | 0.00 | 0.02 |
-| Power while amplifying (power) | whole | 8.4 mW max, tt | 5.64 | 4.63 | 6.70 | 4.48 |
-| Detector drop at the peak code, Vpk (cal_swing, own row) | whole | 250 mV min | 359 | 355 | 371 | 301 |
-| Tank resonance at code 0 (code0_resonance, own row) | whole | 2.48 GHz min | 2.808 | 2.580 | 3.080 | 3.088 |
-| Tank resonance at code 15 (code15_resonance, own row) | whole | 2.40 GHz max | 2.156 | 1.968 | 2.388 | 2.392 |
-| Core current before enable | whole | | 4.64 mA | 4.24 mA | 4.98 mA | 4.08 mA |
-| Tone at the tank during calibration | whole | | 150 mV | 153 mV | 146 mV | 134 mV |
-| Tone back at the RF pin during calibration | whole | | 21.8 mV | 23.2 mV | 20.2 mV | 20.5 mV |
-| Noise figure, stretch (nf_stretch) | whole | 2.5 dB max, tt | 1.46 | | | |
+| Loss of the chosen code (cal_loss) | whole | 0.5 dB max | 0.00 | 0.00 | 0.00 | 0.00 |
+| Power while amplifying (power) | whole | 8.4 mW max, tt | 5.65 | 4.63 | 6.70 | 4.48 |
+| Detector drop at the peak code, Vpk (cal_swing, own row) | whole | 250 mV min | 404 | 400 | 437 | 351 |
+| Tank resonance at code 0 (code0_resonance, own row) | whole | 2.48 GHz min | 2.816 | 2.584 | 3.096 | 3.104 |
+| Tank resonance at code 15 (code15_resonance, own row) | whole | 2.40 GHz max | 2.144 | 1.956 | 2.372 | 2.376 |
+| Core current before enable | whole | | 4.67 mA | 4.26 mA | 5.01 mA | 4.10 mA |
+| Tone at the tank during calibration | whole | | 160 mV | 161 mV | 160 mV | 145 mV |
+| Tone back at the RF pin during calibration | whole | | 21.8 mV | 23.1 mV | 20.1 mV | 20.5 mV |
+| Noise figure, stretch (nf_stretch) | whole | 2.5 dB max, tt | 1.45 | | | |
 | Gated clock edges after done (clock_gate, own row) | whole | 0 max | 0 | 0 | 0 | 0 |
-| Held level against settled, worst kind (settle, own row) | settle | 1 mV max | 0.09 | 0.40 | 0.06 | 0.05 |
-| Offset, lower and upper 3-sigma tails of 16 samples (offset, own row) | offsets | -5 to 5 mV | -4.28, 3.93 | -4.07, 3.76 | -4.45, 4.07 | -3.81, 3.44 |
-| Model gain against the whole circuit, worst code (model_agree) | model | 1 dB max | 0.13 | 0.14 | 0.12 | 0.11 |
-| Model's held level against the chain deck's, worst hold instant (model_hold, own row) | model | 1 mV max | 0.16 | 0.31 | 0.17 | 0.19 |
-| Model calibration loss with the end-code cases (model_cal_loss_corners, own row) | model | 0.5 dB max | 0.058 | 0.011 | 0.019 | 0.051 |
-| Model calibration time with the end-code cases (model_cal_time_corners, own row) | model | 1.2 us max | 0.97 | 0.97 | 0.97 | 0.97 |
-| Gain peak after the model's calibrations (model_peak_low, model_peak_high, own rows, pending) | model | 2.41 to 2.47 GHz | 2.413 to 2.464 | 2.409 to 2.450 | 2.437 to 2.465 | 2.438 to 2.478 |
-| A-B ripple kept at the hold instants (ripple_ab_mv) | model | | 3.69 | 2.22 | 5.85 | 2.63 |
+| Held level against settled, worst kind (settle, own row) | settle | 1 mV max | 0.13 | 0.44 | 0.06 | 0.06 |
+| Offset, 3 sigma of 16 samples (offset, own row) | offsets | -3.5 to 3.5 mV | 2.61 | 2.54 | 2.73 | 2.52 |
+| Bank drains 20 ns after a code change (bank_settle, own row) | bank | 10 mV max | 0.00 | 0.77 | 0.00 | 0.05 |
+| Model gain against the whole circuit, worst code (model_agree) | model | 1 dB max | 0.16 | 0.14 | 0.16 | 0.17 |
+| Model's held level against the chain deck's, worst hold instant (model_hold, own row) | model | 1 mV max | 0.31 | 0.35 | 0.14 | 0.48 |
+| Model calibration loss over the spread and the end-code cases (model_cal_loss_corners, own row) | model | 0.5 dB max | 0.084 | 0.074 | 0.089 | 0.051 |
+| Model calibration time (model_cal_time_corners, own row) | model | 1.2 us max | 0.97 | 0.97 | 0.97 | 0.97 |
+| Gain peak after the model's calibrations (model_peak_low, model_peak_high, own rows, pending) | model | 2.41 to 2.47 GHz | 2.407 to 2.469 | 2.420 to 2.478 | 2.404 to 2.467 | 2.419 to 2.472 |
+| A-B ripple kept at the hold instants, chain deck (ripple_ab_mv) | model | | 3.10 | 2.30 | 6.99 | 1.08 |
 | Detector swing at 150 mV input (detector_swing, own row) | detector | 250 mV min | 345 | 314 | 379 | 356 |
 | Detector settling to 2 % (detector_settle, own row) | detector | 60 ns max | 34.0 | 41.0 | 28.7 | 29.9 |
-| Input IP3, worst of -40, -35 and -30 dBm a tone, stretch (iip3) | iip3 | -10 dBm min, tt | -7.29 | | | |
+| Input IP3, worst of -40, -35 and -30 dBm a tone, stretch (iip3) | iip3 | -10 dBm min, tt | -6.16 | | | |
 | Failed checks of the logic bench (logic_bench) | logic | 0 max | 0 | | | |
 | Unknown outputs after reset (logic_reset) | logic | 0 max | 0 | | | |
 
-The ripple figures are printed by the model bench in the same run. The model
-calibration loss over 8 mismatch samples at typical (model_cal_loss) is 0.000
-to 0.058 dB and its time 0.97 us. The settle bench's signed residues per kind
-of code change are +0.003, -0.019, -0.093 and +0.063 mV at tt and +0.014,
--0.094, +0.396 and +0.181 mV at ss_hot (first code, 7 to 8, 8 to 3, 3 to 4),
-and the design notes (section Held levels) give the rest of the hold chain's
-figures.
+The offset row's figure is the larger of the two 3-sigma tails: -2.33 and
+2.61 mV at tt, -2.26 and 2.54 at ss_hot, -2.32 and 2.73 at ff_cold and -2.03
+and 2.52 at ss_cold (`signoff sim` of `offsets` on the same circuit). The
+model calibration loss over 8 mismatch samples at typical (model_cal_loss)
+is 0.006 to 0.121 dB and its time 0.97 us. The dead zone is the offset row's
+3.5 mV, twice the settle row's 1 mV and `whole`'s own A-B ripple, over the
+detector's slope at the best code's tone. At tt and ss_hot it takes in only
+the chosen code, at the cold corners codes 12 and 13.
+
+The model's calibrations run the inductance and cap_cmim at 0.90 to 1.10 of
+nominal, at the sample's offset and at plus and minus 3.5 mV with either sign
+of the chain deck's A-B ripple as a hold error, and the end-code cases beyond
+that spread. Every peak lies inside 2.40 to 2.48 GHz. The lowest, 2.404 GHz
+at ff_cold, comes from inductance 0.95 and cap_cmim 1.10 of nominal with a
+hold error of +7.0 mV, and the highest, 2.478 GHz at ss_hot, from inductance
+1.00 and cap_cmim 0.90, where codes 8 and 9 are within 0.06 dB. Rows
+model_peak_low and model_peak_high keep 2.41 and 2.47 GHz and stay pending
+with their attempts (design notes, section Peak placement).
 
 The `match` bench runs four descriptions of the core's devices, each at its
 own code of most gain at 2.44 GHz: (a) the extracted fingers in the kit's
 default MOS model, which is what `whole` simulates, (b) the schematic's
 multi-finger devices with the extracted wiring, (c) the extracted fingers in
 the kit's RF model, and (d) the schematic's devices in the RF model. The
-figures below are from the same sign-off run, at each
-corner's own inductor spread ((a) and (c) also run at 0.9 and 1.1, and the
-ranges include them).
+figures below are from the same sign-off run, at each corner's own inductor
+spread ((a) and (c) also run at 0.9 and 1.1, and the ranges include them).
 
 | Figure | Limit | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|---|
-| S11 worst in band, (a) | | -12.3 to -10.4 | -10.9 to -9.1 | -12.5 to -11.1 | -11.7 to -10.3 |
-| S11 worst in band, (b) | -8 dB max | -11.5 | -11.2 | -11.2 | -10.3 |
-| S11 worst in band, (c) | -8 dB max | -12.0 to -10.5 | -11.5 to -9.7 | -11.5 to -10.7 | -11.1 to -10.0 |
-| Gain peak, (a) | | 2.428 to 2.442 | 2.410 | 2.440 to 2.458 | 2.446 to 2.462 |
-| Gain peak, (b) | 2.40 to 2.48 GHz | 2.454 | 2.426 | 2.448 | 2.454 |
-| Gain peak, (c) | 2.40 to 2.48 GHz | 2.444 to 2.468 | 2.448 to 2.452 | 2.460 to 2.466 | 2.464 to 2.474 |
-| Gain at 2.44 GHz, (b), (c) and (d) | 15 dB min | 20.0 to 20.6 | 19.7 to 20.5 | 19.5 to 20.8 | 19.6 to 20.4 |
-| Noise figure, (b), (c) and (d) | 3.5 dB max | 1.39 to 2.24 | 1.84 to 2.79 | 1.00 to 1.69 | 1.08 to 1.77 |
-| Peak of (b) from (a) | 20 MHz | 12 | 16 | 8 | 8 |
-| Peak of (c) from (a) (match_shift_rf, pending) | 20 MHz | 4 to 40 | 38 to 42 | 2 to 26 | 2 to 28 |
-| Peak of (d) from (a) | 20 MHz | 6 | 10 | 0 | 2 |
+| S11 worst in band, (b) | -8 dB max | -11.7 | -11.1 | -11.5 | -10.6 |
+| S11 worst in band, (c) | -8 dB max | -12.4 | -9.8 | -12.1 | -11.5 |
+| Gain peak, (a) | | 2.428 to 2.444 | 2.412 to 2.420 | 2.454 to 2.456 | 2.458 to 2.462 |
+| Gain peak, (b) | 2.40 to 2.48 GHz | 2.454 | 2.434 | 2.434 | 2.440 |
+| Gain peak, (c) | 2.40 to 2.48 GHz | 2.432 to 2.460 | 2.442 to 2.454 | 2.442 to 2.448 | 2.448 to 2.454 |
+| Gain at 2.44 GHz, (b), (c) and (d), worst | 15 dB min | 20.8 | 20.3 | 20.7 | 21.1 |
+| Noise figure, (b), (c) and (d), worst | 3.5 dB max | 2.22 | 2.78 | 1.67 | 1.74 |
+| Peak of (b) from (a) (match_shift_schematic, pending) | 20 MHz | 10 | 14 | -22 | -22 |
+| Peak of (c) from (a) (match_shift_rf, pending) | 20 MHz | -8 to 32 | 30 to 34 | -12 to -8 | -10 to -8 |
+| Peak of (d) from (a) | 20 MHz | 2 | 6 | 0 | 0 |
 
-Every match row holds except match_shift_rf, which is pending with its
-attempts. The shift rows count each description at its own best code, so
-they include the code step (30 to 50 MHz) whenever two descriptions keep
-different codes.
+Every match row holds except the two shift rows, which are pending. Each
+description is judged at its own best code, so a shift row includes the code
+step (28 to 52 MHz) whenever two descriptions keep different codes: at the
+cold corners (b) keeps code 13 where (a) keeps 12, the two within 0.02 dB.
 
-The RF pad and its diodes cost 0.08 dB of noise figure at typical (1.45
-against 1.37 dB with them taken out of the same network, code 6, a design run
-of the AC deck on the extracted core). The input network is tuned with them:
-taken out, Zin at 2.44 GHz moves from 29.5 - j2.7 to 37.3 - j14.8 ohm and S11
-from -11.4 to -12.0 dB. Against the circuit signed off before the pad (NF
-0.84 to 1.41 dB, gain 23.9 to 24.6 dB), the pad, Cex and the new match cost
-0.2 to 0.5 dB of noise figure and about 4 dB of gain, which buys the peak's
-independence of the device description.
-
-The stretch rows are stated on the schematic. `iip3` now reports the worst of
-three tone levels. On the extracted core at typical it keeps code 6 and reads
--3.43, -7.29 and +0.24 dBm at -40, -35 and -30 dBm a tone, with the
-third-order products rising 2.31 dB per dB, so the worst, -7.29 dBm, is
-2.7 dB inside the stretch limit. `make iip3` on the schematic at typical read -3.81 dBm
-(worst of -2.33, -3.81 and -1.25 dBm, slope 2.88 dB per dB, code 8) on the
-sources before the pad (commit cb0b1ac's circuit), and was not run again for
-this circuit. `make nf-schematic` was not run again either. Its last figure,
-1.15 dB on the sources of f16306f, belongs to the earlier input network.
+The stretch rows are stated on the schematic. On the extracted core at
+typical `iip3` keeps code 6 and reads -6.16 dBm at worst of the three tone
+levels, 3.8 dB inside the stretch limit. `make iip3` and `make nf-schematic`
+on the schematic were not run again for this circuit. Their last figures
+(-3.81 dBm on the sources of cb0b1ac and 1.15 dB on those of f16306f) belong
+to earlier input networks.
 
 The corner crossings in `doc/crossings.md` (`make crossings` on commit
-82e2c39) belong to the earlier detector and sampler and to Cf of 36.4 um, and
-were not run again for this circuit. The model's calibration record is
+82e2c39) belong to the earlier tank, detector and sampler, and were not run
+again for this circuit. The model's calibration record is
 `doc/calibration_record.md` (`make calibration-record` on the model
-parameters of this landing, the model's own figures). With the faster hold
-chain none of its 2,620 runs loses more than 0.5 dB or takes more than
-1.2 us (ss_cold missed in 4 runs before, at offsets of 5.5 and 6 mV). Its
-gain peaks reach 2.403 to 2.481 GHz. The grid is taken about each corner's
-own passives, so its inductance of 0.85 to 1.15 reaches beyond the
-specification's spread, and it does not yet separate the runs inside that
-spread from those beyond it (`signoff/pending`, model_spread_grid).
+parameters of this landing, the model's own figures). Inside the
+specification's spread (4,000 runs with offsets from -6 to 6 mV and either
+sign of the ripple) no run loses more than 0.5 dB or takes more than 1.2 us,
+and every peak lies inside 2.40 to 2.48 GHz. Beyond it, ss_hot with the
+inductance at 0.85 or 1.15 of nominal keeps a code peaking at up to
+2.487 GHz in 4 of 50 runs.
 
 CI time is budgeted per bench in runs and minutes, one ngspice thread a run,
 as the Verification section of the architecture sets it. `bash .ci/run` on a
-fresh clone of 83d6ea1 with an empty HOME, on this machine's 8 cores, passed
-its tests (458 of 458), ended SIGNOFF PASS on `signoff/lna_core.toml` and
-SIGNOFF OPEN on `signoff/naptune.toml` (47 of 50 rows met, the other three
-pending, all three planted faults caught), and took 23 min 32 s (1412 s),
+fresh clone of 6baafde with an empty HOME, on this machine's 8 cores, passed
+its tests (580 of 580), ended SIGNOFF PASS on `signoff/lna_core.toml` and
+SIGNOFF OPEN on `signoff/naptune.toml` (48 of 52 rows met, the other four
+pending, all three planted faults caught), and took 24 min 32 s (1472 s),
 against the 30 minutes that CI aims at. The naptune sign-off's benches took
-1093 s and its faults 315 s. A second clean-clone run, of 6e0695a (one
-reader of printed figures in the bench glue, no circuit or deck change),
-passed 459 of 459 tests with the same verdicts and the same three rows open,
-and took 23 min 41 s (1421 s). The minutes a run below are from that sign-off,
-with up to eight runs at once, read from each run folder's start and end.
+1119 s and its faults 350 s. The minutes a run below are from that sign-off,
+with up to eight runs at once, read from each run folder's first and last
+file.
 
 | Bench | Runs a sign-off | Budget, minutes a run | Measured, minutes a run | CPU-minutes measured |
 |---|---|---|---|---|
-| `whole` (calibration transient and AC deck) | 4 | 10 | 5.9 to 6.0 | 24 |
-| `model` (8 samples at tt and 4 corners, then 4 under its fault) | 12 + 4 | 1.5 | 2.9 (3.1 at most) | 34 + about 12 |
-| `settle` | 4 | 5 | 4.4 (4.6 at most) | 18 |
-| `match` | 4 | 4 | 2.1 (2.6 at most) | 8 |
-| `offsets` (16 samples at each corner) | 64 | | 0.59 | 38 |
-| `iip3` | 1 | | 3.5 | 3.5 |
-| `bank` | 4 | | 0.9 | 3.6 |
-| `core` (8 samples) | 8 | | 0.2 | 1.7 |
-| `flow` | 1 | | 1.8 | 1.8 |
+| `whole` (calibration transient, AC deck and the detector's slope) | 4 | 10 | 5.9 | 24 |
+| `model` (8 samples at tt and 4 corners, then 4 under its fault) | 12 + 4 | 1.5 | 3.1 (3.5 at most) | 37 + about 12 |
+| `settle` | 4 | 5 | 4.2 | 17 |
+| `match` | 4 | 4 | 1.9 (2.5 at most) | 7.5 |
+| `offsets` (16 samples at each corner) | 64 | | 0.69 | 44 |
+| `iip3` | 1 | | 3.3 | 3.3 |
+| `bank` | 4 | | 0.85 | 3.4 |
+| `core` (8 samples) | 8 | | 0.2 | 1.5 |
+| `flow` | 1 | | 1.6 | 1.6 |
 | `detector` and `logic`, and their faults | | | under 0.1 | under 1 |
-| total | | | | about 145 |
+| total | | | | about 152 |
 
 The tests (about 4 minutes on one core) and `signoff/lna_core.toml` (DRC,
 LVS, extraction and its core row) run beside the naptune sign-off in `make
 test`. The transient benches (`whole_tran.sp` and `settle`) join the
 extracted core's parallel fingers into one instance each with m (design
-notes, section CI time), which halved them with the same figures. The model
-bench no longer runs the `settle` deck or the detector bench, and takes the
-hold chain from `benches/chain.sp` instead. It is still over its line of
-1.5 minutes: its sub-runs at typical on a quiet machine are the core sweep
-twice (16 and 17 s), the offset bench (33 s), the chain deck (44 s), the AC
-deck (32 s) and the model in Icarus (about 12 s). The offset bench, 64 runs
+notes, section CI time). The model bench is over its line of 1.5 minutes:
+its 141 calibrations take about 20 s, and the rest is the core sweep twice,
+the offset bench, the chain deck and the AC deck. The offset bench, 64 runs
 of 18 short transients, is the largest item that the table of the
-architecture does not name. On a machine with 2 cores the 145 CPU-minutes
-come to somewhat over 70 minutes, inside the 120 at which a submission stops
+architecture does not name. On a machine with 2 cores the 152 CPU-minutes
+come to somewhat over 75 minutes, inside the 120 at which a submission stops
 landing, but that was not run. Each bench's time-out (`minutes`, 30 where
 none is given) is at least three times its measured run.
 
@@ -200,7 +194,7 @@ detector_swing catches it. The planted layout fault
 pattern on bit 1, and LVS of `signoff/lna_core.toml` catches it. The fault
 that moves a model figure (`tests/faults/load_inductor_spread.patch`) drops
 the spread factor from the load inductor in the naptune top, so the whole
-circuit keeps 1.2 nH while the core bench follows the corner, and row
+circuit keeps 0.96 nH while the core bench follows the corner, and row
 model_agree catches it at the corners whose inductors are spread. The logic
 fault (`tests/faults/search_lower_bound.patch`) moves the search's lower bound
 to the middle code instead of the one above it, so the search repeats a pair
@@ -349,9 +343,10 @@ schematics of the detector and sampler.
 
 | Parameter | What it is | tt | ss_hot |
 |---|---|---|---|
-| `chain_tau_ns` | pole with one hold, at a held level of 0.6 V | 7.7 ns | 9.3 ns |
-| `chain_slope_ns` | its change per volt of held level | +6.5 ns | -0.7 ns |
-| `chain_tau_pair_ns` | pole with both holds on `det`, from empty | 10.9 ns | 14.9 ns |
+| `chain_tau_ns` | pole with one hold, at a held level of 0.6 V | 7.9 ns | 8.6 ns |
+| `chain_slope_ns` | its change per volt of held level | +6.6 ns | -0.4 ns |
+| `chain_tau_pair_ns` | pole with both holds on `det`, from empty | 11.1 ns | 15.8 ns |
+| `f_input`, `f_input_mim` | input resonance, and its change per unit of cap_cmim scale | 2.385 GHz, -0.50 GHz | 2.330 GHz, -0.41 GHz |
 | `detector_input`, `detector_level` | settled held level against the tone's peak at the detector's input, 16 stairs and the search's own levels | | |
 
 The `model` bench (`benches/model.tcl`) fits every parameter at the corner and

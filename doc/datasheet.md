@@ -11,12 +11,12 @@ pair directly.
 ## Block diagram
 
 ```
- RF pin --Lg 5.6 nH (off-chip)-- rf_g --||Cdc--+----------------- M1 gate
+ RF pin --Lg 5.7 nH (off-chip)-- rf_g --||Cdc--+----------------- M1 gate
                                   |            |  cal_in --||Cc-- (calibration tone)
                 pad and ESD diodes+            +--||Cex-- M1 source
  ibias 100 uA --> [bias 1:50] --R_B------------+
                                                 M1, source -- Ls 0.8 nH
- vdd --Ld 1.2 nH--+-- M2 (cascode) drain = out --> mixer input pair
+ vdd --Ld 0.96 nH-+-- M2 (cascode) drain = out --> mixer input pair
                   +-- [bank: 15 units + fixed] <-- code[3:0]
                   +-- [detector] --> [sampler A/B, swap] --> [StrongARM, SR latch] --> decide
                                         ^ track_a, track_b, swap, strobe                 |
@@ -72,37 +72,39 @@ wait.
 ## Electrical characteristics
 
 Every figure below comes from the sign-off run of `bash .ci/run` on a fresh
-clone of commit 83d6ea1 (2026-12-25), unless its source says otherwise. Min
+clone of commit 6baafde (2026-12-25), unless its source says otherwise. Min
 and max are taken over the four corners of the locked limits: tt (1.20 V,
-27 C), ss_hot (1.08 V, 85 C, on-chip inductors x1.1), ff_cold (1.32 V, -40 C,
-x0.9) and ss_cold (1.08 V, -40 C, x0.9). Typ is tt. "Extracted" means the
-drawn core extracted with capacitance only, with the inductors as lumped
-models, the RF pad and its ESD diodes as the kit's models, and the detector,
-sampler, comparator and the logic's buffers as schematics.
+27 C), ss_hot (1.08 V, 85 C, on-chip inductors and cap_cmim x1.1), ff_cold
+(1.32 V, -40 C, x0.9) and ss_cold (1.08 V, -40 C, x0.9). Typ is tt.
+"Extracted" means the drawn core extracted with capacitance only, with the
+inductors as lumped models, the RF pad and its ESD diodes as the kit's
+models, and the detector, sampler, comparator and the logic's buffers as
+schematics.
 
 | Parameter | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
 | Supply voltage | 1.08 | 1.20 | 1.32 | V | specification |
 | Temperature | -40 | 27 | 85 | C | specification |
-| Voltage gain at 2.44 GHz, RF pin to the mixer-loaded output | 20.04 | 20.44 | 20.89 | dB | `whole`, AC at the chosen code, extracted |
-| Voltage gain after calibration, transient | 19.51 | 20.01 | 20.40 | dB | `whole`, transient with the logic, extracted |
-| Gain peak frequency after calibration | 2.410 | 2.442 | 2.470 | GHz | `whole`, extracted |
-| S11, worst from 2.40 to 2.48 GHz | -11.38 | -11.38 | -10.24 | dB | `whole`, extracted |
-| Noise figure at 2.44 GHz | 1.02 | 1.46 | 1.94 | dB | `whole`, `.noise`, extracted |
-| Rollett K, least from 0.5 to 8 GHz at codes 0, chosen and 15 | 14.3 | 15.3 | 17.2 | | `whole`, extracted |
-| abs(Delta), greatest from 0.5 to 8 GHz at the same codes | 0.974 | 0.977 | 0.981 | | `whole`, extracted |
-| Input IP3, worst of three levels, 2.40 and 2.41 GHz tones | | -7.29 | | dBm | `iip3`, extracted |
-| Supply power while amplifying, mixer excluded | 4.48 | 5.64 | 6.70 | mW | `whole`, extracted |
-| Core current before enable | 4.08 | 4.64 | 4.98 | mA | `whole`, extracted |
+| Voltage gain at 2.44 GHz, RF pin to the mixer-loaded output | 20.63 | 21.12 | 21.93 | dB | `whole`, AC at the chosen code, extracted |
+| Voltage gain after calibration, transient | 19.90 | 20.48 | 21.28 | dB | `whole`, transient with the logic, extracted |
+| Gain peak frequency after calibration | 2.420 | 2.444 | 2.462 | GHz | `whole`, extracted |
+| Gain peak of every code the search can latch | 2.420 | 2.444 | 2.461 | GHz | `whole`, extracted |
+| S11, worst from 2.40 to 2.48 GHz | -11.55 | -11.55 | -10.49 | dB | `whole`, extracted |
+| Noise figure at 2.44 GHz | 1.00 | 1.45 | 1.93 | dB | `whole`, `.noise`, extracted |
+| Rollett K, least from 0.5 to 8 GHz at codes 0, chosen and 15 | 10.4 | 11.6 | 13.8 | | `whole`, extracted |
+| abs(Delta), greatest from 0.5 to 8 GHz at the same codes | 0.983 | 0.985 | 0.988 | | `whole`, extracted |
+| Input IP3, worst of three levels, 2.40 and 2.41 GHz tones | | -6.16 | | dBm | `iip3`, extracted |
+| Supply power while amplifying, mixer excluded | 4.48 | 5.65 | 6.70 | mW | `whole`, extracted |
+| Core current before enable | 4.10 | 4.67 | 5.01 | mA | `whole`, extracted |
 | Calibration time from enable | 0.965 | 0.965 | 0.965 | us | `whole`, extracted with the logic |
-| Gain of the chosen code below the best code | 0.00 | 0.00 | 0.02 | dB | `whole`, extracted |
-| Chosen code | 2 | 6 | 13 | | `whole` (ss_hot 2, ff_cold 13, ss_cold 12) |
-| Detector drop at the peak code with the tone | 301 | 359 | 371 | mV | `whole`, extracted |
-| Tank resonance at code 0 | 2.580 | 2.808 | 3.088 | GHz | `whole`, extracted |
-| Tank resonance at code 15 | 1.968 | 2.156 | 2.392 | GHz | `whole`, extracted |
-| Held level against settled, worst kind of code change | 0.05 | 0.09 | 0.40 | mV | `settle`, extracted |
+| Gain of the chosen code below the best code | 0.00 | 0.00 | 0.00 | dB | `whole`, extracted |
+| Chosen code | 2 | 6 | 12 | | `whole` (ss_hot 2, ff_cold 12, ss_cold 12) |
+| Detector drop at the peak code with the tone | 351 | 404 | 437 | mV | `whole`, extracted |
+| Tank resonance at code 0 | 2.584 | 2.816 | 3.104 | GHz | `whole`, extracted |
+| Tank resonance at code 15 | 1.956 | 2.144 | 2.376 | GHz | `whole`, extracted |
+| Held level against settled, worst kind of code change | 0.06 | 0.13 | 0.44 | mV | `settle`, extracted |
 | Detector supply current at 150 mV input | 71 | 91 | 118 | uA | `detector`, schematic (`signoff sim` on e60f19b) |
-| Comparator and sampler offset, 3-sigma tails of 16 samples | -4.45 | | 4.07 | mV | `offsets`, schematic |
+| Comparator and sampler offset, 3-sigma tails of 16 samples | -2.33 | | 2.73 | mV | `offsets`, schematic |
 
 The specification's limits are at least 15 dB of gain, S11 of -8 dB or
 better, a noise figure of 3.5 dB or less, K above 1 with abs(Delta) below 1,
@@ -110,38 +112,68 @@ calibration within 1.2 us with a loss of 0.5 dB or less, and 8.4 mW or less at
 typical. The stretch limits are a noise figure of 2.5 dB on the schematic at
 typical and an input IP3 of -10 dBm.
 
+## Peak placement
+
+The tank's loaded Q, Q_T, is 7.3 to 8.1 at the chosen codes (the model's
+fitted tank), with Ld of 0.96 nH at a Q of 10 setting about three quarters
+of the tank's loss. The search can latch any code whose gain at 2.44 GHz lies
+within a dead zone of the best: the offset row's 3.5 mV, twice the settle
+row's 1 mV and the A-B ripple that the holds keep at their hold instants,
+over the detector's slope at the calibration tone. The code step near the
+chosen codes is 28 to 52 MHz.
+
+| Figure | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| Detector slope at the tone (mV/dB) | 71.2 | 71.2 | 77.9 | 64.2 |
+| A-B ripple at the hold instants (mV) | 1.02 | 2.83 | 3.31 | 1.50 |
+| Dead zone (dB) | 0.092 | 0.117 | 0.113 | 0.109 |
+| Latchable codes | 6 | 2 | 12, 13 | 12, 13 |
+| Their gain peaks (GHz) | 2.444 | 2.420 | 2.457, 2.428 | 2.461, 2.433 |
+
+These are from `whole` in the sign-off run above, on the extracted core.
+Over the specification's spread about nominal (inductance and cap_cmim each
+0.90 to 1.10), the model's calibrations at the sample's offset and at plus
+and minus 3.5 mV with either sign of the ripple keep every peak inside 2.404
+to 2.478 GHz, and the calibration record (`doc/calibration_record.md`, the
+model's figures) finds no miss in its 4,000 runs inside that spread with
+offsets of up to 6 mV. Inside 2.41 to 2.47 GHz the 4-bit step cannot hold
+them all: at ss_hot's fast-passive end two codes 39 MHz apart come within
+0.06 dB, and the lower one peaks at 2.478 GHz.
+
 ## Input pad and device descriptions
 
 `rf_g` carries the kit's diodevss_2kv and diodevdd_2kv and 31 fF for an 80 um
 TopMetal2 pad (20.7 fF of area and 10.0 fF of edge at the kit's Magic
-extraction figures of 3.23 aF/um2 and 31.2 aF/um). At typical the pad and the
-diodes cost 0.08 dB of noise figure (1.45 against 1.37 dB with them taken out
-of the same network, code 6). The input network is tuned with them in place:
-taken out, Zin at 2.44 GHz moves from 29.5 - j2.7 to 37.3 - j14.8 ohm and S11
-from -11.4 to -12.0 dB (design run of the AC deck on the extracted core).
+extraction figures of 3.23 aF/um2 and 31.2 aF/um). On the earlier input
+network at typical the pad and the diodes cost 0.08 dB of noise figure (1.45
+against 1.37 dB with them taken out of the same network, code 6, design run
+of the AC deck on the extracted core), and the input network is tuned with
+them in place.
 
 The kit describes the same devices in four ways that disagree on their
 capacitances and gate resistance, and the match and the gain peak are held
 under each, every description at its own code of most gain at 2.44 GHz
-(`match`, `signoff sim` on the sources of 5d4b402, same circuit):
+(`match`, in the sign-off run above):
 
-| Description | S11 worst (dB) | Gain peak (GHz) | Gain (dB) | NF (dB) |
+| Description | S11 worst (dB) | Gain peak (GHz) | Gain at 2.44 GHz, worst (dB) | NF, worst (dB) |
 |---|---|---|---|---|
-| (a) extracted fingers, default model | -12.5 to -9.1 | 2.408 to 2.462 | 19.8 to 20.9 | 1.02 to 1.94 |
-| (b) schematic devices with the extracted wiring | -11.5 to -10.3 | 2.424 to 2.454 | 20.2 to 20.8 | 1.01 to 1.90 |
-| (c) extracted fingers, RF model | -12.0 to -9.7 | 2.444 to 2.474 | 19.5 to 20.6 | 1.00 to 1.85 |
-| (d) schematic devices, RF model | -11.5 to -10.5 | 2.420 to 2.448 | 19.7 to 20.5 | 1.69 to 2.79 |
+| (a) extracted fingers, default model | -8.9 | 2.412 to 2.462 | 20.2 | 1.94 |
+| (b) schematic devices with the extracted wiring | -10.6 | 2.434 to 2.454 | 20.8 | 1.90 |
+| (c) extracted fingers, RF model | -9.8 | 2.432 to 2.460 | 20.7 | 1.85 |
+| (d) schematic devices, RF model | -10.7 | 2.426 to 2.462 | 20.3 | 2.78 |
 
 The ranges run over the four corners and, for (a) and (c), the on-chip
-inductors at the corner's spread and at 0.9 and 1.1 times. The peak of (c)
-sits 38 to 44 MHz above that of (a) at ss_hot and up to 38 MHz at tt,
-against the project's own 20 MHz (pending).
+inductors at the corner's spread and at 0.9 and 1.1 times, where (a) reaches
+-8.9 dB at ss_hot with the inductors at 0.9 times. Each description
+keeps its own best code, so the peaks of (b) and (c) sit up to 22 and 34 MHz
+from that of (a) wherever the two keep codes a step apart, against the
+project's own 20 MHz (pending).
 
 ## Area
 
 | Block | Area (um2) | Source |
 |---|---|---|
-| `lna_core` (M1, M2, Cex, Cdc, bias, bank, Cf, Rq) | 13,233 | drawn, bounding box |
+| `lna_core` (M1, M2, Cex, Cdc, bias, bank, Cf) | 14,884 | drawn, bounding box |
 | Supply decoupling, 10 pF cap_cmim | about 7,000 | estimated, 81 um square plate with its border |
 | Sampler, two 0.6 pF holds and switches | about 1,500 | estimated, device areas with 30 % for wiring |
 | Detector | about 1,100 | estimated, device areas doubled for wiring |
@@ -161,10 +193,10 @@ terminated in 50 ohm, over the last comparison of the calibration
 
 | Corner | Tone at the pin (mV peak) | Power into 50 ohm (dBm) | Tone at `out` (mV peak) |
 |---|---|---|---|
-| tt | 21.8 | -23.2 | 150 |
-| ss_hot | 23.2 | -22.7 | 153 |
-| ff_cold | 20.2 | -23.9 | 146 |
-| ss_cold | 20.5 | -23.8 | 133 |
+| tt | 21.8 | -23.2 | 160 |
+| ss_hot | 23.1 | -22.7 | 161 |
+| ff_cold | 20.1 | -23.9 | 160 |
+| ss_cold | 20.5 | -23.8 | 145 |
 
 The receiver must tolerate this, or the antenna path must be isolated during
 calibration. The tone is switched off at `done`, and the logic's own clock
@@ -177,27 +209,29 @@ The real-number model (`model/naptune_model.sv`, described in the README)
 is fitted at each corner from the core and offset benches and the chain deck
 of the detector and sampler, and compared with the whole circuit's code sweep
 at 2.44 GHz and with the chain deck's held levels. The figures below are the
-model's, from the model bench in the sign-off run of 83d6ea1 with the
-extracted core. Its calibrations run
-the inductance at 0.9, 1.0 and 1.1 times with cap_cmim at 0.9, 1.0 and 1.1,
-and the resonance at code 0, code 15 and half a code outside each with
-offsets of plus and minus 5 mV.
+model's, from the model bench in the sign-off run of 6baafde with the
+extracted core. Its calibrations run the inductance and cap_cmim each at
+0.90 to 1.10 of nominal in steps of 0.05, with cap_cmim moving the input
+stage and the calibration tone as well as the tank, at the sample's offset
+and at plus and minus 3.5 mV with either sign of the A-B ripple as a hold
+error, and the resonance at code 0, code 15 and half a code outside each.
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | Limit |
 |---|---|---|---|---|---|
-| Largest gain error of the 16 codes (dB) | 0.13 | 0.14 | 0.12 | 0.11 | 1 |
-| Worst calibration loss (dB) | 0.058 | 0.011 | 0.019 | 0.051 | 0.5 |
+| Largest gain error of the 16 codes (dB) | 0.16 | 0.14 | 0.16 | 0.17 | 1 |
+| Worst calibration loss (dB) | 0.084 | 0.074 | 0.089 | 0.051 | 0.5 |
 | Worst calibration time (us) | 0.97 | 0.97 | 0.97 | 0.97 | 1.2 |
-| Gain peak after calibration (GHz) | 2.413 to 2.464 | 2.409 to 2.450 | 2.437 to 2.465 | 2.438 to 2.478 | 2.41 to 2.47 (pending) |
-| Held level against the chain deck, worst (mV) | 0.16 | 0.31 | 0.17 | 0.19 | 1 |
-| Noise figure parameter (dB) | 1.46 | 1.94 | 1.02 | 1.10 | |
+| Gain peak after calibration (GHz) | 2.407 to 2.469 | 2.420 to 2.478 | 2.404 to 2.467 | 2.419 to 2.472 | 2.41 to 2.47 (pending) |
+| Held level against the chain deck, worst (mV) | 0.31 | 0.35 | 0.14 | 0.48 | 1 |
+| A-B ripple at the hold instants, chain deck (mV) | 3.10 | 2.30 | 6.99 | 1.08 | |
+| Noise figure parameter (dB) | 1.45 | 1.93 | 1.00 | 1.08 | |
 
 Each hold follows the chain as fitted at that corner from the chain deck of
 the detector and sampler, so it keeps the part of each step that its track
 leaves.
 `make calibration-record` runs the model over many more cases (offsets from
--6 to 6 mV, inductance from 0.85 to 1.15, every quarter code of peak
-position), and its record is `doc/calibration_record.md`.
+-6 to 6 mV over the spread, inductance at 0.85 and 1.15, every quarter code
+of peak position), and its record is `doc/calibration_record.md`.
 
 ## Logic
 
@@ -213,11 +247,9 @@ and the reset test finds no unknown output.
 ## Plots
 
 The plots come from `make datasheet` at typical on the extracted core, run on
-the sources of commit f16306f, before the RF pad, Cex and the new input
-network. They were not made again for this circuit and show the earlier
-one's curves: the model bench's core runs for the gain at every code, and
-`whole` for the noise figure, S11 and the calibration. The calibration plot
-averages the detector over 2 ns.
+the sources of this landing's circuit: the model bench's core runs for the
+gain at every code, and `whole` for the noise figure, S11 and the
+calibration. The calibration plot averages the detector over 2 ns.
 
 ![Gain at every code](plots/gain_codes.png)
 
@@ -240,14 +272,13 @@ averages the detector over 2 ns.
 - The logic's layout from the flow is not checked by LVS, because the flow's
   own `make lvs` fails as installed, and it is not merged with the core.
 - The model's holds follow one pole whose time constant is a line in the
-  held level, fitted from the chain deck at each corner, and keep within
-  0.31 mV of that deck's held levels (row model_hold). At ss_cold with `det`
-  near 0.54 V the sampler's gate settles in about 14 ns instead of 7 to
-  10 ns (a short deck of the detector and sampler, schematic), which the
-  `settle` bench's levels do not reach.
-- The A-B ripple that the holds keep at their hold instants (the model
-  bench's `ripple_ab_mv`, 2.2 to 5.9 mV over the corners, largest at
-  ff_cold) is printed but not in the model.
+  held level, fitted from the chain deck at each corner (row model_hold).
+  The A-B ripple at the hold instants enters the model's calibrations as a
+  fixed hold error of either sign, not as a waveform.
+- The model's input stage and tone follow cap_cmim linearly from one run
+  with the MIM capacitance 10 % up, and are used from 0.82 to 1.22 of each
+  corner's own cap_cmim. The detector, the holds and Ls keep the corner's
+  own values over the spread.
 - IIP3 is simulated at typical only, on the schematic and on the extracted
   core.
 - Calibration restarts only through reset. A supply or temperature change

@@ -889,28 +889,33 @@ Keeping the tone where it was keeps that margin, because the larger tank
 impedance raises the drop at the peak code (about 430 mV at typical, against
 360 mV before).
 
-The built circuit, `signoff sim` of `whole` on the extracted core, and its
-model parameters (`make model-parameters`):
+The built circuit, from the sign-off run of `bash .ci/run` on a fresh clone
+of 6baafde (`whole` on the extracted core, with the offset row at 3.5 mV),
+and its model parameters:
 
 | Figure | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
 | Q_T at the chosen code (model's fitted tank) | 7.4 | 7.3 | 8.1 | 7.9 |
 | Chosen code | 6 | 2 | 12 | 12 |
 | Step to the neighbouring codes' peaks, MHz | 39, 34 | 52, 40 | 30, 29 | 30, 28 |
-| Detector slope at the calibration tone, mV/dB | 74.9 | 75.6 | 79.5 | 65.0 |
-| A-B ripple at the hold instants, mV | 1.17 | 3.42 | 3.24 | 1.43 |
-| Dead zone with the offset row at 5 mV, dB | 0.109 | 0.138 | 0.129 | 0.130 |
-| Latchable codes and their peaks, GHz | 6: 2.445 | 2: 2.421 | 12: 2.457, 13: 2.428 | 12: 2.461, 13: 2.433 |
-| Gain at 2.44 GHz, dB | 21.47 | 21.04 | 22.08 | 21.55 |
-| Gain peak at the chosen code, GHz | 2.444 | 2.422 | 2.458 | 2.462 |
+| Detector slope at the calibration tone, mV/dB | 71.2 | 71.2 | 77.9 | 64.2 |
+| A-B ripple at the hold instants, mV | 1.02 | 2.83 | 3.31 | 1.50 |
+| Dead zone, dB | 0.092 | 0.117 | 0.113 | 0.109 |
+| Latchable codes and their peaks, GHz | 6: 2.444 | 2: 2.420 | 12: 2.457, 13: 2.428 | 12: 2.461, 13: 2.433 |
+| Gain at 2.44 GHz, dB | 21.12 | 20.63 | 21.93 | 21.47 |
+| Gain peak at the chosen code, GHz | 2.444 | 2.420 | 2.456 | 2.462 |
+
+The Q_T row is from the model's fitted parameters before the bank's pull-ups
+were widened (next entries) and the step row from the `whole` runs of that
+circuit, at about 0.4 dB more gain.
 
 The model's calibrations over the spread (next entries) keep every peak
-inside 2.407 to 2.479 GHz. Inside 2.41 to 2.47 GHz they cannot all be held
+inside 2.404 to 2.478 GHz in the same sign-off run. Inside 2.41 to 2.47 GHz they cannot all be held
 with the 4-bit step: at ss_hot's fast-passive end (Ld and cap_cmim at 0.90
 to 1.00 of nominal) the best codes are 8 and 9, 39 MHz apart, code 9's tank
 sits about 15 MHz above 2.44 GHz, and the lower code has less switch loss,
 so the two are within 0.06 dB and a hold error of the
-ripple's size keeps code 8 at 2.479 GHz. Rows model_peak_low and
+ripple's size keeps code 8 at 2.478 GHz. Rows model_peak_low and
 model_peak_high stay in `signoff/pending` with their recorded attempts.
 
 **The loaded Q's bound from the tie rule.** At a fixed drop at the peak code

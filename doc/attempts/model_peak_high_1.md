@@ -1,0 +1,6 @@
+# model_peak_high, attempt 1: Gate inductor and fixed tank capacitor
+
+On the margins' circuit, Lg of 5.5 to 5.9 nH and the fixed tank capacitor at
+36.0 and 36.4 um: with Lg 5.5 nH ss_cold kept code 12 on a 0.02 dB tie and
+peaked at 2.476 GHz (design runs of whole and match on the extracted core). Lg
+5.6 nH was kept.
