@@ -415,7 +415,7 @@ the README gives the sign-off run behind each figure.
        specification's spread (10 of 300 model calibrations), and the tie
        rule at a higher loaded Q was not bounded.
      - serious
-     - The tank went to Q_T of 7.3 to 8.1 at a lower impedance (no damping
+     - The tank went to Q_T of 6.9 to 8.0 at a lower impedance (no damping
        resistor, Ld 0.96 nH, Cf and the units scaled up, Lg 5.7 nH), the
        sampler's switches turn on only once the other has opened, which cut
        the A-B error and the offset, and row offset holds 3.5 mV. ``whole``

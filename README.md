@@ -93,7 +93,11 @@ model calibration loss over 8 mismatch samples at typical (model_cal_loss)
 is 0.006 to 0.121 dB and its time 0.97 us. The dead zone is the offset row's
 3.5 mV, twice the settle row's 1 mV and `whole`'s own A-B ripple, over the
 detector's slope at the best code's tone. At tt and ss_hot it takes in only
-the chosen code, at the cold corners codes 12 and 13.
+the chosen code, at the cold corners codes 12 and 13. The tank's loaded Q at the
+chosen codes is 7.1, 6.9, 8.0 and 7.9 at tt, ss_hot, ff_cold and ss_cold (a
+design calculation on this landing's model parameters), and the choice of
+that Q, with its bound from the tie rule and the tank's load budget, is in the
+design notes, section Peak placement.
 
 The model's calibrations run the inductance and cap_cmim at 0.90 to 1.10 of
 nominal, at the sample's offset and at plus and minus 3.5 mV with either sign
@@ -248,7 +252,7 @@ A plain bench deck also runs by hand at typical, for example
 |---|---|---|
 | `lna` | `xschem/lna.sch` | Cdc 3.0 pF, M1 220/0.13 um as two halves of 25 fingers of 4.4 um (as drawn), Cex 14 um cap_cmim from gate to source, cascode M2 176/0.13 um with its gate at vdd |
 | `bias` | `xschem/bias.sch` | one 4.4 um finger of M1 as the mirror diode (1:50), 2 pF decoupling, R_B 24.5 kohm (rhigh) to the gate |
-| `bank` | `xschem/bank.sch` | 15 units of 190 fF (11.2 um) in bits of 1, 2, 4 and 8, switches of 40 um per unit, pMOS pull-ups on the off drains driven by the code bit (about 1.3 kohm for bit 3), 41.5 um fixed capacitor (2.6 pF); no damping resistor, so the tank's loaded Q is 7.3 to 8.1 |
+| `bank` | `xschem/bank.sch` | 15 units of 190 fF (11.2 um) in bits of 1, 2, 4 and 8, switches of 40 um per unit, pMOS pull-ups on the off drains driven by the code bit (about 1.3 kohm for bit 3), 41.5 um fixed capacitor (2.6 pF); no damping resistor, so the tank's loaded Q is 6.9 to 8.0 at the chosen codes |
 | `lna_core` | `spice/lna_core.spice`, `layout/lna_core.tcl` | `lna`, `bias` and `bank`, the drawn block |
 | `detector` | `xschem/detector.sch` | 32/0.13 um square-law nMOS biased near threshold from a 12 uA diode, about 300 fF input coupling, 7.75 kohm rppd load to vdd with about 0.22 pF of filter, and a 1 kohm rppd to `det` |
 | `sampler` | `xschem/sampler.sch` | two 0.6 pF holds (20 um) through 16/32 um transmission gates with half-size dummies, each gate turning on only after two slow inverters and off at once, so one hold never closes while the other opens; swap network with break-before-make |

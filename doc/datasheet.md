@@ -114,7 +114,7 @@ typical and an input IP3 of -10 dBm.
 
 ## Peak placement
 
-The tank's loaded Q, Q_T, is 7.3 to 8.1 at the chosen codes (the model's
+The tank's loaded Q, Q_T, is 6.9 to 8.0 at the chosen codes (the model's
 fitted tank), with Ld of 0.96 nH at a Q of 10 setting about three quarters
 of the tank's loss. The search can latch any code whose gain at 2.44 GHz lies
 within a dead zone of the best: the offset row's 3.5 mV, twice the settle

@@ -895,7 +895,7 @@ and its model parameters:
 
 | Figure | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
-| Q_T at the chosen code (model's fitted tank) | 7.4 | 7.3 | 8.1 | 7.9 |
+| Q_T at the chosen code (model's fitted tank) | 7.1 | 6.9 | 8.0 | 7.9 |
 | Chosen code | 6 | 2 | 12 | 12 |
 | Step to the neighbouring codes' peaks, MHz | 39, 34 | 52, 40 | 30, 29 | 30, 28 |
 | Detector slope at the calibration tone, mV/dB | 71.2 | 71.2 | 77.9 | 64.2 |
@@ -905,9 +905,9 @@ and its model parameters:
 | Gain at 2.44 GHz, dB | 21.12 | 20.63 | 21.93 | 21.47 |
 | Gain peak at the chosen code, GHz | 2.444 | 2.420 | 2.456 | 2.462 |
 
-The Q_T row is from the model's fitted parameters before the bank's pull-ups
-were widened (next entries) and the step row from the `whole` runs of that
-circuit, at about 0.4 dB more gain.
+The Q_T row is a design calculation on the committed model parameters (`make
+model-parameters`), and the step row is from the `whole` runs before the
+bank's pull-ups were widened (next entries), at about 0.4 dB more gain.
 
 The model's calibrations over the spread (next entries) keep every peak
 inside 2.404 to 2.478 GHz in the same sign-off run. Inside 2.41 to 2.47 GHz they cannot all be held
@@ -921,7 +921,8 @@ model_peak_high stay in `signoff/pending` with their recorded attempts.
 **The loaded Q's bound from the tie rule.** At a fixed drop at the peak code
 the resonance's tails flatten as Q_T rises. Holding each corner's drop and
 raising Q_T by taking loss off the tank, the design calculation on the built
-circuit gives the end-code margin at ss_hot, the corner with the least:
+circuit before the pull-ups were widened (Q_T 7.3 at ss_hot then) gives the
+end-code margin at ss_hot, the corner with the least:
 
 | Q_T at ss_hot | 7.3 (built) | 8.2 | 9.5 | 11.2 |
 |---|---|---|---|---|
