@@ -465,3 +465,11 @@ the README gives the sign-off run behind each figure.
      - Break before make in the sampler: a track switch turns on through two
        slow inverters and turns off at once.
      - Rows offset and model_hold, and the model bench's ripple figure.
+   * - M-6
+     - With the fixed tank capacitor at 41.1 um (an attempt, not kept) the
+       calibration at ff_cold kept a code 0.13 dB below the best, outside
+       the dead zone of 0.10 dB that ``whole`` computed.
+     - minor
+     - Not traced. The built circuit keeps the best code at every corner.
+     - Row cal_loss at every corner, and rows latch_peak_low and
+       latch_peak_high.

@@ -1010,3 +1010,25 @@ with either sign of the chain deck's A-B ripple as a hold error (141
 calibrations, about 20 s a run). The bench prints the run behind each
 extreme. `make calibration-record` keeps the runs inside the specification's
 spread apart from those beyond it.
+
+**A schematic shift row lost to a near tie.** With the tank at Q_T near 7.5,
+the cold corners put codes 12 and 13 within 0.02 dB, and the schematic's
+devices with the extracted wiring, whose tank sits a few MHz above the
+extracted fingers', keep code 13 where the fingers keep 12, so row
+match_shift_schematic reads -22 MHz at both cold corners (it read 8 MHz
+there before). Moving the tank up with Cf at 41.1 and 41.3 um instead of
+41.5 um brought the cold corners to 6 MHz but put tt's two descriptions on
+either side of a near tie instead (-24 MHz), in `signoff sim` of `match` at
+the four corners. With steps of 28 to 52 MHz some corner keeps a near tie,
+so Cf stays at 41.5 um and the row is pending with its three attempts, like
+match_shift_rf. Rows match_peak_schematic and match_s11_schematic hold what
+the product needs of that description.
+
+**A calibration kept a code outside the dead zone (Cf at 41.1 um, not
+kept).** In the `whole` run at ff_cold of the 41.1 um attempt the search kept
+code 12, 0.13 dB below code 13, while the dead zone from the offset row, the
+settle row and the ripple was 0.10 dB and took in code 13 alone. At ss_cold
+it kept code 12, 0.11 dB below, against 0.11 dB. The cause is not traced. The
+built circuit keeps the best code at every corner in the sign-off run
+(row cal_loss, 0.00 dB), and the model's calibrations over the spread lose
+0.09 dB at most.
