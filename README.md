@@ -162,7 +162,13 @@ pending, all three planted faults caught), and took 24 min 32 s (1472 s),
 against the 30 minutes that CI aims at. The naptune sign-off's benches took
 1119 s and its faults 350 s. The minutes a run below are from that sign-off,
 with up to eight runs at once, read from each run folder's first and last
-file.
+file. Two later clean-clone runs, of 8258091 and of 3fb1de3 (recorded
+attempts as files, documents and the pending list, no circuit or deck
+change), gave the same figures and verdicts and took 24 min 40 s (1480 s) and
+28 min 0 s (1680 s). In the slower one `whole` took 7.1 minutes a run,
+`model` 3.6 and the faults 441 s against 350 s, on the same machine with
+nothing else running, so a clean clone here lands at 25 to 28 minutes, close
+to the 30 that CI aims at.
 
 | Bench | Runs a sign-off | Budget, minutes a run | Measured, minutes a run | CPU-minutes measured |
 |---|---|---|---|---|
