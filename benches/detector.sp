@@ -50,15 +50,20 @@ foreach level 0 0.02 0.05 0.1 0.15 0.2 0.3 0.4 0.5
   let points = length(v(det))
   let first = points - 960
   let last = points - 1
-  let window = v(det)[first,last]
-  let supply = vdd#branch[first,last]
-  let settled[index] = mean(window)
-  let current[index] = -mean(supply)
-  let level_now = settled[index]
-  echo "transfer $level $&level_now"
+  let level_now = mean(v(det)[first,last])
+  let current_now = -mean(vdd#branch[first,last])
+  let tail = v(det)[points - 480,last]
+  let ripple_now = vecmax(tail) - vecmin(tail)
+  set level_text = "$&level_now"
+  set current_text = "$&current_now"
+  set ripple_text = "$&ripple_now"
+  echo "transfer $level $level_text"
+  destroy all
+  setplot const
+  let settled[index] = $level_text
+  let current[index] = $current_text
   if index = 4
-    let tail = v(det)[points - 480,last]
-    let ripple = vecmax(tail) - vecmin(tail)
+    let ripple = $ripple_text
   end
   let index = index + 1
 end

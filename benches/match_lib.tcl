@@ -6,11 +6,6 @@ namespace eval match {
     variable passive_models {cap_cmim 2 rppd 3 rhigh 3 rsil 3}
 }
 
-# A real number as ngspice prints it, not nan or inf.
-proc match::is_number {value} {
-    return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}]
-}
-
 # A SPICE number with an optional scale suffix (4.4u, 44.5e-6, 1meg).
 proc match::number {text} {
     set scales {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
@@ -379,7 +374,7 @@ proc match::best_code {gains} {
     set best 0
     set code 0
     foreach gain $gains {
-        if {![match::is_number $gain]} {
+        if {![whole::finite $gain]} {
             error "gain '$gain' of code $code is not a number"
         }
         if {$gain > [lindex $gains $best]} {
@@ -397,7 +392,7 @@ proc match::worst_s11 {values} {
     }
     set worst [lindex $values 0]
     foreach value $values {
-        if {![match::is_number $value]} {
+        if {![whole::finite $value]} {
             error "S11 '$value' is not a number"
         }
         if {$value > $worst} {
@@ -454,14 +449,14 @@ proc match::figures {log spreads} {
                 }
                 figure {
                     lassign $values name value
-                    if {[llength $values] != 2 || ![match::is_number $value] || [dict exists $named $name]} {
+                    if {[llength $values] != 2 || ![whole::finite $value] || [dict exists $named $name]} {
                         error "garbled or repeated figure at spread $spread: '$values'"
                     }
                     dict set named $name $value
                 }
                 s11 {
                     lassign $values frequency value
-                    if {[llength $values] != 2 || ![match::is_number $frequency]} {
+                    if {[llength $values] != 2 || ![whole::finite $frequency]} {
                         error "garbled S11 line at spread $spread: '$values'"
                     }
                     lappend s11 $value

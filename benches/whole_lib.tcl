@@ -75,7 +75,7 @@ proc whole::results {log names} {
     foreach line [split $log \n] {
         if {[regexp {^result\s+(\S+)\s*(.*)$} $line -> name value]} {
             set value [string trim $value]
-            if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            if {![whole::finite $value]} {
                 error "result $name is not a number: '$value'"
             }
             if {[dict exists $found $name]} {
@@ -227,7 +227,7 @@ proc whole::figures {log names} {
             error "no $name in the log"
         }
         set value [dict get $found $name]
-        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        if {![whole::finite $value]} {
             error "$name is not a number: '$value'"
         }
     }

@@ -255,26 +255,15 @@ module naptune_model (
         if (!$value$plusargs("hold_error=%f", hold_error))
             hold_error = 0.0;
         void'($value$plusargs("comparator_offset=%f", comparator_offset));
-        if (inductance_scale <= 0.0 || cmim_scale <= 0.0 || input_peak() <= 0.0
-                || input_centre() <= 0.0 || input_quality() < 0.0 || tone_drive() <= 0.0)
+        if (inductance_scale <= 0.0 || cmim_scale <= 0.0 || at_cmim(gm_peak, gm_peak_mim) <= 0.0
+                || at_cmim(f_input, f_input_mim) <= 0.0 || at_cmim(q_input, q_input_mim) < 0.0
+                || at_cmim(tone_current, tone_current_mim) <= 0.0)
             $fatal(1, "naptune_model: the input stage or the tone runs out at cmim_scale %.4f", cmim_scale);
     endtask
 
-    // Input stage and tone at this run's cap_cmim
-    function automatic real input_peak();
-        return gm_peak + gm_peak_mim * (cmim_scale - 1.0);
-    endfunction
-
-    function automatic real input_centre();
-        return f_input + f_input_mim * (cmim_scale - 1.0);
-    endfunction
-
-    function automatic real input_quality();
-        return q_input + q_input_mim * (cmim_scale - 1.0);
-    endfunction
-
-    function automatic real tone_drive();
-        return tone_current + tone_current_mim * (cmim_scale - 1.0);
+    // A parameter of the input stage or the tone at this run's cap_cmim
+    function automatic real at_cmim(input real value, input real slope);
+        return value + slope * (cmim_scale - 1.0);
     endfunction
 
     // Tank capacitance and loss at a code, which may be fractional
@@ -315,9 +304,11 @@ module naptune_model (
 
     function automatic real transconductance(input real frequency);
         real detune;
+        real centre;
 
-        detune = frequency / input_centre() - input_centre() / frequency;
-        return input_peak() / $sqrt(1.0 + (input_quality() * detune) ** 2);
+        centre = at_cmim(f_input, f_input_mim);
+        detune = frequency / centre - centre / frequency;
+        return at_cmim(gm_peak, gm_peak_mim) / $sqrt(1.0 + (at_cmim(q_input, q_input_mim) * detune) ** 2);
     endfunction
 
     // Voltage gain from the RF pin to out
@@ -416,7 +407,7 @@ module naptune_model (
         if (forced_amplitude >= 0.0)
             tone_amplitude = forced_amplitude;
         else
-            tone_amplitude = tone_on ? tone_drive() * tank_response(real'(code), TONE_HZ) : 0.0;
+            tone_amplitude = tone_on ? at_cmim(tone_current, tone_current_mim) * tank_response(real'(code), TONE_HZ) : 0.0;
         detector = detector_transfer(tone_amplitude);
         if (track_a && track_b) begin
             hold_a = hold_a + (detector - hold_a) * (1.0 - $exp(-STEP_NS / chain_tau_pair_ns));

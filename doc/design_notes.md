@@ -1032,3 +1032,19 @@ it kept code 12, 0.11 dB below, against 0.11 dB. The cause is not traced. The
 built circuit keeps the best code at every corner in the sign-off run
 (row cal_loss, 0.00 dB), and the model's calibrations over the spread lose
 0.09 dB at most.
+
+## Kit and tools, third round
+
+**Recorded attempts typed into the row.** The first out_of_reach records of
+model_peak_low, model_peak_high and match_shift_rf were sentences in the
+configuration, and the sign-off read each entry as a file that did not
+exist, so those rows ended in errors rather than open (clean-clone run of
+6baafde). Each attempt is now a short file under `doc/attempts/`, named by
+row and number, which the rows list.
+
+**The datasheet target stopped at a missed row.** `make datasheet` runs
+`whole` and `model` through `signoff sim`, which ends non-zero when a row is
+missed, so with model_peak_low pending the plots were never drawn. Those two
+runs may now fail, because the plotting script refuses a missing run file
+itself. gnuplot was not installed on this machine and was installed from
+Debian's packages.
