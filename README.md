@@ -162,27 +162,31 @@ pending, all three planted faults caught), and took 24 min 32 s (1472 s),
 against the 30 minutes that CI aims at. The naptune sign-off's benches took
 1119 s and its faults 350 s. The minutes a run below are from that sign-off,
 with up to eight runs at once, read from each run folder's first and last
-file. Two later clean-clone runs, of 8258091 and of 3fb1de3 (recorded
-attempts as files, documents and the pending list, no circuit or deck
-change), gave the same figures and verdicts and took 24 min 40 s (1480 s) and
-28 min 0 s (1680 s). In the slower one `whole` took 7.1 minutes a run,
-`model` 3.6 and the faults 441 s against 350 s, on the same machine with
-nothing else running, so a clean clone here lands at 25 to 28 minutes, close
-to the 30 that CI aims at.
+file. Three later clean-clone runs, of 8258091, 3fb1de3 and 1ac011f (recorded
+attempts as files, documents, the pending list, one shared finite-number test
+in the bench glue, one cap_cmim line in the model and the detector deck
+freeing its plots, no circuit change), gave the same figures and verdicts and
+took 24 min 40 s (1480 s), 28 min 0 s (1680 s) and 30 min 3 s (1803 s). The
+last, the newest clean-clone run, is 3 s over the 30 minutes that CI aims at,
+and stands in `signoff/pending` as ci_time. Every bench ran 20 to 30 % slower
+in it than in the run of 6baafde, on the same machine with nothing else
+running (bank 1.09 against 0.85 minutes a run, offsets 0.88 against 0.69,
+model 3.8 against 3.1, whole 6.9 against 5.9), and its sign-off took 1389 s
+for the benches and 408 s for the faults. The table gives both runs.
 
-| Bench | Runs a sign-off | Budget, minutes a run | Measured, minutes a run | CPU-minutes measured |
+| Bench | Runs a sign-off | Budget, minutes a run | Measured, minutes a run (6baafde, 1ac011f) | CPU-minutes measured (6baafde, 1ac011f) |
 |---|---|---|---|---|
-| `whole` (calibration transient, AC deck and the detector's slope) | 4 | 10 | 5.9 | 24 |
-| `model` (8 samples at tt and 4 corners, then 4 under its fault) | 12 + 4 | 1.5 | 3.1 (3.5 at most) | 37 + about 12 |
-| `settle` | 4 | 5 | 4.2 | 17 |
-| `match` | 4 | 4 | 1.9 (2.5 at most) | 7.5 |
-| `offsets` (16 samples at each corner) | 64 | | 0.69 | 44 |
-| `iip3` | 1 | | 3.3 | 3.3 |
-| `bank` | 4 | | 0.85 | 3.4 |
-| `core` (8 samples) | 8 | | 0.2 | 1.5 |
-| `flow` | 1 | | 1.6 | 1.6 |
+| `whole` (calibration transient, AC deck and the detector's slope) | 4 | 10 | 5.9, 6.9 | 24, 28 |
+| `model` (8 samples at tt and 4 corners, then 4 under its fault) | 12 + 4 | 1.5 | 3.1, 3.8 (4.1 at most) | 37 + about 12, 45 + about 15 |
+| `settle` | 4 | 5 | 4.2, 5.0 | 17, 20 |
+| `match` | 4 | 4 | 1.9, 2.4 (3.0 at most) | 7.5, 9.6 |
+| `offsets` (16 samples at each corner) | 64 | | 0.69, 0.88 | 44, 57 |
+| `iip3` | 1 | | 3.3, 4.0 | 3.3, 4.0 |
+| `bank` | 4 | | 0.85, 1.09 | 3.4, 4.4 |
+| `core` (8 samples) | 8 | | 0.2, 0.24 | 1.5, 1.9 |
+| `flow` | 1 | | 1.6, 2.0 | 1.6, 2.0 |
 | `detector` and `logic`, and their faults | | | under 0.1 | under 1 |
-| total | | | | about 152 |
+| total | | | | about 152, about 187 |
 
 The tests (about 4 minutes on one core) and `signoff/lna_core.toml` (DRC,
 LVS, extraction and its core row) run beside the naptune sign-off in `make
@@ -192,8 +196,8 @@ notes, section CI time). The model bench is over its line of 1.5 minutes:
 its 141 calibrations take about 20 s, and the rest is the core sweep twice,
 the offset bench, the chain deck and the AC deck. The offset bench, 64 runs
 of 18 short transients, is the largest item that the table of the
-architecture does not name. On a machine with 2 cores the 152 CPU-minutes
-come to somewhat over 75 minutes, inside the 120 at which a submission stops
+architecture does not name. On a machine with 2 cores the 152 to 187
+CPU-minutes come to 75 to 95 minutes, inside the 120 at which a submission stops
 landing, but that was not run. Each bench's time-out (`minutes`, 30 where
 none is given) is at least three times its measured run.
 
@@ -258,7 +262,7 @@ A plain bench deck also runs by hand at typical, for example
 |---|---|---|
 | `lna` | `xschem/lna.sch` | Cdc 3.0 pF, M1 220/0.13 um as two halves of 25 fingers of 4.4 um (as drawn), Cex 14 um cap_cmim from gate to source, cascode M2 176/0.13 um with its gate at vdd |
 | `bias` | `xschem/bias.sch` | one 4.4 um finger of M1 as the mirror diode (1:50), 2 pF decoupling, R_B 24.5 kohm (rhigh) to the gate |
-| `bank` | `xschem/bank.sch` | 15 units of 190 fF (11.2 um) in bits of 1, 2, 4 and 8, switches of 40 um per unit, pMOS pull-ups on the off drains driven by the code bit (about 1.3 kohm for bit 3), 41.5 um fixed capacitor (2.6 pF); no damping resistor, so the tank's loaded Q is 6.9 to 8.0 at the chosen codes |
+| `bank` | `xschem/bank.sch` | 15 units of 190 fF (11.2 um) in bits of 1, 2, 4 and 8, switches of 40 um per unit, pMOS pull-ups on the off drains driven by the code bit (about 1.3 kohm for bit 3), 41.5 um fixed capacitor (2.6 pF); no damping resistor, so the tank's loaded Q is 6.9 to 8.0 at the chosen codes (design calculation on the model parameters) |
 | `lna_core` | `spice/lna_core.spice`, `layout/lna_core.tcl` | `lna`, `bias` and `bank`, the drawn block |
 | `detector` | `xschem/detector.sch` | 32/0.13 um square-law nMOS biased near threshold from a 12 uA diode, about 300 fF input coupling, 7.75 kohm rppd load to vdd with about 0.22 pF of filter, and a 1 kohm rppd to `det` |
 | `sampler` | `xschem/sampler.sch` | two 0.6 pF holds (20 um) through 16/32 um transmission gates with half-size dummies, each gate turning on only after two slow inverters and off at once, so one hold never closes while the other opens; swap network with break-before-make |

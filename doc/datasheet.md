@@ -114,9 +114,10 @@ typical and an input IP3 of -10 dBm.
 
 ## Peak placement
 
-The tank's loaded Q, Q_T, is 6.9 to 8.0 at the chosen codes (the model's
-fitted tank), with Ld of 0.96 nH at a Q of 10 setting about three quarters
-of the tank's loss. The search can latch any code whose gain at 2.44 GHz lies
+The tank's loaded Q, Q_T, is 6.9 to 8.0 at the chosen codes (a design
+calculation on the model's fitted tank parameters), with Ld of 0.96 nH at a
+Q of 10 setting about three quarters of the tank's loss (design run of the
+core's AC response at typical, extracted). The search can latch any code whose gain at 2.44 GHz lies
 within a dead zone of the best: the offset row's 3.5 mV, twice the settle
 row's 1 mV and the A-B ripple that the holds keep at their hold instants,
 over the detector's slope at the calibration tone. The code step near the

@@ -1048,3 +1048,13 @@ missed, so with model_peak_low pending the plots were never drawn. Those two
 runs may now fail, because the plotting script refuses a missing run file
 itself. gnuplot was not installed on this machine and was installed from
 Debian's packages.
+
+**CI at the 30-minute line.** Four clean-clone runs of this circuit took
+1472, 1480, 1680 and 1803 s, the last 3 s over the 30 minutes that CI aims
+at. Between the first and the last, every bench's run grew by 20 to 30 %
+(bank 0.85 to 1.09 minutes, offsets 0.69 to 0.88) with no change to its
+deck, so the machine's own speed moved, and the circuit alone leaves little
+margin. The faults run after the benches and take 350 to 440 s, most of it
+the model bench rerun at the four corners under the load-inductor fault,
+and the offset bench takes 44 to 57 CPU-minutes. Neither is changed yet, and
+ci_time stands in `signoff/pending`.
