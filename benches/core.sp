@@ -15,6 +15,9 @@
 .include mixer_pair.spice
 .param code=0 lg=5.7n
 .option method=gear
+* Every operating point here needs gmin stepping, so the first Newton attempt
+* is skipped: a third of the time, the same results.
+.option noopiter
 
 * detector input, as the whole circuit loads out
 .param cdet=35f
@@ -53,9 +56,18 @@ iprobe 0 out dc 0 ac 0
 set noaskquit
 let gains = vector(16)
 let peaks = vector(16)
+* The code sources are altered rather than reset, which would read the deck
+* again each time.
+let supply = @vdd[dc]
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alterparam code = $k
-  reset
+  let level = supply * floor($k / 8)
+  alter vc3 dc = $&level
+  let level = supply * (floor($k / 4) - 2 * floor($k / 8))
+  alter vc2 dc = $&level
+  let level = supply * (floor($k / 2) - 2 * floor($k / 4))
+  alter vc1 dc = $&level
+  let level = supply * ($k - 2 * floor($k / 2))
+  alter vc0 dc = $&level
   ac lin 1 2.44G 2.44G
   let gk = db(v(out)/v(pin))
   set gk_text = "$&gk"

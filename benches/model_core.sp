@@ -15,6 +15,9 @@
 .include mixer_pair.spice
 .param code=0 lg=5.7n
 .option method=gear
+* Every operating point here needs gmin stepping, so the first Newton attempt
+* is skipped: a third of the time, the same results.
+.option noopiter
 
 vdd vdd 0 {vdd}
 vmix vmix 0 {vdd}
@@ -67,10 +70,21 @@ echo "result cref_f $&cref"
 destroy all
 
 * Every code: gain from the pin, the tank's impedance and the tone's gain.
-* reset reads the deck again, so the sources are set after it.
+* The code sources are altered rather than reset, which would read the deck
+* again each time.
+alter vref acmag = 0
+let supply = @vdd[dc]
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alterparam code = $k
-  reset
+  let level = supply * floor($k / 8)
+  alter vc3 dc = $&level
+  let level = supply * (floor($k / 4) - 2 * floor($k / 8))
+  alter vc2 dc = $&level
+  let level = supply * (floor($k / 2) - 2 * floor($k / 4))
+  alter vc1 dc = $&level
+  let level = supply * ($k - 2 * floor($k / 2))
+  alter vc0 dc = $&level
+  alter vcal acmag = 0
+  alter vs acmag = 1
   ac lin 101 2.0G 3.0G
   let gain = mag(v(out)/v(pin))
   wrdata gain_$k gain

@@ -60,14 +60,18 @@ setplot const
 
 * Run 0 and 1 hold A-B at +span and -span and must give clean, opposite decisions
 * in each order, else the search below would land on a bound. The other runs are
-* two interleaved binary searches, one for each order.
+* two binary searches, one for each order, on the same grid of span/128: each
+* run bisects the wider of the two intervals, and both strobes' decisions
+* narrow every interval that holds its step. Both end on the interval of
+* span/128 that holds their threshold, as two searches of eight runs each
+* would, in fewer runs wherever the thresholds share their first halvings.
 let span = 0.012
+let width = span / 128
 let lo0 = -span
 let hi0 = span
 let lo1 = -span
 let hi1 = span
 let run = 0
-let order = 0
 let ok = 1
 repeat 18
   if run = 0
@@ -76,7 +80,12 @@ repeat 18
     if run = 1
       let step = -span
     else
-      if order = 0
+      if (hi0 - lo0) le width + 1e-9
+        if (hi1 - lo1) le width + 1e-9
+          break
+        end
+      end
+      if (hi0 - lo0) ge (hi1 - lo1)
         let step = (lo0 + hi0) / 2
       else
         let step = (lo1 + hi1) / 2
@@ -84,9 +93,10 @@ repeat 18
     end
   end
   alter vdiff dc = step
-  * A step of at most 0.2 ns, because one mismatch sample at typical stalled
-  * on the latch's regeneration with the default step.
-  tran 0.2n 220n 0 0.2n
+  * A step of at most 0.5 ns: one mismatch sample at typical stalled on the
+  * latch's regeneration at 1 ns, and 0.5 ns takes a quarter less time than
+  * 0.2 ns.
+  tran 0.2n 220n 0 0.5n
 
   * a run that stopped short would leave the last run's values in place
   if vecmax(time) lt 219.5n
@@ -139,24 +149,30 @@ repeat 18
     break
   end
   if run > 1
-    if order = 0
+    if (step gt lo0) and (step lt hi0)
       if dec0 gt 0.5
         let hi0 = step
       else
         let lo0 = step
       end
-      let order = 1
-    else
+    end
+    if (step gt lo1) and (step lt hi1)
       if dec1 gt 0.5
         let lo1 = step
       else
         let hi1 = step
       end
-      let order = 0
     end
   end
   let run = run + 1
 end
+if ok = 1
+  if ((hi0 - lo0) gt width + 1e-9) or ((hi1 - lo1) gt width + 1e-9)
+    echo "Error: the searches did not reach span/128 in 18 runs"
+    let ok = 0
+  end
+end
+echo "runs $&run"
 
 * offset_swapN_mv is the A-B difference at det where that strobe flips. The
 * comparator's own offset moves the two thresholds apart and sets the tie band

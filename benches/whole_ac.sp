@@ -17,6 +17,9 @@
 .include mixer_pair.spice
 .param code=8 lg=5.7n
 .option method=gear
+* Every operating point here needs gmin stepping, so the first Newton attempt
+* is skipped: a third of the time, the same results.
+.option noopiter
 
 * supplies and bench reference
 vdd vdd 0 {vdd}
@@ -111,10 +114,20 @@ echo "result delta_chosen $delta_chosen"
 destroy all
 
 * Every code over frequency, for its gain at 2.44 GHz, which lies on the
-* 1 MHz grid, and its gain peak, found as the chosen code's is
+* 1 MHz grid, and its gain peak, found as the chosen code's is. The code
+* sources are altered rather than reset, which would read the deck again
+* each time.
+alter vsa acmag = 1
+let supply = @vdd[dc]
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alterparam code = $k
-  reset
+  let level = supply * floor($k / 8)
+  alter vc3 dc = $&level
+  let level = supply * (floor($k / 4) - 2 * floor($k / 8))
+  alter vc2 dc = $&level
+  let level = supply * (floor($k / 2) - 2 * floor($k / 4))
+  alter vc1 dc = $&level
+  let level = supply * ($k - 2 * floor($k / 2))
+  alter vc0 dc = $&level
   ac lin 301 2.30G 2.60G
   let response = mag(v(out_a)/v(pin_a))
   let at_tone = abs(real(frequency) - 2.44e9) lt 1e3
@@ -126,12 +139,18 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 
 * Stability and tank resonance of the end codes, the resonance as the peak of
-* the tank's impedance. reset reads the deck again, so the sources are
-* altered after it.
+* the tank's impedance
 foreach k 0 15
-  alterparam code = $k
-  reset
+  let level = supply * floor($k / 8)
+  alter vc3 dc = $&level
+  let level = supply * (floor($k / 4) - 2 * floor($k / 8))
+  alter vc2 dc = $&level
+  let level = supply * (floor($k / 2) - 2 * floor($k / 4))
+  alter vc1 dc = $&level
+  let level = supply * ($k - 2 * floor($k / 2))
+  alter vc0 dc = $&level
   alter vsa acmag = 0
+  alter iprobe acmag = 0
   sp lin 151 0.5G 8G
   let delta = mag(s_1_1*s_2_2 - s_1_2*s_2_1)
   let rollett = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + delta^2) / (2*mag(s_1_2*s_2_1))

@@ -846,6 +846,39 @@ before it starts the flow, and `make test` starts each sign-off without them.
 The flow bench run by hand with `-k -j4` in MAKEFLAGS then gave 7.169 ns of
 setup slack, 0.112 ns of hold slack and no routing violation.
 
+**Every AC operating point went through gmin stepping.** The core sweep of
+the model bench and the AC deck of `whole` set each code with alterparam and
+reset, and each reset read the deck again and solved a fresh operating
+point. ngspice's log showed that none of them converged by direct Newton
+iteration: each spent its 100 iterations there first and then stepped gmin.
+The decks now set the four code sources with alter, which keeps the circuit,
+and `.option noopiter` starts each operating point at gmin stepping. In
+design runs of `signoff sim` at typical, the model's core sweep went from
+19.7 to 5.7 s and `whole`'s AC deck from 48 to 14.7 s, with the same figures
+(gain_err 0.1632 dB, model_hold 0.307 mV, the peaks 2.407 and 2.469 GHz, and
+every `whole` figure at typical to the last printed digit).
+
+**The offset bench stepped at 0.2 ns.** Its runs of 220 ns hold about 1,100
+time points from the step limit alone, each some 2 ms of device evaluation.
+At a limit of 0.5 ns the same two runs of a design run at typical took 5.6
+instead of 7.4 s, and at 1 ns more iterations a point gave back most of it.
+The two binary searches also share their runs now: each run bisects the
+wider of the two order intervals, and each strobe's decision narrows every
+interval that holds the step, which ends on the same interval of span/128.
+`signoff sim` of `offsets` at the four corners with 16 samples each then
+took 12 to 17 runs a sample instead of 18, and gave 3-sigma figures of 2.62,
+2.56, 2.72 and 2.52 mV at tt, ss_hot, ff_cold and ss_cold, against 2.61,
+2.54, 2.73 and 2.52 at 0.2 ns: a few decisions moved by one step of the
+grid (0.094 mV).
+
+**A coarser chain deck read the holds 0.9 mV off.** The chain deck is the
+largest part of a model run (95 s quiet at typical on this machine). At ten
+points a carrier period instead of twenty, trapezoidal integration took 35 %
+less time, but read the held levels up to 0.9 mV and the staircase's levels
+up to 0.9 mV away from the finer run, against the model_hold row's 1 mV, so
+the deck keeps twenty points a period. A looser reltol saved 4 %, because
+the step limit holds the step.
+
 ## Peak placement
 
 These were met while making every code that the search can latch peak inside
