@@ -112,7 +112,7 @@ module naptune_calibration;
 
         // whether any code could put the gain peak in the band
         reachable = 0;
-        for (int setting = 0; setting < 16; setting++) begin
+        for (int setting = 0; setting < 16 && reachable == 0; setting++) begin
             peak = model.peak_frequency(real'(setting));
             if (peak >= 2.40e9 && peak <= 2.48e9)
                 reachable = 1;

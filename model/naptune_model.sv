@@ -402,13 +402,33 @@ module naptune_model (
         return 1.0 - $exp(-STEP_NS / (tau > 1.0 ? tau : 1.0));
     endfunction
 
+    // The tone level and det's level at it change only with the code, the
+    // tone, a forced level and the spread scales that a bench may set, so
+    // each step works them out again only then
+    logic [3:0] level_code;
+    logic       level_tone;
+    real        level_forced;
+    real        level_inductance;
+    real        level_cmim;
+    logic       level_known;
+    initial level_known = 1'b0;
+
     // det itself settles within a few nanoseconds, so the one pole is the hold's
     always #(STEP_NS) begin
-        if (forced_amplitude >= 0.0)
-            tone_amplitude = forced_amplitude;
-        else
-            tone_amplitude = tone_on ? at_cmim(tone_current, tone_current_mim) * tank_response(real'(code), TONE_HZ) : 0.0;
-        detector = detector_transfer(tone_amplitude);
+        if (!level_known || code !== level_code || tone_on !== level_tone || forced_amplitude != level_forced
+                || inductance_scale != level_inductance || cmim_scale != level_cmim) begin
+            if (forced_amplitude >= 0.0)
+                tone_amplitude = forced_amplitude;
+            else
+                tone_amplitude = tone_on ? at_cmim(tone_current, tone_current_mim) * tank_response(real'(code), TONE_HZ) : 0.0;
+            detector = detector_transfer(tone_amplitude);
+            level_code = code;
+            level_tone = tone_on;
+            level_forced = forced_amplitude;
+            level_inductance = inductance_scale;
+            level_cmim = cmim_scale;
+            level_known = 1'b1;
+        end
         if (track_a && track_b) begin
             hold_a = hold_a + (detector - hold_a) * (1.0 - $exp(-STEP_NS / chain_tau_pair_ns));
             hold_b = hold_b + (detector - hold_b) * (1.0 - $exp(-STEP_NS / chain_tau_pair_ns));

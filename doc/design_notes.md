@@ -879,6 +879,29 @@ up to 0.9 mV away from the finer run, against the model_hold row's 1 mV, so
 the deck keeps twenty points a period. A looser reltol saved 4 %, because
 the step limit holds the step.
 
+**The model's calibrations worked out the tank at every 0.25 ns step.**
+Each of the model bench's 141 calibrations took about 0.27 s in Icarus,
+38 s in all at typical, because the step block worked out the tank's
+response and det's level at every step of 0.25 ns, though they change only
+with the code, the tone and the spread scales, and because the check that
+some code could place the peak in the band scanned all 16 codes on a 1 MHz
+grid even after one had. The step block now works the two out again only
+when one of their inputs has changed, and the scan stops at the first code
+that places the peak in the band. The same 141 calibrations of the typical
+run then took 11.8 s and printed the same lines, byte for byte, and a
+`signoff sim` of `model` at typical gave the same figures with 9.2 s of
+calibrations against 42.5 s.
+
+**Settle ran last, on half the cores.** In the clean-clone run of 2b58e27
+(2226 s, 1841 s of benches and 378 s of faults), signoff started the benches
+in the order of their first rows, locked rows first: `whole` and `model`,
+then the logic, the flow and `iip3`, then the project's own in the order of
+the configuration, which put `settle` last. Its four runs of about 6 minutes
+then ran for the last 7 minutes of the benches with four or five runs on
+eight cores. The configuration now gives `settle` and `match` first among
+the project's own rows, so the short offset, bank and core runs fill the
+end.
+
 ## Peak placement
 
 These were met while making every code that the search can latch peak inside
