@@ -37,7 +37,10 @@ xbuf1 code1 b1 vdd 0 sg13g2_buf_2
 xbuf0 code0 b0 vdd 0 sg13g2_buf_2
 
 .save v(xcore.xbank.n0) v(xcore.xbank.n1) v(xcore.xbank.n2) v(xcore.xbank.n3)
-.tran 50p 1.22u 0 50p
+* No tone runs here, so the step limit is 0.5 ns and the error control takes
+* the edges. At 50 ps a design run took 5 times as long and read 0.767 mV at
+* ss_hot against 0.684 mV, and 0.001 mV at ff_cold in both.
+.tran 50p 1.22u 0 500p
 
 .control
 set noaskquit

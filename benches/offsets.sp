@@ -12,7 +12,9 @@ Naptune sampler and comparator offsets
 
 * det sits this far below vdd, between the no-signal level and the peak
 .param det_drop=0.3
-.option method=gear reltol=1e-4
+* reltol 1e-3: at 1e-4 eight mismatch samples at typical took 1.75 times as
+* long and moved one sample's two thresholds by one step of the grid
+.option method=gear reltol=1e-3
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -58,13 +60,13 @@ set cin_text = "$&cin"
 destroy all
 setplot const
 
-* Run 0 and 1 hold A-B at +span and -span and must give clean, opposite decisions
-* in each order, else the search below would land on a bound. The other runs are
-* two binary searches, one for each order, on the same grid of span/128: each
-* run bisects the wider of the two intervals, and both strobes' decisions
-* narrow every interval that holds its step. Both end on the interval of
-* span/128 that holds their threshold, as two searches of eight runs each
-* would, in fewer runs wherever the thresholds share their first halvings.
+* Two binary searches, one for each order, on a grid of span/128 over
+* -span to +span: each run bisects the wider of the two intervals, and both
+* strobes' decisions narrow every interval that holds its step. Both end on
+* the interval of span/128 that holds their threshold, as two searches of
+* eight runs each would, in fewer runs wherever the thresholds share their
+* first halvings. A threshold beyond the span, or a comparator of the wrong
+* sign, leaves its interval on a bound, which is an error.
 let span = 0.012
 let width = span / 128
 let lo0 = -span
@@ -73,24 +75,16 @@ let lo1 = -span
 let hi1 = span
 let run = 0
 let ok = 1
-repeat 18
-  if run = 0
-    let step = span
-  else
-    if run = 1
-      let step = -span
-    else
-      if (hi0 - lo0) le width + 1e-9
-        if (hi1 - lo1) le width + 1e-9
-          break
-        end
-      end
-      if (hi0 - lo0) ge (hi1 - lo1)
-        let step = (lo0 + hi0) / 2
-      else
-        let step = (lo1 + hi1) / 2
-      end
+repeat 16
+  if (hi0 - lo0) le width + 1e-9
+    if (hi1 - lo1) le width + 1e-9
+      break
     end
+  end
+  if (hi0 - lo0) ge (hi1 - lo1)
+    let step = (lo0 + hi0) / 2
+  else
+    let step = (lo1 + hi1) / 2
   end
   alter vdiff dc = step
   * A step of at most 0.5 ns: one mismatch sample at typical stalled on the
@@ -130,45 +124,43 @@ repeat 18
     let ok = 0
     break
   end
+  * the held differences of the first two runs, whose steps differ by half
+  * the span, for the share that the swap keeps
   if run = 0
-    let before_high = $before_text
-    let after_high = $after_text
-    if (dec0 lt 0.5) or (dec1 gt 0.5)
-      let ok = 0
-    end
+    let step_first = step
+    let before_first = $before_text
+    let after_first = $after_text
   end
   if run = 1
-    let before_low = $before_text
-    let after_low = $after_text
-    if (dec0 gt 0.5) or (dec1 lt 0.5)
-      let ok = 0
+    let step_second = step
+    let before_second = $before_text
+    let after_second = $after_text
+  end
+  if (step gt lo0) and (step lt hi0)
+    if dec0 gt 0.5
+      let hi0 = step
+    else
+      let lo0 = step
     end
   end
-  if ok = 0
-    echo "Error: the comparator did not decide both signs of a 12 mV difference correctly"
-    break
-  end
-  if run > 1
-    if (step gt lo0) and (step lt hi0)
-      if dec0 gt 0.5
-        let hi0 = step
-      else
-        let lo0 = step
-      end
-    end
-    if (step gt lo1) and (step lt hi1)
-      if dec1 gt 0.5
-        let lo1 = step
-      else
-        let hi1 = step
-      end
+  if (step gt lo1) and (step lt hi1)
+    if dec1 gt 0.5
+      let lo1 = step
+    else
+      let hi1 = step
     end
   end
   let run = run + 1
 end
 if ok = 1
   if ((hi0 - lo0) gt width + 1e-9) or ((hi1 - lo1) gt width + 1e-9)
-    echo "Error: the searches did not reach span/128 in 18 runs"
+    echo "Error: the searches did not reach span/128 in 16 runs"
+    let ok = 0
+  end
+end
+if ok = 1
+  if (lo0 le -span + 1e-9) or (hi0 ge span - 1e-9) or (lo1 le -span + 1e-9) or (hi1 ge span - 1e-9)
+    echo "Error: a threshold lies on a bound of the 12 mV span, or the comparator decides with the wrong sign"
     let ok = 0
   end
 end
@@ -183,7 +175,7 @@ if ok = 1
   let offset_swap1_mv = (lo1 + hi1) / 2 * 1000
   let offset_mv = (offset_swap0_mv - offset_swap1_mv) / 2
   let sampler_mv = -(offset_swap0_mv + offset_swap1_mv) / 2
-  let hold_keep_pct = -(after_high - after_low) / (before_high - before_low) * 100
+  let hold_keep_pct = -(after_first - after_second) / (before_first - before_second) * 100
   let cin_ff = $cin_text
   print offset_swap0_mv offset_swap1_mv offset_mv hold_keep_pct cin_ff
   echo "sampler share of the offset (mV): $&sampler_mv"

@@ -902,6 +902,40 @@ eight cores. The configuration now gives `settle` and `match` first among
 the project's own rows, so the short offset, bank and core runs fill the
 end.
 
+**The offset bench solved to a tenth of its tolerance.** Each of its runs
+at reltol 1e-4 took about 3.5 Newton iterations a point, nearly all of its
+time in the devices' evaluation. At ngspice's default of 1e-3, a design run
+of eight mismatch samples at typical (`signoff sim` of `offsets`, two at a
+time) took 1.75 times less time and gave the same thresholds but for one
+sample, whose two moved by one step of the grid (0.094 mV); trapezoidal
+integration at 1e-3 moved four samples and saved no more. The two runs at
+plus and minus the span, which checked that the comparator decides both
+signs before the searches began, are gone: a threshold beyond the span or a
+comparator of the wrong sign now leaves its search's interval on a bound,
+which the deck reports as an error, and the share that the swap keeps
+(hold_keep_pct) comes from the first two runs of the search, whose steps
+differ by half the span. It moved from 79.51 to 79.60 % to 79.44 to 80.04 %
+over those samples, which changes the model's held level after a swap by
+microvolts. `signoff sim` of `offsets` at each corner with 16 samples then
+took 13.8 runs a sample on average, 14.6 s a sample with eight at once, and
+gave 3-sigma figures of 2.63, 2.56, 2.72 and 2.57 mV at tt, ss_hot, ff_cold
+and ss_cold, against 2.62, 2.56, 2.72 and 2.52 mV before.
+
+**The bank bench stepped at 50 ps with no tone.** Its 1.22 us of code
+changes ran with a step limit of 50 ps though no RF tone runs in it. At a
+limit of 0.5 ns, with the error control taking the code edges, design runs
+(`signoff sim` of `bank`) took 11.6 s instead of 61 s at ss_hot and 10.2 s
+instead of 57 s at ff_cold, and read 0.684 mV against 0.767 mV at ss_hot and
+0.001 mV in both at ff_cold, against the row's 10 mV.
+
+**A chain deck at sixteen points a period read another ripple.** At sixteen
+points a carrier period instead of twenty, the chain deck took 40 s instead
+of 50 s at typical and its held levels stayed within 0.2 mV, but the A-B
+ripple read at the hold instants went from 3.10 to 1.99 mV and the typical
+calibrations' worst loss from 0.084 to 0.0003 dB. At forty points a period
+it read 2.93 mV and the same loss, in 104 s (design runs of `signoff sim` of
+`model` at typical), so twenty points a period stays.
+
 ## Peak placement
 
 These were met while making every code that the search can latch peak inside
