@@ -75,6 +75,7 @@ their best figures, so the naptune configuration ends SIGNOFF OPEN, and
 | Offset, 3 sigma of 16 samples (offset, own row) | offsets | -3.5 to 3.5 mV | 2.61 | 2.54 | 2.73 | 2.52 |
 | Bank drains 20 ns after a code change (bank_settle, own row) | bank | 10 mV max | 0.00 | 0.77 | 0.00 | 0.05 |
 | Model gain against the whole circuit, worst code (model_agree) | model | 1 dB max | 0.16 | 0.14 | 0.16 | 0.17 |
+| The same at ff_cold alone, the load-inductor fault's row (model_agree_spread, own row) | model | 1 dB max | | | 0.16 | |
 | Model's held level against the chain deck's, worst hold instant (model_hold, own row) | model | 1 mV max | 0.31 | 0.35 | 0.14 | 0.48 |
 | Model calibration loss over the spread and the end-code cases (model_cal_loss_corners, own row) | model | 0.5 dB max | 0.084 | 0.074 | 0.089 | 0.051 |
 | Model calibration time (model_cal_time_corners, own row) | model | 1.2 us max | 0.97 | 0.97 | 0.97 | 0.97 |
@@ -208,8 +209,9 @@ detector_swing catches it. The planted layout fault
 pattern on bit 1, and LVS of `signoff/lna_core.toml` catches it. The fault
 that moves a model figure (`tests/faults/load_inductor_spread.patch`) drops
 the spread factor from the load inductor in the naptune top, so the whole
-circuit keeps 0.96 nH while the core bench follows the corner, and row
-model_agree catches it at the corners whose inductors are spread. The logic
+circuit keeps 0.96 nH while the core bench follows the corner. Row
+model_agree_spread, model_agree at ff_cold alone (inductors 10 % below
+nominal), catches it, so the fault reruns one model run instead of four. The logic
 fault (`tests/faults/search_lower_bound.patch`) moves the search's lower bound
 to the middle code instead of the one above it, so the search repeats a pair
 without end, and row logic_bench catches it.

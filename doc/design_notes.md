@@ -936,6 +936,15 @@ calibrations' worst loss from 0.084 to 0.0003 dB. At forty points a period
 it read 2.93 mV and the same loss, in 104 s (design runs of `signoff sim` of
 `model` at typical), so twenty points a period stays.
 
+**The load-inductor fault reran the model bench at four corners.** Its row,
+model_agree, holds every corner, and signoff reruns a fault's row at each,
+so the fault phase ran four model runs after the benches, two at a time
+(378 s of the clean-clone run of 2b58e27). The fault shows only where the
+corner spreads the inductors, and a design run under the patch (`signoff
+sim` of `model`) read 3.64 dB at ff_cold and 3.33 dB at ss_hot against the
+row's 1 dB. Row model_agree_spread holds the same figure to the same limit at
+ff_cold alone, and the fault aims at it, so it reruns one model run.
+
 ## Peak placement
 
 These were met while making every code that the search can latch peak inside
