@@ -394,10 +394,18 @@ the README gives the sign-off run behind each figure.
        m and the mean junction areas, the same circuit in the kit's model
        (``whole`` 13.0 to 4.9 minutes at tt, ``settle`` about 8 to 4.0, same
        figures). The model bench no longer runs ``settle`` or the detector
-       bench, and takes the hold chain from a short deck (about 2.5 minutes
-       a run). The tests and both sign-offs run side by side.
-     - The README's CI time of the clean-clone run, with each bench's
-       measured minutes, and the joined-finger tests in
+       bench, and takes the hold chain from a short deck. The tests and both
+       sign-offs run side by side. The AC decks set the code with alter and
+       start each operating point at gmin stepping; the offset bench's two
+       searches share their runs, at ngspice's default reltol and without
+       their two sign runs; the bank bench steps at up to 0.5 ns where no
+       tone runs; the model works out its tone level only when an input
+       changes; and the load-inductor fault aims at row
+       model_agree_spread, one corner, so it reruns one model run, not four.
+     - The clean-clone run of 52a0bee with an empty HOME: 798 s (696 s of
+       benches, 98 s of faults, about 92 CPU-minutes), against 2226 s for
+       2b58e27 on a slower day; the README gives each bench's measured
+       minutes beside its line. The joined-finger tests in
        ``tests/match_test.tcl``.
    * - R5-4
      - The model added one fixed residue per kind of code change, right only

@@ -35,7 +35,7 @@ wait take 49 clock cycles (0.98 us).
 The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 The figures below come from the `signoff run` of `bash .ci/run` on a fresh
-clone of commit 6baafde with an empty HOME (2026-12-25), at the four corners
+clone of commit 52a0bee with an empty HOME (2026-12-25), at the four corners
 of the locked limits: tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C, inductors
 x1.1, cap_cmim x1.1), ff_cold (1.32 V, -40 C, x0.9, x0.9) and ss_cold (1.08 V,
 -40 C, x0.9, x0.9), unless a row names another run. Every `whole`, `match`
@@ -72,8 +72,8 @@ their best figures, so the naptune configuration ends SIGNOFF OPEN, and
 | Noise figure, stretch (nf_stretch) | whole | 2.5 dB max, tt | 1.45 | | | |
 | Gated clock edges after done (clock_gate, own row) | whole | 0 max | 0 | 0 | 0 | 0 |
 | Held level against settled, worst kind (settle, own row) | settle | 1 mV max | 0.13 | 0.44 | 0.06 | 0.06 |
-| Offset, 3 sigma of 16 samples (offset, own row) | offsets | -3.5 to 3.5 mV | 2.61 | 2.54 | 2.73 | 2.52 |
-| Bank drains 20 ns after a code change (bank_settle, own row) | bank | 10 mV max | 0.00 | 0.77 | 0.00 | 0.05 |
+| Offset, 3 sigma of 16 samples (offset, own row) | offsets | -3.5 to 3.5 mV | 2.63 | 2.56 | 2.72 | 2.57 |
+| Bank drains 20 ns after a code change (bank_settle, own row) | bank | 10 mV max | 0.00 | 0.68 | 0.00 | 0.03 |
 | Model gain against the whole circuit, worst code (model_agree) | model | 1 dB max | 0.16 | 0.14 | 0.16 | 0.17 |
 | The same at ff_cold alone, the load-inductor fault's row (model_agree_spread, own row) | model | 1 dB max | | | 0.16 | |
 | Model's held level against the chain deck's, worst hold instant (model_hold, own row) | model | 1 mV max | 0.31 | 0.35 | 0.14 | 0.48 |
@@ -87,9 +87,9 @@ their best figures, so the naptune configuration ends SIGNOFF OPEN, and
 | Failed checks of the logic bench (logic_bench) | logic | 0 max | 0 | | | |
 | Unknown outputs after reset (logic_reset) | logic | 0 max | 0 | | | |
 
-The offset row's figure is the larger of the two 3-sigma tails: -2.33 and
-2.61 mV at tt, -2.26 and 2.54 at ss_hot, -2.32 and 2.73 at ff_cold and -2.03
-and 2.52 at ss_cold (`signoff sim` of `offsets` on the same circuit). The
+The offset row's figure is the larger of the two 3-sigma tails: -2.37 and
+2.63 mV at tt, -2.30 and 2.56 at ss_hot, -2.35 and 2.72 at ff_cold and -2.10
+and 2.57 at ss_cold (the same run's samples). The
 model calibration loss over 8 mismatch samples at typical (model_cal_loss)
 is 0.006 to 0.121 dB and its time 0.97 us. The dead zone is the offset row's
 3.5 mV, twice the settle row's 1 mV and `whole`'s own A-B ripple, over the
@@ -156,51 +156,56 @@ inductance at 0.85 or 1.15 of nominal keeps a code peaking at up to
 
 CI time is budgeted per bench in runs and minutes, one ngspice thread a run,
 as the Verification section of the architecture sets it. `bash .ci/run` on a
-fresh clone of 6baafde with an empty HOME, on this machine's 8 cores, passed
+fresh clone of 52a0bee with an empty HOME, on this machine's 8 cores, passed
 its tests (580 of 580), ended SIGNOFF PASS on `signoff/lna_core.toml` and
-SIGNOFF OPEN on `signoff/naptune.toml` (48 of 52 rows met, the other four
-pending, all three planted faults caught), and took 24 min 32 s (1472 s),
+SIGNOFF OPEN on `signoff/naptune.toml` (49 of 53 rows met, the other four
+pending, all three planted faults caught), and took 13 min 18 s (798 s),
 against the 30 minutes that CI aims at. The naptune sign-off's benches took
-1119 s and its faults 350 s. The minutes a run below are from that sign-off,
+696 s and its faults 98 s. The minutes a run below are from that sign-off,
 with up to eight runs at once, read from each run folder's first and last
-file. Three later clean-clone runs, of 8258091, 3fb1de3 and 1ac011f (recorded
-attempts as files, documents, the pending list, one shared finite-number test
-in the bench glue, one cap_cmim line in the model and the detector deck
-freeing its plots, no circuit change), gave the same figures and verdicts and
-took 24 min 40 s (1480 s), 28 min 0 s (1680 s) and 30 min 3 s (1803 s). The
-last, the newest clean-clone run, is 3 s over the 30 minutes that CI aims at,
-and stands in `signoff/pending` as ci_time. Every bench ran 20 to 30 % slower
-in it than in the run of 6baafde, on the same machine with nothing else
-running (bank 1.09 against 0.85 minutes a run, offsets 0.88 against 0.69,
-model 3.8 against 3.1, whole 6.9 against 5.9), and its sign-off took 1389 s
-for the benches and 408 s for the faults. The table gives both runs.
+file, beside those of the clean-clone run of 2b58e27, which took 37 min 6 s
+(2226 s: 1841 s of benches and 378 s of faults).
 
-| Bench | Runs a sign-off | Budget, minutes a run | Measured, minutes a run (6baafde, 1ac011f) | CPU-minutes measured (6baafde, 1ac011f) |
+Two things moved between the two. The machine ran slower on the day of
+2b58e27: `whole`, `settle` and `iip3`, whose decks did not change, took 1.3
+to 2.1 times as long a run. And the benches were cut (design notes, section
+CI time): the offset bench runs at ngspice's default reltol without its two
+sign runs, the bank bench steps at up to 0.5 ns where no tone runs, the
+model works out its tone level only when an input changes and stops its
+reachability scan at the first code in band, and the load-inductor fault
+aims at row model_agree_spread, model_agree at one corner, so it reruns one
+model run instead of four. If every run took 1.9 times as long, as `whole`'s
+did in the run of 2b58e27, this CI would take about 25 minutes; that is an
+estimate from this run, not a run.
+
+| Bench | Runs a sign-off | Budget, minutes a run | Measured, minutes a run (2b58e27, 52a0bee) | CPU-minutes measured (2b58e27, 52a0bee) |
 |---|---|---|---|---|
-| `whole` (calibration transient, AC deck and the detector's slope) | 4 | 10 | 5.9, 6.9 | 24, 28 |
-| `model` (8 samples at tt and 4 corners, then 4 under its fault) | 12 + 4 | 1.5 | 3.1, 3.8 (4.1 at most) | 37 + about 12, 45 + about 15 |
-| `settle` | 4 | 5 | 4.2, 5.0 | 17, 20 |
-| `match` | 4 | 4 | 1.9, 2.4 (3.0 at most) | 7.5, 9.6 |
-| `offsets` (16 samples at each corner) | 64 | | 0.69, 0.88 | 44, 57 |
-| `iip3` | 1 | | 3.3, 4.0 | 3.3, 4.0 |
-| `bank` | 4 | | 0.85, 1.09 | 3.4, 4.4 |
-| `core` (8 samples) | 8 | | 0.2, 0.24 | 1.5, 1.9 |
-| `flow` | 1 | | 1.6, 2.0 | 1.6, 2.0 |
+| `whole` (calibration transient, AC deck and the detector's slope) | 4 | 10 | 12.2, 6.3 | 48.6, 25.3 |
+| `model` (8 samples at tt and 4 corners, then 1 under its fault; 4 under it in 2b58e27) | 12 + 1 | 1.5 | 4.6, 1.9 | 55, 22.8 |
+| `settle` | 4 | 5 | 5.5, 4.2 | 22, 16.9 |
+| `match` | 4 | 4 | 2.6, 1.4 (1.8 at most) | 10.4, 5.6 |
+| `offsets` (16 samples at each corner) | 64 | | 0.86, 0.24 | 55, 15.4 |
+| `iip3` | 1 | | 6.9, 3.3 | 6.9, 3.3 |
+| `bank` | 4 | | 1.7, 0.13 | 6.7, 0.5 |
+| `flow` | 1 | | 3.6, 1.7 | 3.6, 1.7 |
+| `core` (8 samples) | 8 | | 0.11, 0.06 | 0.9, 0.4 |
 | `detector` and `logic`, and their faults | | | under 0.1 | under 1 |
-| total | | | | about 152, about 187 |
+| total | | | | about 210, about 92 |
 
-The tests (about 4 minutes on one core) and `signoff/lna_core.toml` (DRC,
-LVS, extraction and its core row) run beside the naptune sign-off in `make
-test`. The transient benches (`whole_tran.sp` and `settle`) join the
-extracted core's parallel fingers into one instance each with m (design
-notes, section CI time). The model bench is over its line of 1.5 minutes:
-its 141 calibrations take about 20 s, and the rest is the core sweep twice,
-the offset bench, the chain deck and the AC deck. The offset bench, 64 runs
-of 18 short transients, is the largest item that the table of the
-architecture does not name. On a machine with 2 cores the 152 to 187
-CPU-minutes come to 75 to 95 minutes, inside the 120 at which a submission stops
-landing, but that was not run. Each bench's time-out (`minutes`, 30 where
-none is given) is at least three times its measured run.
+The tests and `signoff/lna_core.toml` (DRC, LVS, extraction and its core
+row) run beside the naptune sign-off in `make test`. The transient benches
+(`whole_tran.sp` and `settle`) join the extracted core's parallel fingers
+into one instance each with m (design notes, section CI time). The model
+bench is still over its line of 1.5 minutes with eight runs at once; a
+design run at typical alone took 89 s, of which the chain deck took 50 s,
+the AC deck 12 s, the offset deck 8 s, the two core sweeps 9 s and the 141
+calibrations 6 s. The chain deck keeps twenty points a carrier period,
+because sixteen read another A-B ripple. The offset bench's 64 runs took
+10 to 15 short transients each, 13.8 on average. On a machine with 2 cores
+the 92 CPU-minutes come to about 46 minutes, and the tests add a few, inside
+the 120 at which a submission stops landing, but that was not run. Each bench's
+time-out (`minutes`, 30 where none is given) is at least four and a half
+times its measured run here and at least twice it in the run of 2b58e27.
 
 The planted circuit fault (`tests/faults/detector_coupling_unit.patch`) types
 the detector's coupling capacitor 1.41 um long instead of 14.1 um, and row
@@ -211,10 +216,10 @@ that moves a model figure (`tests/faults/load_inductor_spread.patch`) drops
 the spread factor from the load inductor in the naptune top, so the whole
 circuit keeps 0.96 nH while the core bench follows the corner. Row
 model_agree_spread, model_agree at ff_cold alone (inductors 10 % below
-nominal), catches it, so the fault reruns one model run instead of four. The logic
-fault (`tests/faults/search_lower_bound.patch`) moves the search's lower bound
-to the middle code instead of the one above it, so the search repeats a pair
-without end, and row logic_bench catches it.
+nominal), catches it, so the fault reruns one model run instead of four. The
+logic fault (`tests/faults/search_lower_bound.patch`) moves the search's
+lower bound to the middle code instead of the one above it, so the search
+repeats a pair without end, and row logic_bench catches it.
 
 ## Getting started
 

@@ -945,6 +945,17 @@ sim` of `model`) read 3.64 dB at ff_cold and 3.33 dB at ss_hot against the
 row's 1 dB. Row model_agree_spread holds the same figure to the same limit at
 ff_cold alone, and the fault aims at it, so it reruns one model run.
 
+**CI in 13 minutes.** The clean-clone run of 52a0bee with an empty HOME,
+after the cuts above, took 798 s: 696 s of benches and 98 s of faults, about
+92 CPU-minutes of runs against about 210 in the run of 2b58e27 (2226 s). Part
+of that is the machine's own speed: `whole`, `settle` and `iip3`, whose decks
+did not change, ran 1.3 to 2.1 times faster a run (`whole` 1.9 times). The
+rest is the cuts, beside that factor: the offset bench went from 0.86 to
+0.24 minutes a run (3.6 times), the bank bench from 1.7 to 0.13 (13 times),
+the model bench from 4.6 to 1.9 (2.4 times), and its fault to one run
+instead of four. ci_time is
+off the pending list, and the README gives the bench-by-bench minutes.
+
 ## Peak placement
 
 These were met while making every code that the search can latch peak inside
