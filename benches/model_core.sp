@@ -74,15 +74,13 @@ destroy all
 * again each time.
 alter vref acmag = 0
 let supply = @vdd[dc]
+* bit n of code k, as the code sources' own parameters take it
+define bit(k, n) floor(k / n) - 2 * floor(k / (2 * n))
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let level = supply * floor($k / 8)
-  alter vc3 dc = $&level
-  let level = supply * (floor($k / 4) - 2 * floor($k / 8))
-  alter vc2 dc = $&level
-  let level = supply * (floor($k / 2) - 2 * floor($k / 4))
-  alter vc1 dc = $&level
-  let level = supply * ($k - 2 * floor($k / 2))
-  alter vc0 dc = $&level
+  alter vc3 dc = supply * bit($k, 8)
+  alter vc2 dc = supply * bit($k, 4)
+  alter vc1 dc = supply * bit($k, 2)
+  alter vc0 dc = supply * bit($k, 1)
   alter vcal acmag = 0
   alter vs acmag = 1
   ac lin 101 2.0G 3.0G

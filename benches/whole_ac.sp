@@ -119,15 +119,13 @@ destroy all
 * each time.
 alter vsa acmag = 1
 let supply = @vdd[dc]
+* bit n of code k, as the code sources' own parameters take it
+define bit(k, n) floor(k / n) - 2 * floor(k / (2 * n))
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let level = supply * floor($k / 8)
-  alter vc3 dc = $&level
-  let level = supply * (floor($k / 4) - 2 * floor($k / 8))
-  alter vc2 dc = $&level
-  let level = supply * (floor($k / 2) - 2 * floor($k / 4))
-  alter vc1 dc = $&level
-  let level = supply * ($k - 2 * floor($k / 2))
-  alter vc0 dc = $&level
+  alter vc3 dc = supply * bit($k, 8)
+  alter vc2 dc = supply * bit($k, 4)
+  alter vc1 dc = supply * bit($k, 2)
+  alter vc0 dc = supply * bit($k, 1)
   ac lin 301 2.30G 2.60G
   let response = mag(v(out_a)/v(pin_a))
   let at_tone = abs(real(frequency) - 2.44e9) lt 1e3
@@ -141,14 +139,10 @@ end
 * Stability and tank resonance of the end codes, the resonance as the peak of
 * the tank's impedance
 foreach k 0 15
-  let level = supply * floor($k / 8)
-  alter vc3 dc = $&level
-  let level = supply * (floor($k / 4) - 2 * floor($k / 8))
-  alter vc2 dc = $&level
-  let level = supply * (floor($k / 2) - 2 * floor($k / 4))
-  alter vc1 dc = $&level
-  let level = supply * ($k - 2 * floor($k / 2))
-  alter vc0 dc = $&level
+  alter vc3 dc = supply * bit($k, 8)
+  alter vc2 dc = supply * bit($k, 4)
+  alter vc1 dc = supply * bit($k, 2)
+  alter vc0 dc = supply * bit($k, 1)
   alter vsa acmag = 0
   alter iprobe acmag = 0
   sp lin 151 0.5G 8G
