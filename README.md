@@ -197,7 +197,9 @@ row) run beside the naptune sign-off in `make test`. The transient benches
 (`whole_tran.sp` and `settle`) join the extracted core's parallel fingers
 into one instance each with m (design notes, section CI time). The model
 bench is still over its line of 1.5 minutes with eight runs at once; a
-design run at typical alone took 89 s, of which the chain deck took 50 s,
+design run at typical alone (`signoff sim` of `model` on 1e4f251, the
+extracted core with the other cells as schematics) took 89 s, of which the
+chain deck took 50 s,
 the AC deck 12 s, the offset deck 8 s, the two core sweeps 9 s and the 141
 calibrations 6 s. The chain deck keeps twenty points a carrier period,
 because sixteen read another A-B ripple. The offset bench's 64 runs took

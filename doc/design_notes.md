@@ -916,7 +916,8 @@ which the deck reports as an error, and the share that the swap keeps
 (hold_keep_pct) comes from the first two runs of the search, whose steps
 differ by half the span. It moved from 79.51 to 79.60 % to 79.44 to 80.04 %
 over those samples, which changes the model's held level after a swap by
-microvolts. `signoff sim` of `offsets` at each corner with 16 samples then
+microvolts. `signoff sim` of `offsets` (sampler and comparator as
+schematics) at each corner with 16 samples then
 took 13.8 runs a sample on average, 14.6 s a sample with eight at once, and
 gave 3-sigma figures of 2.63, 2.56, 2.72 and 2.57 mV at tt, ss_hot, ff_cold
 and ss_cold, against 2.62, 2.56, 2.72 and 2.52 mV before.
@@ -924,7 +925,7 @@ and ss_cold, against 2.62, 2.56, 2.72 and 2.52 mV before.
 **The bank bench stepped at 50 ps with no tone.** Its 1.22 us of code
 changes ran with a step limit of 50 ps though no RF tone runs in it. At a
 limit of 0.5 ns, with the error control taking the code edges, design runs
-(`signoff sim` of `bank`) took 11.6 s instead of 61 s at ss_hot and 10.2 s
+(`signoff sim` of `bank`, extracted core) took 11.6 s instead of 61 s at ss_hot and 10.2 s
 instead of 57 s at ff_cold, and read 0.684 mV against 0.767 mV at ss_hot and
 0.001 mV in both at ff_cold, against the row's 10 mV.
 
@@ -934,14 +935,15 @@ of 50 s at typical and its held levels stayed within 0.2 mV, but the A-B
 ripple read at the hold instants went from 3.10 to 1.99 mV and the typical
 calibrations' worst loss from 0.084 to 0.0003 dB. At forty points a period
 it read 2.93 mV and the same loss, in 104 s (design runs of `signoff sim` of
-`model` at typical), so twenty points a period stays.
+`model` at typical, the chain deck's detector and sampler as schematics), so
+twenty points a period stays.
 
 **The load-inductor fault reran the model bench at four corners.** Its row,
 model_agree, holds every corner, and signoff reruns a fault's row at each,
 so the fault phase ran four model runs after the benches, two at a time
 (378 s of the clean-clone run of 2b58e27). The fault shows only where the
 corner spreads the inductors, and a design run under the patch (`signoff
-sim` of `model`) read 3.64 dB at ff_cold and 3.33 dB at ss_hot against the
+sim` of `model`, extracted core) read 3.64 dB at ff_cold and 3.33 dB at ss_hot against the
 row's 1 dB. Row model_agree_spread holds the same figure to the same limit at
 ff_cold alone, and the fault aims at it, so it reruns one model run.
 
