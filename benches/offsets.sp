@@ -127,12 +127,10 @@ repeat 16
   * the held differences of the first two runs, whose steps differ by half
   * the span, for the share that the swap keeps
   if run = 0
-    let step_first = step
     let before_first = $before_text
     let after_first = $after_text
   end
   if run = 1
-    let step_second = step
     let before_second = $before_text
     let after_second = $after_text
   end
