@@ -402,8 +402,8 @@ the README gives the sign-off run behind each figure.
        tone runs; the model works out its tone level only when an input
        changes; and the load-inductor fault aims at row
        model_agree_spread, one corner, so it reruns one model run, not four.
-     - The clean-clone run of 52a0bee with an empty HOME: 798 s (696 s of
-       benches, 98 s of faults, about 92 CPU-minutes), against 2226 s for
+     - The clean-clone run of 0294284 with an empty HOME: 774 s (684 s of
+       benches, 84 s of faults, about 91 CPU-minutes), against 2226 s for
        2b58e27 on a slower day; the README gives each bench's measured
        minutes beside its line. The joined-finger tests in
        ``tests/match_test.tcl``.

@@ -35,7 +35,7 @@ wait take 49 clock cycles (0.98 us).
 The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 The figures below come from the `signoff run` of `bash .ci/run` on a fresh
-clone of commit 52a0bee with an empty HOME (2026-12-25), at the four corners
+clone of commit 0294284 with an empty HOME (2026-12-25), at the four corners
 of the locked limits: tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C, inductors
 x1.1, cap_cmim x1.1), ff_cold (1.32 V, -40 C, x0.9, x0.9) and ss_cold (1.08 V,
 -40 C, x0.9, x0.9), unless a row names another run. Every `whole`, `match`
@@ -156,41 +156,41 @@ inductance at 0.85 or 1.15 of nominal keeps a code peaking at up to
 
 CI time is budgeted per bench in runs and minutes, one ngspice thread a run,
 as the Verification section of the architecture sets it. `bash .ci/run` on a
-fresh clone of 52a0bee with an empty HOME, on this machine's 8 cores, passed
+fresh clone of 0294284 with an empty HOME, on this machine's 8 cores, passed
 its tests (580 of 580), ended SIGNOFF PASS on `signoff/lna_core.toml` and
 SIGNOFF OPEN on `signoff/naptune.toml` (49 of 53 rows met, the other four
-pending, all three planted faults caught), and took 13 min 18 s (798 s),
+pending, all three planted faults caught), and took 12 min 54 s (774 s),
 against the 30 minutes that CI aims at. The naptune sign-off's benches took
-696 s and its faults 98 s. The minutes a run below are from that sign-off,
+684 s and its faults 84 s. The minutes a run below are from that sign-off,
 with up to eight runs at once, read from each run folder's first and last
 file, beside those of the clean-clone run of 2b58e27, which took 37 min 6 s
 (2226 s: 1841 s of benches and 378 s of faults).
 
 Two things moved between the two. The machine ran slower on the day of
-2b58e27: `whole`, `settle` and `iip3`, whose decks did not change, took 1.3
-to 2.1 times as long a run. And the benches were cut (design notes, section
+2b58e27: `whole`, `settle` and `iip3`, whose transients did not change,
+took 1.3 to 2.0 times as long a run. And the benches were cut (design notes, section
 CI time): the offset bench runs at ngspice's default reltol without its two
 sign runs, the bank bench steps at up to 0.5 ns where no tone runs, the
 model works out its tone level only when an input changes and stops its
 reachability scan at the first code in band, and the load-inductor fault
 aims at row model_agree_spread, model_agree at one corner, so it reruns one
-model run instead of four. If every run took 1.9 times as long, as `whole`'s
-did in the run of 2b58e27, this CI would take about 25 minutes; that is an
+model run instead of four. If every run took twice as long, as `whole`'s
+did in the run of 2b58e27, this CI would take about 26 minutes; that is an
 estimate from this run, not a run.
 
-| Bench | Runs a sign-off | Budget, minutes a run | Measured, minutes a run (2b58e27, 52a0bee) | CPU-minutes measured (2b58e27, 52a0bee) |
+| Bench | Runs a sign-off | Budget, minutes a run | Measured, minutes a run (2b58e27, 0294284) | CPU-minutes measured (2b58e27, 0294284) |
 |---|---|---|---|---|
-| `whole` (calibration transient, AC deck and the detector's slope) | 4 | 10 | 12.2, 6.3 | 48.6, 25.3 |
-| `model` (8 samples at tt and 4 corners, then 1 under its fault; 4 under it in 2b58e27) | 12 + 1 | 1.5 | 4.6, 1.9 | 55, 22.8 |
-| `settle` | 4 | 5 | 5.5, 4.2 | 22, 16.9 |
-| `match` | 4 | 4 | 2.6, 1.4 (1.8 at most) | 10.4, 5.6 |
-| `offsets` (16 samples at each corner) | 64 | | 0.86, 0.24 | 55, 15.4 |
-| `iip3` | 1 | | 6.9, 3.3 | 6.9, 3.3 |
-| `bank` | 4 | | 1.7, 0.13 | 6.7, 0.5 |
+| `whole` (calibration transient, AC deck and the detector's slope) | 4 | 10 | 12.2, 6.1 | 48.6, 24.3 |
+| `model` (8 samples at tt and 4 corners, then 1 under its fault; 4 under it in 2b58e27) | 12 + 1 | 1.5 | 4.6, 1.8 (2.0 at most) | 55, 21.8 |
+| `settle` | 4 | 5 | 5.5, 4.4 | 22, 17.4 |
+| `match` | 4 | 4 | 2.6, 1.5 (1.9 at most) | 10.4, 5.9 |
+| `offsets` (16 samples at each corner) | 64 | | 0.86, 0.23 | 55, 15.2 |
+| `iip3` | 1 | | 6.9, 3.4 | 6.9, 3.4 |
+| `bank` | 4 | | 1.7, 0.11 | 6.7, 0.4 |
 | `flow` | 1 | | 3.6, 1.7 | 3.6, 1.7 |
-| `core` (8 samples) | 8 | | 0.11, 0.06 | 0.9, 0.4 |
+| `core` (8 samples) | 8 | | 0.11, 0.05 | 0.9, 0.4 |
 | `detector` and `logic`, and their faults | | | under 0.1 | under 1 |
-| total | | | | about 210, about 92 |
+| total | | | | about 210, about 91 |
 
 The tests and `signoff/lna_core.toml` (DRC, LVS, extraction and its core
 row) run beside the naptune sign-off in `make test`. The transient benches
@@ -204,7 +204,7 @@ the AC deck 12 s, the offset deck 8 s, the two core sweeps 9 s and the 141
 calibrations 6 s. The chain deck keeps twenty points a carrier period,
 because sixteen read another A-B ripple. The offset bench's 64 runs took
 10 to 15 short transients each, 13.8 on average. On a machine with 2 cores
-the 92 CPU-minutes come to about 46 minutes, and the tests add a few, inside
+the 91 CPU-minutes come to about 46 minutes, and the tests add a few, inside
 the 120 at which a submission stops landing, but that was not run. Each bench's
 time-out (`minutes`, 30 where none is given) is at least four and a half
 times its measured run here and at least twice it in the run of 2b58e27.

@@ -72,7 +72,7 @@ wait.
 ## Electrical characteristics
 
 Every figure below comes from the sign-off run of `bash .ci/run` on a fresh
-clone of commit 52a0bee (2026-12-25), unless its source says otherwise. Min
+clone of commit 0294284 (2026-12-25), unless its source says otherwise. Min
 and max are taken over the four corners of the locked limits: tt (1.20 V,
 27 C), ss_hot (1.08 V, 85 C, on-chip inductors and cap_cmim x1.1), ff_cold
 (1.32 V, -40 C, x0.9) and ss_cold (1.08 V, -40 C, x0.9). Typ is tt.
@@ -210,7 +210,7 @@ The real-number model (`model/naptune_model.sv`, described in the README)
 is fitted at each corner from the core and offset benches and the chain deck
 of the detector and sampler, and compared with the whole circuit's code sweep
 at 2.44 GHz and with the chain deck's held levels. The figures below are the
-model's, from the model bench in the sign-off run of 52a0bee with the
+model's, from the model bench in the sign-off run of 0294284 with the
 extracted core. Its calibrations run the inductance and cap_cmim each at
 0.90 to 1.10 of nominal in steps of 0.05, with cap_cmim moving the input
 stage and the calibration tone as well as the tank, at the sample's offset

@@ -949,7 +949,9 @@ ff_cold alone, and the fault aims at it, so it reruns one model run.
 
 **CI in 13 minutes.** The clean-clone run of 52a0bee with an empty HOME,
 after the cuts above, took 798 s: 696 s of benches and 98 s of faults, about
-92 CPU-minutes of runs against about 210 in the run of 2b58e27 (2226 s). Part
+92 CPU-minutes of runs against about 210 in the run of 2b58e27 (2226 s). The
+run of 0294284, whose AC decks take each code's bits from one defined
+function and give the same sweeps, took 774 s with the same figures. Part
 of that is the machine's own speed: `whole`, `settle` and `iip3`, whose decks
 did not change, ran 1.3 to 2.1 times faster a run (`whole` 1.9 times). The
 rest is the cuts, beside that factor: the offset bench went from 0.86 to
