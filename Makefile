@@ -65,6 +65,12 @@ rules: layout
 crossings: all
 	tclsh scripts/crossings.tcl
 
+# the gain peaks of every code the search can keep, over the spread of the
+# on-chip inductors and cap_cmim at the four corners, outside CI
+.PHONY: peak-spread
+peak-spread: all
+	tclsh scripts/peak_spread.tcl
+
 # The model's parameters at every corner, from the model bench on the
 # extracted core. The logic bench and the calibration record read them.
 .PHONY: model-parameters calibration-record datasheet

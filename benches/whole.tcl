@@ -52,6 +52,7 @@ set ac_names {gain_db peak_ghz nf_db s11_db k_min delta_max k_chosen delta_chose
 set ac [whole::results $log $ac_names]
 set gains [whole::sweep $log]
 set peaks [whole::sweep_peaks $log]
+set swings [whole::sweep_swings $log]
 set loss [whole::cal_loss $gains $code]
 
 # The best code's tone at the tank: the tone of the last comparison, taken
@@ -83,6 +84,11 @@ set dead_zone [whole::dead_zone 3.5 1.0 $ripple_mv $slope]
 set latchable [whole::latchable $gains $peaks $dead_zone]
 set latch_peaks [lmap row $latchable {lindex $row 2}]
 
+# The same, ranked as the search ranks the codes: by the calibration tone's
+# level at out, which the detector reads
+set searchable [whole::latchable $swings $peaks $dead_zone]
+set search_peaks [lmap row $searchable {lindex $row 2}]
+
 foreach name {code cal_us tran_gain_db power_mw core_pre_ma cal_out_mv cal_pin_mv cal_swing_mv} {
     puts "$name = [dict get $tran $name]"
 }
@@ -100,3 +106,9 @@ foreach row $latchable {
 }
 puts "latch_low_ghz = [tcl::mathfunc::min {*}$latch_peaks]"
 puts "latch_high_ghz = [tcl::mathfunc::max {*}$latch_peaks]"
+foreach row $searchable {
+    lassign $row search_code search_swing search_peak
+    puts "searchable code $search_code swing_db $search_swing peak_ghz $search_peak"
+}
+puts "search_low_ghz = [tcl::mathfunc::min {*}$search_peaks]"
+puts "search_high_ghz = [tcl::mathfunc::max {*}$search_peaks]"

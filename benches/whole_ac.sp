@@ -114,9 +114,10 @@ echo "result delta_chosen $delta_chosen"
 destroy all
 
 * Every code over frequency, for its gain at 2.44 GHz, which lies on the
-* 1 MHz grid, and its gain peak, found as the chosen code's is. The code
-* sources are altered rather than reset, which would read the deck again
-* each time.
+* 0.25 MHz grid, and its gain peak, found as the chosen code's is. Then the
+* tone at out for 1 V behind the calibration input's 50 ohm, which is what
+* the detector ranks the codes by. The code sources are altered rather than
+* reset, which would read the deck again each time.
 alter vsa acmag = 1
 let supply = @vdd[dc]
 * bit n of code k, as the code sources' own parameters take it
@@ -126,14 +127,23 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vc2 dc = supply * bit($k, 4)
   alter vc1 dc = supply * bit($k, 2)
   alter vc0 dc = supply * bit($k, 1)
-  ac lin 301 2.30G 2.60G
+  ac lin 1201 2.30G 2.60G
   let response = mag(v(out_a)/v(pin_a))
   let at_tone = abs(real(frequency) - 2.44e9) lt 1e3
   let gk = db(mean(response * at_tone) / mean(at_tone))
   let at_top = response ge maximum(response)
   let peak = mean(real(frequency) * at_top) / mean(at_top) / 1e9
-  echo "sweep $k $&gk $&peak"
+  set gain_k = "$&gk"
+  set peak_k = "$&peak"
   destroy all
+  alter vsa acmag = 0
+  alter vcal_a acmag = 1
+  ac lin 1 2.44G 2.44G
+  let swing = db(v(out_a))
+  echo "sweep $k $gain_k $peak_k $&swing"
+  destroy all
+  alter vcal_a acmag = 0
+  alter vsa acmag = 1
 end
 
 * Stability and tank resonance of the end codes, the resonance as the peak of

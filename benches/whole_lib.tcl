@@ -97,35 +97,44 @@ proc whole::finite {value} {
     expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
 }
 
-# Lines 'sweep CODE GAIN_DB PEAK_GHZ' of the code sweep, as {gains peaks}
-# over the 16 codes. Every line that starts with sweep must be whole.
+# Lines 'sweep CODE GAIN_DB PEAK_GHZ SWING_DB' of the code sweep, as
+# {gains peaks swings} over the 16 codes. Every line that starts with sweep
+# must be whole.
 proc whole::sweep_table {log} {
     set gains {}
     set peaks {}
+    set swings {}
     foreach line [split $log \n] {
         if {![regexp {^sweep(\s|$)} $line]} {
             continue
         }
-        if {![regexp {^sweep\s+(\d+)\s+(\S+)\s+(\S+)\s*$} $line -> code gain peak]
-                || $code ne [llength $gains] || ![whole::finite $gain] || ![whole::finite $peak] || $peak <= 0.0} {
+        if {![regexp {^sweep\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> code gain peak swing]
+                || $code ne [llength $gains] || ![whole::finite $gain] || ![whole::finite $peak] || $peak <= 0.0
+                || ![whole::finite $swing]} {
             error "garbled sweep line: '$line'"
         }
         lappend gains $gain
         lappend peaks $peak
+        lappend swings $swing
     }
     if {[llength $gains] != 16} {
         error "the code sweep has [llength $gains] codes, not 16"
     }
-    return [list $gains $peaks]
+    return [list $gains $peaks $swings]
 }
 
-# The code sweep's gains at 2.44 GHz, and their gain peaks in GHz
+# The code sweep's gains at 2.44 GHz, their gain peaks in GHz, and the
+# calibration tone's level at out in dB
 proc whole::sweep {log} {
     lindex [whole::sweep_table $log] 0
 }
 
 proc whole::sweep_peaks {log} {
     lindex [whole::sweep_table $log] 1
+}
+
+proc whole::sweep_swings {log} {
+    lindex [whole::sweep_table $log] 2
 }
 
 # Gain of the chosen code below the best of all codes, in dB.
@@ -334,8 +343,10 @@ proc whole::dead_zone {offset_mv residue_mv ripple_mv slope_mv_db} {
     return [expr {($offset_mv + 2.0 * $residue_mv + $ripple_mv) / $slope_mv_db}]
 }
 
-# Codes whose gain lies within the dead zone of the best, as {code gain peak}
-# rows in code order. The best code is always among them.
+# Codes whose figure lies within the dead zone of the best, as {code figure
+# peak} rows in code order. The figure is the gain at 2.44 GHz, or the
+# calibration tone's level at out, by which the search ranks the codes. The
+# best code is always among them.
 proc whole::latchable {gains peaks dead_zone} {
     if {[llength $gains] == 0 || [llength $gains] != [llength $peaks]} {
         error "the latchable codes need a gain and a peak for every code"

@@ -37,6 +37,7 @@ run_test "latch-up and wide-metal spacing checks" [list tclsh tests/rules_test.t
 run_test "bench glue and small-signal deck" [list tclsh tests/whole_test.tcl]
 run_test "match bench: device descriptions and its deck" [list tclsh tests/match_test.tcl]
 run_test "settle bench's residue measurement" [list tclsh tests/settle_test.tcl]
+run_test "spread bench: grid, points and kept codes" [list tclsh tests/spread_test.tcl]
 run_test "model fits and the model's gain" [list tclsh tests/model_test.tcl]
 run_test "chain deck and its analysis" [list tclsh tests/chain_test.tcl]
 run_test "logic bench's judging of its runs" [list tclsh tests/logic_test.tcl]

@@ -19,25 +19,30 @@ check::fails "timestep too small" {whole::results "doAnalyses: TRAN:  Timestep t
 # code sweep and calibration loss, with the best code before and after the chosen one
 set lines {}
 foreach code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} gain {10 11 12 13 14 15 16 17 18 17.5 17 16 15 14 13 12} {
-    append lines "sweep $code $gain [format %.3f [expr {2.52 - 0.01 * $code}]]\n"
+    set swing [expr {-8.0 - 0.5 * abs($code - 9)}]
+    append lines "sweep $code $gain [format %.3f [expr {2.52 - 0.01 * $code}]] $swing\n"
 }
 set gains [whole::sweep "ngspice chatter\n$lines"]
 set peaks [whole::sweep_peaks $lines]
+set swings [whole::sweep_swings $lines]
 check::equal "sweep gains" [lrange $gains 7 9] {17 18 17.5}
 check::equal "sweep peaks" [lrange $peaks 7 9] {2.450 2.440 2.430}
+check::equal "sweep swings" [lrange $swings 8 10] {-8.5 -8.0 -8.5}
 check::near "loss below the best" [whole::cal_loss $gains 5] 3.0 1e-9
 check::near "loss above the best" [whole::cal_loss $gains 10] 1.0 1e-9
 check::near "loss at the best" [whole::cal_loss $gains 8] 0.0 1e-9
 check::near "best is the first code" [whole::cal_loss {20 19 18 17 16 15 14 13 12 11 10 9 8 7 6 5} 15] 15.0 1e-9
 check::near "best is the last code" [whole::cal_loss {5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20} 0] 15.0 1e-9
-check::fails "sweep short of codes" {whole::sweep "sweep 0 1 2.4\nsweep 1 2 2.4\n"}
+check::fails "sweep short of codes" {whole::sweep "sweep 0 1 2.4 -8\nsweep 1 2 2.4 -8\n"}
 check::fails "sweep without a code" {whole::sweep [regsub -line {^sweep 5 .*\n} $lines {}]}
 check::fails "sweep out of order" {whole::sweep [string map {"sweep 3 " "sweep 4 "} $lines]}
 check::fails "sweep garbled gain" {whole::sweep [string map {"sweep 3 13 " "sweep 3 x "} $lines]}
 check::fails "sweep garbled peak" {whole::sweep_peaks [string map {"sweep 3 13 2.490" "sweep 3 13 2.4g0"} $lines]}
 check::fails "sweep peak not finite" {whole::sweep [string map {"sweep 3 13 2.490" "sweep 3 13 nan"} $lines]}
 check::fails "sweep line without its peak" {whole::sweep [string map {"sweep 3 13 2.490" "sweep 3 13"} $lines]}
-check::fails "sweep line with a field too many" {whole::sweep [string map {"sweep 3 13 2.490" "sweep 3 13 2.490 1"} $lines]}
+check::fails "sweep line without its swing" {whole::sweep [string map {"sweep 3 13 2.490 -11.0" "sweep 3 13 2.490"} $lines]}
+check::fails "sweep swing not finite" {whole::sweep_swings [string map {"sweep 3 13 2.490 -11.0" "sweep 3 13 2.490 -inf"} $lines]}
+check::fails "sweep line with a field too many" {whole::sweep [string map {"sweep 3 13 2.490 -11.0" "sweep 3 13 2.490 -11.0 1"} $lines]}
 check::fails "sweep code printed twice" {whole::sweep "$lines[lindex [split $lines \n] 15]\n"}
 check::fails "code outside the sweep" {whole::cal_loss $gains 16}
 check::fails "code not a number" {whole::cal_loss $gains ""}
@@ -50,6 +55,10 @@ check::equal "best at the end code" [lmap row [whole::latchable {9 8 7} {2.5 2.4
 check::fails "negative dead zone" {whole::latchable $gains $peaks -0.1}
 check::fails "dead zone not a number" {whole::latchable $gains $peaks nan}
 check::fails "a code without its peak" {whole::latchable $gains [lrange $peaks 0 14] 0.5}
+
+# ranked by the tone at out, the best is code 9 where the gain's is code 8
+check::equal "search's own ranking" [whole::latchable $swings $peaks 0.0] {{9 -8.0 2.430}}
+check::equal "search's dead zone" [lmap row [whole::latchable $swings $peaks 0.6] {lindex $row 0}] {8 9 10}
 
 # detector slope and dead zone
 check::near "slope" [whole::slope 0.700 0.690 0.5] 20.0 1e-9
@@ -162,6 +171,11 @@ check::near "passive code sweep" [whole::cal_loss $gains 3] 0.0 1e-6
 check::near "passive gain of every code" [tcl::mathfunc::min {*}$gains] -3.522 0.02
 check::near "passive peak, lowest code" [tcl::mathfunc::min {*}$peaks] 2.44 0.0011
 check::near "passive peak, highest code" [tcl::mathfunc::max {*}$peaks] 2.44 0.0011
+set swings [whole::sweep_swings $log]
+check::near "passive tone, best code" [lindex $swings 5] -26.021 0.01
+check::near "passive tone, a code below" [lindex $swings 4] -26.467 0.01
+check::near "passive tone, a code above" [lindex $swings 6] -26.467 0.01
+check::equal "passive search ranking" [lmap row [whole::latchable $swings $peaks 0.5] {lindex $row 0}] {4 5 6}
 
 # a stand-in that is missing must fail the run
 dict set stand_ins ../spice/naptune.spice [file join $cases no_such_file.spice]
