@@ -55,7 +55,10 @@ xmix out vmix 0 mixer_pair
 
 .save v(clk) v(clock_gated) v(done) v(enable) v(half) v(out) v(pin) v(track_a) v(track_b) v(vdd) i(vsup) v(code3) v(code2) v(code1) v(code0) v(xdut.det) i(l.xdut.xld.l1)
 + v(xdut.xsamp.hold_a) v(xdut.xsamp.hold_b)
-.tran 20p 1.5u 0 10.2p
+* Gear at a fortieth of the carrier period moved the tank's response by
+* about half a code, so the search ranked neighbouring codes the wrong way
+* round; an eightieth keeps the tone's ratio of two codes within 0.02 dB.
+.tran 20p 1.5u 0 5.1p
 
 .control
 set noaskquit

@@ -478,6 +478,14 @@ the README gives the sign-off run behind each figure.
        calibration at ff_cold kept a code 0.13 dB below the best, outside
        the dead zone of 0.10 dB that ``whole`` computed.
      - minor
-     - Not traced. The built circuit keeps the best code at every corner.
+     - Likely the transient's gear step of a fortieth of the carrier
+       period, which moves the tank by half a code. It is now an eightieth.
      - Row cal_loss at every corner, and rows latch_peak_low and
        latch_peak_high.
+   * - M-7
+     - ss_hot, inductors 1.03 of nominal: the search, ranking by the tone at
+       out, can keep code 4, peaking at 2.399 GHz.
+     - minor
+     - Three attempts recorded, none kept.
+     - Rows search_peak_low_crossing and search_peak_high_crossing, make
+       peak-spread.

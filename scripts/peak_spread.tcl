@@ -25,7 +25,7 @@ puts $channel {
 name = "spread"
 command = "tclsh benches/spread.tcl"
 cell = ["lna_core", "detector", "sampler", "comparator"]
-minutes = 60}
+minutes = 150}
 close $channel
 
 set commit [exec git rev-parse --short HEAD]

@@ -261,6 +261,7 @@ logic and the layout of the core (`build/layout/lna_core.gds`). Other targets:
 | `make model-parameters` | the model bench at the four corners, whose fitted parameters go to `model/parameters/` |
 | `make calibration-record` | the model's calibrations over offsets, the passive spread about nominal and beyond it, and peak position, recorded in `doc/calibration_record.md` (about 13 min) |
 | `make datasheet` | `whole` and `model` at typical, and the datasheet's plots in `doc/plots/` (about 18 min) |
+| `make peak-spread` | the gain peaks of every code the search can keep over the on-chip inductors and cap_cmim at 0.90 to 1.10 of nominal in steps of 0.005, at the four corners, recorded in `doc/peak_spread.md` (about 70 min on four cores) |
 
 A plain bench deck also runs by hand at typical, for example
 `tclsh benches/run_deck.tcl benches/bank.sp`.
@@ -480,6 +481,7 @@ transistor level.
 | `offsets` (`benches/offsets.sp`) | Offset of sampler and comparator in both orders, swap charge sharing and comparator input capacitance |
 | `bank` (`benches/bank.sp`) | The bank's drains after each of seven code changes, through the logic's buffers, with the core biased |
 | `core` (`benches/core.sp`) | The core with Lg, Ls, Ld and the mixer pair: gain at 2.44 GHz and tank resonance of every code; with mismatch at typical in `signoff/naptune.toml`, and at every corner in `signoff/lna_core.toml` |
+| `spread` (`benches/spread.tcl`, `benches/spread.sp`, run by `make peak-spread`) | The whole circuit's AC response at every code over the on-chip inductors (Ls and Ld together) and every cap_cmim at 0.90 to 1.10 of nominal, at one corner: each code's gain from the pin, its calibration tone at `out` and its gain peak, then the codes within the dead zone of the most tone, with the detector's slope from the detector deck at each point's tone and the A-B ripple from the model's parameters |
 | `model` (`benches/model.tcl`) | The model's fit from the core, offset and chain decks at the corner and seed, its gain error against the whole circuit's code sweep, its held levels against the chain deck's, the A-B ripple at the hold instants, and 141 calibrations of the model by the logic over the spread about nominal |
 | chain (`benches/chain.sp`, run by `model`) | The detector and sampler with a 2.44 GHz tone through the tank's impedance: a staircase of 16 levels with the holds off, then one search's code levels at the logic's track timing, both holds following the first code through the settling wait |
 | `logic` (`benches/logic.tcl`) | The logic's self-checking bench around the model and its reset test, in Icarus |

@@ -1172,3 +1172,83 @@ margin. The faults run after the benches and take 350 to 440 s, most of it
 the model bench rerun at the four corners under the load-inductor fault,
 and the offset bench takes 44 to 57 CPU-minutes. Neither is changed yet, and
 ci_time stands in `signoff/pending`.
+
+## Ranking by the calibration tone
+
+These were met while holding every code that the search can keep inside
+2.40 to 2.48 GHz, ranked as the search ranks them. Design runs here are AC
+runs of the extracted core with Lg, Ls, Ld, the RF pad, the detector and the
+mixer pair, at the corner's process, supply and temperature, with the
+on-chip inductors and every cap_cmim scaled about nominal.
+
+**The search ranks codes by the tone at `out`, and the rows ranked them by
+gain.** The search keeps the code whose detector level under the calibration
+tone is lowest, while rows latch_peak_low and latch_peak_high took the codes
+within the dead zone of the best gain from the RF pin. The bank is a one-port
+on `out`, so a source anywhere on the input side ranks the codes as the
+tank's own impedance does: a test current into `out` gave the same
+differences between codes as the tone from `cal_in`. The gain from the pin
+is that transfer divided by the pin's own voltage, which moves with the code
+because `out` reaches the gate back through the cascode and the layout's
+coupling capacitances. With a test current into `out` at ss_cold, v(gate) is
+0.93 % of v(out), a third of it through the extracted couplings, and the
+input's resistance goes from 29.7 to 31.7 ohm from code 6 to code 9 (Lg at
+5.4 nH, the inductors at 1.05 and cap_cmim at 0.90 of nominal). The
+tone therefore favours the higher code of a pair by 0.1 to 0.15 dB against
+the gain. At ss_hot with the on-chip inductors at 1.03 of nominal, codes 3
+and 4 give tones 0.02 dB apart, code 4 the larger, and code 4 peaks at
+2.39875 GHz although code 3 has 0.15 dB more gain (`signoff sim` of `whole`
+on 629c8dd, extracted). `whole` now prints the codes within the dead zone of
+the most tone and their peaks (rows search_peak_low, search_peak_high and
+the two crossing rows at ss_hot), and `make peak-spread` does the same over
+the whole spread. SPREAD_RESULT
+
+**Where the kept codes' peaks come from.** A code step moves the tank's
+susceptance by about a quarter of its conductance (2.1 mS against 9.0 mS on
+`out` at ss_cold with the inductors at 1.03 of nominal, of which 6.6 mS is
+Ld's own loss and 0.68 mS the pull-ups of the off bits), so neighbouring codes differ by only 0.05 to 0.3 dB at
+2.44 GHz, and a dead zone of 0.1 dB keeps tanks up to about two thirds of a
+step from 2.44 GHz on either side. The input network's tilt then moves each
+peak by up to about 15 MHz, in a direction that follows cap_cmim, because
+Cex and Cdc are cap_cmim: over the spread about nominal the kept codes' peaks
+sit about 20 MHz lower with cap_cmim at 1.10 than at 0.90. The kept codes
+therefore span 67 to 77 MHz at each corner, and the corners' spans sit up
+to 12 MHz apart, so the levers of the input network and the tank's centring leave
+little or no margin in the 80 MHz band. Three attempts are recorded with the
+crossing row (design runs in steps of 0.01): Lg at 5.4 nH (kept peaks 2.397
+to 2.482 GHz), the bank's range cut to what the spread needs with Lg at
+5.37 nH (2.4005 to 2.4800 GHz), and the same drawn with each bit's step
+equalised (2.4003 to 2.4792 GHz). The last met every `whole` row and the
+crossing rows on transistors, but the model's calibrations then peaked at up
+to 2.486 GHz against the listed 2.478 GHz of row model_peak_high, and row
+match_shift_rf moved out of its limit at the cold corners where it held, so
+it was left out. Two more changes did not narrow the kept peaks: Ls for 36
+and 40 ohm of input resistance (1 to 2 dB less gain) and Cdc at 4.5 and
+6 pF with Lg re-centred (0.7 to 1.3 MHz narrower). What would narrow them
+lies outside those levers: a smaller dead zone (offset, residue, A-B ripple
+or a steeper detector) or a higher loaded Q.
+
+**The bank's steps are uneven at its carries.** At ss_cold each code step
+adds 1.9 to 2.4 mS of susceptance on `out`, but the step from code 7 to 8
+adds 2.55 mS (design run with the inductors at 1.03 of nominal and the
+corner's cap_cmim). Each bit's drain carries its
+own capacitance in series with its units (44 fF for bit 0's one unit, 204 fF
+for bit 3's eight), so bit 0's unit switches 7 % less capacitance than the
+others. Units of 11.42 um for bit 0 and 11.12 um for bit 3 took the carries'
+excess away (1.99 to 2.30 mS at ss_cold, and as even at ss_hot and ff_cold,
+design runs). The bank keeps its equal units, because the trims went with
+attempt 3 above.
+
+**The calibration transient ranked neighbouring codes half a step off.** In
+the `whole` runs of attempt 3 the search kept code 5 at typical with 0.17 dB
+of loss and a peak at 2.476 GHz, and codes 12 at the cold corners, although
+AC put code 6 0.28 dB above code 5 under the tone. The tone at `out` for a
+0.05 V tone with the code held, code 6 over code 5, was 1.0174 with gear at
+a fortieth of the carrier period, 1.0327 at a sixtieth, 1.0379 at an
+eightieth and 1.0403 at a hundredth, against 1.0325 in AC (transient and AC
+design runs of attempt 3's core at typical). Gear's error at 40 points a period shifts the tank's response by
+about half a code. The calibration transient now steps at an eightieth of
+the period, and attempt 3 then kept the best code at every corner. The
+built circuit keeps the same codes with the finer step. This is also the
+likely cause of the 41.1 um attempt that kept a code outside the dead zone
+(above), which was not run again. `whole` takes about twice as long.
