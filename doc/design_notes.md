@@ -1201,7 +1201,11 @@ and 4 give tones 0.02 dB apart, code 4 the larger, and code 4 peaks at
 on 629c8dd, extracted). `whole` now prints the codes within the dead zone of
 the most tone and their peaks (rows search_peak_low, search_peak_high and
 the two crossing rows at ss_hot), and `make peak-spread` does the same over
-the whole spread. SPREAD_RESULT
+the whole spread.
+On this circuit `make peak-spread` keeps a code that peaks below 2.40 GHz at
+284 of its 6,724 points (tt 62, ss_hot 55, ff_cold 167, ss_cold none), every
+one with cap_cmim at 0.96 of nominal or more, down to 2.385 GHz at ff_cold
+(`doc/peak_spread.md`).
 
 **Where the kept codes' peaks come from.** A code step moves the tank's
 susceptance by about a quarter of its conductance (2.1 mS against 9.0 mS on
