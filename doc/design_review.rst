@@ -85,7 +85,7 @@ the README gives the sign-off run behind each figure.
      - Two copies in one transient cost 5 to 12 minutes a corner.
      - minor
      - One copy in the transient, the AC work in a second deck, and a
-       maximum step of a fortieth of the carrier period.
+       maximum step of an eightieth of the carrier period.
      - Run times of ``whole`` in the README.
    * - DR-9
      - One supply for every copy and the mixer read 12.7 mW.

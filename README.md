@@ -4,9 +4,11 @@ Naptune is a 2.4 GHz low-noise amplifier for a Bluetooth Low Energy receiver on
 IHP SG13G2. It is an inductively degenerated cascode of sg13_lv nMOS devices
 with an LC load tank, and the tank tunes itself at power-up. A 4-bit cap_cmim
 bank sets the tank capacitance, and a peak-search state machine picks the bank
-code that gives the most gain at 2.44 GHz, so the spread of the inductors
-(±10 %) and of cap_cmim cannot move the gain peak off 2.40 to 2.48 GHz. The
-supply is 1.08 to 1.32 V and the temperature range is -40 to 85 C.
+code under which a 2.44 GHz calibration tone swings the tank the most. That
+keeps the gain peak inside 2.40 to 2.48 GHz at every corner, but not yet over
+the whole spread of the inductors (±10 %) and cap_cmim, where some codes that
+the search can keep peak up to 15 MHz below the band (Results). The supply
+is 1.08 to 1.32 V and the temperature range is -40 to 85 C.
 
 ```
  RF pin --Lg 5.7 nH (off-chip, Q 30)-- rf_g --||Cdc 3 pF--+------------- gate of M1
@@ -30,12 +32,25 @@ halve the range, and two that disagree mean the difference is inside the
 comparator's offset, so the search stops there. Four steps and the settling
 wait take 49 clock cycles (0.98 us).
 
+The search ranks the codes by the tone at `out`, not by the gain from the
+RF pin. The bank is a one-port on `out`, so the tone, which enters at the M1
+gate, ranks the codes as the tank's own impedance at 2.44 GHz does. The gain
+from the pin is that transfer over the pin's own voltage, and the pin's
+voltage moves with the code by about 0.1 dB a code, because `out` reaches
+the gate back through the cascode and the layout's coupling capacitances.
+The tone therefore favours the higher code of a pair by 0.1 to 0.15 dB
+against the gain, and a code kept for its tone can peak further from
+2.44 GHz than the code with the most gain. The search can keep the code with
+the most tone and any code whose tone lies within the dead zone of it (the
+offset row's 3.5 mV, twice the settle row's 1 mV and the A-B ripple at the
+hold instants, over the detector's slope at the tone).
+
 ## Results
 
 The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 The figures below come from the `signoff run` of `bash .ci/run` on a fresh
-clone of commit 0294284 with an empty HOME (2026-12-25), at the four corners
+clone of commit 4e027ee with an empty HOME (2026-12-26), at the four corners
 of the locked limits: tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C, inductors
 x1.1, cap_cmim x1.1), ff_cold (1.32 V, -40 C, x0.9, x0.9) and ss_cold (1.08 V,
 -40 C, x0.9, x0.9), unless a row names another run. Every `whole`, `match`
@@ -51,24 +66,26 @@ their best figures, so the naptune configuration ends SIGNOFF OPEN, and
 | Row | Bench | Limit | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|---|---|
 | Code chosen by calibration | whole | | 6 | 2 | 12 | 12 |
-| Transient gain after calibration (main, main_tt) | whole | 15 dB min | 20.48 | 19.90 | 21.28 | 20.78 |
+| Transient gain after calibration (main, main_tt) | whole | 15 dB min | 20.57 | 20.19 | 21.40 | 20.93 |
 | Voltage gain at 2.44 GHz (gain) | whole | 15 dB min | 21.12 | 20.63 | 21.93 | 21.47 |
 | Gain peak frequency (peak_band, own row) | whole | 2.41 to 2.47 GHz | 2.444 | 2.420 | 2.456 | 2.462 |
-| Peaks of the latchable codes (latch_peak_low, latch_peak_high, own rows) | whole | 2.40 to 2.48 GHz | 2.444 | 2.420 | 2.428 to 2.457 | 2.433 to 2.461 |
-| Dead zone, and the detector's slope and A-B ripple behind it | whole | | 0.092 dB, 71.2 mV/dB, 1.02 mV | 0.117 dB, 71.2 mV/dB, 2.83 mV | 0.113 dB, 77.9 mV/dB, 3.31 mV | 0.109 dB, 64.2 mV/dB, 1.50 mV |
+| Codes within the dead zone of the most gain, and their peaks (latch_peak_low, latch_peak_high, own rows) | whole | 2.40 to 2.48 GHz | 6: 2.444 | 2: 2.420 | 12: 2.457, 13: 2.428 | 12: 2.461, 13: 2.433 |
+| Codes the search can keep, within the dead zone of the most tone at `out`, and their peaks (search_peak_low, search_peak_high, own rows) | whole | 2.40 to 2.48 GHz | 6: 2.444, 7: 2.410 | 2: 2.420 | 12: 2.457, 13: 2.428 | 12: 2.461, 13: 2.433 |
+| The same at ss_hot with the on-chip inductors at 1.03 of nominal (search_peak_low_crossing, pending, search_peak_high_crossing, own rows) | whole | 2.40 to 2.48 GHz | | 3: 2.441, 4: 2.399 | | |
+| Dead zone, and the detector's slope and A-B ripple behind it | whole | | 0.090 dB, 73.0 mV/dB, 1.09 mV | 0.112 dB, 73.5 mV/dB, 2.74 mV | 0.105 dB, 79.2 mV/dB, 2.78 mV | 0.112 dB, 64.9 mV/dB, 1.78 mV |
 | S11, worst in band (s11) | whole | -8 dB max | -11.55 | -10.78 | -11.39 | -10.49 |
 | Noise figure at 2.44 GHz (nf) | whole | 3.5 dB max | 1.45 | 1.93 | 1.00 | 1.08 |
 | Rollett K, least over codes 0, chosen and 15 (k) | whole | 1 min | 11.6 | 10.4 | 13.8 | 11.2 |
 | abs(Delta), greatest over the same codes (delta) | whole | 1 max | 0.985 | 0.988 | 0.983 | 0.985 |
 | Calibration time (cal_time) | whole | 1.2 us max | 0.965 | 0.965 | 0.965 | 0.965 |
 | Loss of the chosen code (cal_loss) | whole | 0.5 dB max | 0.00 | 0.00 | 0.00 | 0.00 |
-| Power while amplifying (power) | whole | 8.4 mW max, tt | 5.65 | 4.63 | 6.70 | 4.48 |
-| Detector drop at the peak code, Vpk (cal_swing, own row) | whole | 250 mV min | 404 | 400 | 437 | 351 |
+| Power while amplifying (power) | whole | 8.4 mW max, tt | 5.65 | 4.63 | 6.71 | 4.48 |
+| Detector drop at the peak code, Vpk (cal_swing, own row) | whole | 250 mV min | 402 | 402 | 437 | 348 |
 | Tank resonance at code 0 (code0_resonance, own row) | whole | 2.48 GHz min | 2.816 | 2.584 | 3.096 | 3.104 |
 | Tank resonance at code 15 (code15_resonance, own row) | whole | 2.40 GHz max | 2.144 | 1.956 | 2.372 | 2.376 |
 | Core current before enable | whole | | 4.67 mA | 4.26 mA | 5.01 mA | 4.10 mA |
-| Tone at the tank during calibration | whole | | 160 mV | 161 mV | 160 mV | 145 mV |
-| Tone back at the RF pin during calibration | whole | | 21.8 mV | 23.1 mV | 20.1 mV | 20.5 mV |
+| Tone at the tank during calibration | whole | | 163 mV | 165 mV | 162 mV | 146 mV |
+| Tone back at the RF pin during calibration | whole | | 21.8 mV | 23.1 mV | 20.2 mV | 20.5 mV |
 | Noise figure, stretch (nf_stretch) | whole | 2.5 dB max, tt | 1.45 | | | |
 | Gated clock edges after done (clock_gate, own row) | whole | 0 max | 0 | 0 | 0 | 0 |
 | Held level against settled, worst kind (settle, own row) | settle | 1 mV max | 0.13 | 0.44 | 0.06 | 0.06 |
@@ -93,8 +110,14 @@ and 2.57 at ss_cold (the same run's samples). The
 model calibration loss over 8 mismatch samples at typical (model_cal_loss)
 is 0.006 to 0.121 dB and its time 0.97 us. The dead zone is the offset row's
 3.5 mV, twice the settle row's 1 mV and `whole`'s own A-B ripple, over the
-detector's slope at the best code's tone. At tt and ss_hot it takes in only
-the chosen code, at the cold corners codes 12 and 13. The tank's loaded Q at the
+detector's slope at the best code's tone. Ranked by gain it takes in only
+the chosen code at tt and ss_hot and codes 12 and 13 at the cold corners.
+Ranked by the tone at `out`, as the search ranks, it also takes in code 7 at
+tt (2.410 GHz), which is 0.026 dB below code 6 in tone but 0.17 dB below it
+in gain. At ss_hot with the on-chip inductors at 1.03 of nominal, code 4 has
+0.023 dB more tone than code 3 and peaks at 2.39875 GHz, 1.25 MHz below the
+band, so row search_peak_low_crossing stays pending with three recorded
+attempts; the calibration transient there keeps code 3 (2.441 GHz). The tank's loaded Q at the
 chosen codes is 7.1, 6.9, 8.0 and 7.9 at tt, ss_hot, ff_cold and ss_cold (a
 design calculation on this landing's model parameters), and the choice of
 that Q, with its bound from the tie rule and the tank's load budget, is in the
@@ -109,6 +132,19 @@ hold error of +7.0 mV, and the highest, 2.478 GHz at ss_hot, from inductance
 1.00 and cap_cmim 0.90, where codes 8 and 9 are within 0.06 dB. Rows
 model_peak_low and model_peak_high keep 2.41 and 2.47 GHz and stay pending
 with their attempts (design notes, section Peak placement).
+
+Over the whole spread on transistors the band does not hold yet. `make
+peak-spread` (`doc/peak_spread.md`, extracted core, AC runs of the whole
+circuit without the sampler's and comparator's transients) steps the on-chip
+inductors and every cap_cmim from 0.90 to 1.10 of nominal in steps of 0.005
+at the four corners and ranks the codes by the tone at `out` with a dead
+zone from the offset row, the settle row, the chain deck's A-B ripple and
+the detector's slope at each point's tone. At 284 of its 6,724 points a code
+that the search can keep peaks below 2.40 GHz (tt 62, ss_hot 55, ff_cold
+167, ss_cold none), every one with cap_cmim at 0.96 of nominal or more, down
+to 2.385 GHz at ff_cold, and no kept code peaks above 2.4725 GHz. This
+stands in `signoff/pending` (peak_spread). The design notes, section Ranking
+by the calibration tone, give the cause and the attempts.
 
 The `match` bench runs four descriptions of the core's devices, each at its
 own code of most gain at 2.44 GHz: (a) the extracted fingers in the kit's
@@ -156,41 +192,43 @@ inductance at 0.85 or 1.15 of nominal keeps a code peaking at up to
 
 CI time is budgeted per bench in runs and minutes, one ngspice thread a run,
 as the Verification section of the architecture sets it. `bash .ci/run` on a
-fresh clone of 0294284 with an empty HOME, on this machine's 8 cores, passed
-its tests (580 of 580), ended SIGNOFF PASS on `signoff/lna_core.toml` and
-SIGNOFF OPEN on `signoff/naptune.toml` (49 of 53 rows met, the other four
-pending, all three planted faults caught), and took 12 min 54 s (774 s),
-against the 30 minutes that CI aims at. The naptune sign-off's benches took
-684 s and its faults 84 s. The minutes a run below are from that sign-off,
+fresh clone of 4e027ee with an empty HOME, on this machine's 8 cores, passed
+its tests (630 of 630), ended SIGNOFF PASS on `signoff/lna_core.toml` and
+SIGNOFF OPEN on `signoff/naptune.toml` (52 of 57 rows met, the other five
+pending, all three planted faults caught), and took 28 min 19 s (1699 s),
+against the 30 minutes that CI aims at. The naptune sign-off's rows took
+1568 s and its faults 126 s. The minutes a run below are from that sign-off,
 with up to eight runs at once, read from each run folder's first and last
-file, beside those of the clean-clone run of 2b58e27, which took 37 min 6 s
-(2226 s: 1841 s of benches and 378 s of faults).
+file (for `whole`, from its transient deck's file), beside those of the
+clean-clone run of 0294284, which took 12 min 54 s (774 s).
 
-Two things moved between the two. The machine ran slower on the day of
-2b58e27: `whole`, `settle` and `iip3`, whose transients did not change,
-took 1.3 to 2.0 times as long a run. And the benches were cut (design notes, section
-CI time): the offset bench runs at ngspice's default reltol without its two
-sign runs, the bank bench steps at up to 0.5 ns where no tone runs, the
-model works out its tone level only when an input changes and stops its
-reachability scan at the first code in band, and the load-inductor fault
-aims at row model_agree_spread, model_agree at one corner, so it reruns one
-model run instead of four. If every run took twice as long, as `whole`'s
-did in the run of 2b58e27, this CI would take about 26 minutes; that is an
-estimate from this run, not a run.
+Most of the difference is `whole`. Its calibration transient now steps at an
+eightieth of the carrier period instead of a fortieth, because the coarser
+step moved the tank's response by about half a code (design notes, section
+Ranking by the calibration tone), and a fifth run holds the crossing rows at
+ss_hot. Its runs took 12.2 to 14.2 minutes, and in the run of 4e027ee the
+crossing run started only when the four corners' runs ended, which alone
+added about 13 minutes; the crossing rows now come first among the
+project's own rows, so that it starts beside them. The benches whose decks
+did not change (`settle`, `offsets`, `iip3`, `bank`) took 1.3 to 1.6 times
+as long a run as in the run of 0294284, so part of the rest is the machine.
+On a machine with 2 cores the 158 CPU-minutes come to about 80 minutes, and
+the tests add a few, inside the 120 at which a submission stops landing, but
+that was not run.
 
-| Bench | Runs a sign-off | Budget, minutes a run | Measured, minutes a run (2b58e27, 0294284) | CPU-minutes measured (2b58e27, 0294284) |
+| Bench | Runs a sign-off | Budget, minutes a run | Measured, minutes a run (0294284, 4e027ee) | CPU-minutes measured (0294284, 4e027ee) |
 |---|---|---|---|---|
-| `whole` (calibration transient, AC deck and the detector's slope) | 4 | 10 | 12.2, 6.1 | 48.6, 24.3 |
-| `model` (8 samples at tt and 4 corners, then 1 under its fault; 4 under it in 2b58e27) | 12 + 1 | 1.5 | 4.6, 1.8 (2.0 at most) | 55, 21.8 |
-| `settle` | 4 | 5 | 5.5, 4.4 | 22, 17.4 |
-| `match` | 4 | 4 | 2.6, 1.5 (1.9 at most) | 10.4, 5.9 |
-| `offsets` (16 samples at each corner) | 64 | | 0.86, 0.23 | 55, 15.2 |
-| `iip3` | 1 | | 6.9, 3.4 | 6.9, 3.4 |
-| `bank` | 4 | | 1.7, 0.11 | 6.7, 0.4 |
-| `flow` | 1 | | 3.6, 1.7 | 3.6, 1.7 |
-| `core` (8 samples) | 8 | | 0.11, 0.05 | 0.9, 0.4 |
+| `whole` (calibration transient, AC deck and the detector's slope; the crossing run in 4e027ee) | 4, 5 | 10 | 6.1, 13.4 (14.2 at most) | 24.3, 67.0 |
+| `model` (8 samples at tt and 4 corners, then 1 under its fault) | 12 + 1 | 1.5 | 1.8, 2.4 (3.0 at most) | 21.8, 28.8 |
+| `settle` | 4 | 5 | 4.4, 6.0 (6.7 at most) | 17.4, 24.2 |
+| `match` | 4 | 4 | 1.5, 2.1 (2.6 at most) | 5.9, 8.4 |
+| `offsets` (16 samples at each corner) | 64 | | 0.23, 0.30 | 15.2, 19.5 |
+| `iip3` | 1 | | 3.4, 5.6 | 3.4, 5.6 |
+| `bank` | 4 | | 0.11, 0.18 | 0.4, 0.7 |
+| `flow` | 1 | | 1.7, 2.8 | 1.7, 2.8 |
+| `core` (8 samples) | 8 | | 0.05, 0.07 | 0.4, 0.6 |
 | `detector` and `logic`, and their faults | | | under 0.1 | under 1 |
-| total | | | | about 210, about 91 |
+| total | | | | about 91, about 158 |
 
 The tests and `signoff/lna_core.toml` (DRC, LVS, extraction and its core
 row) run beside the naptune sign-off in `make test`. The transient benches
@@ -203,11 +241,9 @@ chain deck took 50 s,
 the AC deck 12 s, the offset deck 8 s, the two core sweeps 9 s and the 141
 calibrations 6 s. The chain deck keeps twenty points a carrier period,
 because sixteen read another A-B ripple. The offset bench's 64 runs took
-10 to 15 short transients each, 13.8 on average. On a machine with 2 cores
-the 91 CPU-minutes come to about 46 minutes, and the tests add a few, inside
-the 120 at which a submission stops landing, but that was not run. Each bench's
-time-out (`minutes`, 30 where none is given) is at least four and a half
-times its measured run here and at least twice it in the run of 2b58e27.
+10 to 15 short transients each, 13.8 on average. Each bench's time-out
+(`minutes`, 30 where none is given) is at least twice its longest measured
+run here (`whole`'s 30 minutes against 14.2).
 
 The planted circuit fault (`tests/faults/detector_coupling_unit.patch`) types
 the detector's coupling capacitor 1.41 um long instead of 14.1 um, and row
@@ -473,7 +509,7 @@ transistor level.
 
 | Bench | What it runs |
 |---|---|
-| `whole` (`benches/whole.tcl`) | The calibration transient from power-up with the logic (`benches/whole_tran.sp`, on the extracted core with its parallel fingers joined), with a 2.44 GHz tone into `cal_in` until `done` and a 5 mV RF tone at the pin after it. Then `benches/whole_ac.sp` at the chosen code: gain and noise on a copy loaded only by the mixer pair with a 290 K source resistor, S-parameters on a second copy with a DC-blocked output port, a frequency sweep for the gain peak, a sweep of all 16 codes, the tank resonance of codes 0 and 15, and K and abs(Delta) at codes 0, the chosen code and 15. The transient also gives the detector's drop at the peak code, the calibration tone at the tank and back at the pin, and the A-B ripple at the hold instants; a short run of the detector deck at the best code's tone and 0.25 dB either side gives the detector's slope, and with them the dead zone (the offset row's 3.5 mV, twice the settle row's 1 mV and the ripple, over the slope) and the gain peak of every code within it of the best. The code reaches the bank through the logic's buffers in both decks. |
+| `whole` (`benches/whole.tcl`) | The calibration transient from power-up with the logic (`benches/whole_tran.sp`, on the extracted core with its parallel fingers joined), with a 2.44 GHz tone into `cal_in` until `done` and a 5 mV RF tone at the pin after it, at a step of up to an eightieth of the carrier period. Then `benches/whole_ac.sp` at the chosen code: gain and noise on a copy loaded only by the mixer pair with a 290 K source resistor, S-parameters on a second copy with a DC-blocked output port, a frequency sweep for the gain peak, a sweep of all 16 codes (each code's gain at 2.44 GHz, its gain peak on a 0.25 MHz grid and its calibration tone at `out` for 1 V behind the calibration input's 50 ohm), the tank resonance of codes 0 and 15, and K and abs(Delta) at codes 0, the chosen code and 15. The transient also gives the detector's drop at the peak code, the calibration tone at the tank and back at the pin, and the A-B ripple at the hold instants; a short run of the detector deck at the best code's tone and 0.25 dB either side gives the detector's slope, and with them the dead zone (the offset row's 3.5 mV, twice the settle row's 1 mV and the ripple, over the slope) and the gain peak of every code within it of the best, ranked once by gain and once by the tone at `out`. The code reaches the bank through the logic's buffers in both decks. |
 | `iip3` (`benches/iip3.sp`) | A 16-code sweep for its own code of most gain at 2.44 GHz, then two tones at 2.40 and 2.41 GHz at -40, -35 and -30 dBm each; it prints each intercept and the slope of the third-order products, and reports the lowest intercept |
 | `match` (`benches/match.tcl`) | The input match, gain peak, gain and noise figure under four descriptions of the core's devices: (a) the extracted fingers in the kit's default MOS model, (b) the schematic's devices with the extracted wiring, (c) and (d) the same two in the kit's RF model (`rfmode=1`). Each takes its own code of most gain at 2.44 GHz; (a) and (c) also run with the on-chip inductors at 0.9 and 1.1 times |
 | `settle` (`benches/settle.tcl`, `benches/settle.sp`) | The IP with its inductors, tone and the logic's buffers driven at the logic's timing, on the extracted core with its parallel fingers joined: the held level after each kind of code change of the search (the first code, 7 to 8, 8 to 3, 3 to 4) against the same hold after a long track at the same tone phase, signed |

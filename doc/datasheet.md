@@ -3,9 +3,11 @@
 Naptune is a 2.4 GHz low-noise amplifier for a Bluetooth Low Energy receiver on
 IHP SG13G2. It is an inductively degenerated sg13_lv cascode with an LC load
 tank that tunes itself at power-up. A 4-bit cap_cmim bank sets the tank
-capacitance, and a peak-search state machine picks the code with the most gain
-at 2.44 GHz, so that ±10 % spread of the inductors and the spread of cap_cmim
-leave the gain peak inside 2.40 to 2.48 GHz. The output drives a mixer's input
+capacitance, and a peak-search state machine picks the code under which a
+2.44 GHz calibration tone swings the tank the most. The gain peak stays
+inside 2.40 to 2.48 GHz at every corner, but over the whole spread of the
+inductors (±10 %) and cap_cmim some codes that the search can keep peak up
+to 15 MHz below the band (Peak placement). The output drives a mixer's input
 pair directly.
 
 ## Block diagram
@@ -72,7 +74,7 @@ wait.
 ## Electrical characteristics
 
 Every figure below comes from the sign-off run of `bash .ci/run` on a fresh
-clone of commit 0294284 (2026-12-25), unless its source says otherwise. Min
+clone of commit 4e027ee (2026-12-26), unless its source says otherwise. Min
 and max are taken over the four corners of the locked limits: tt (1.20 V,
 27 C), ss_hot (1.08 V, 85 C, on-chip inductors and cap_cmim x1.1), ff_cold
 (1.32 V, -40 C, x0.9) and ss_cold (1.08 V, -40 C, x0.9). Typ is tt.
@@ -86,20 +88,20 @@ schematics.
 | Supply voltage | 1.08 | 1.20 | 1.32 | V | specification |
 | Temperature | -40 | 27 | 85 | C | specification |
 | Voltage gain at 2.44 GHz, RF pin to the mixer-loaded output | 20.63 | 21.12 | 21.93 | dB | `whole`, AC at the chosen code, extracted |
-| Voltage gain after calibration, transient | 19.90 | 20.48 | 21.28 | dB | `whole`, transient with the logic, extracted |
+| Voltage gain after calibration, transient | 20.19 | 20.57 | 21.40 | dB | `whole`, transient with the logic, extracted |
 | Gain peak frequency after calibration | 2.420 | 2.444 | 2.462 | GHz | `whole`, extracted |
-| Gain peak of every code the search can latch | 2.420 | 2.444 | 2.461 | GHz | `whole`, extracted |
+| Gain peak of every code the search can keep | 2.410 | 2.410, 2.444 | 2.461 | GHz | `whole`, extracted, codes ranked by the calibration tone at `out` |
 | S11, worst from 2.40 to 2.48 GHz | -11.55 | -11.55 | -10.49 | dB | `whole`, extracted |
 | Noise figure at 2.44 GHz | 1.00 | 1.45 | 1.93 | dB | `whole`, `.noise`, extracted |
 | Rollett K, least from 0.5 to 8 GHz at codes 0, chosen and 15 | 10.4 | 11.6 | 13.8 | | `whole`, extracted |
 | abs(Delta), greatest from 0.5 to 8 GHz at the same codes | 0.983 | 0.985 | 0.988 | | `whole`, extracted |
 | Input IP3, worst of three levels, 2.40 and 2.41 GHz tones | | -6.16 | | dBm | `iip3`, extracted |
-| Supply power while amplifying, mixer excluded | 4.48 | 5.65 | 6.70 | mW | `whole`, extracted |
+| Supply power while amplifying, mixer excluded | 4.48 | 5.65 | 6.71 | mW | `whole`, extracted |
 | Core current before enable | 4.10 | 4.67 | 5.01 | mA | `whole`, extracted |
 | Calibration time from enable | 0.965 | 0.965 | 0.965 | us | `whole`, extracted with the logic |
 | Gain of the chosen code below the best code | 0.00 | 0.00 | 0.00 | dB | `whole`, extracted |
 | Chosen code | 2 | 6 | 12 | | `whole` (ss_hot 2, ff_cold 12, ss_cold 12) |
-| Detector drop at the peak code with the tone | 351 | 404 | 437 | mV | `whole`, extracted |
+| Detector drop at the peak code with the tone | 348 | 402 | 437 | mV | `whole`, extracted |
 | Tank resonance at code 0 | 2.584 | 2.816 | 3.104 | GHz | `whole`, extracted |
 | Tank resonance at code 15 | 1.956 | 2.144 | 2.376 | GHz | `whole`, extracted |
 | Held level against settled, worst kind of code change | 0.06 | 0.13 | 0.44 | mV | `settle`, extracted |
@@ -114,32 +116,42 @@ typical and an input IP3 of -10 dBm.
 
 ## Peak placement
 
-The tank's loaded Q, Q_T, is 6.9 to 8.0 at the chosen codes (a design
-calculation on the model's fitted tank parameters), with Ld of 0.96 nH at a
-Q of 10 setting about three quarters of the tank's loss (design run of the
-core's AC response at typical, extracted). The search can latch any code whose gain at 2.44 GHz lies
-within a dead zone of the best: the offset row's 3.5 mV, twice the settle
-row's 1 mV and the A-B ripple that the holds keep at their hold instants,
-over the detector's slope at the calibration tone. The code step near the
-chosen codes is 28 to 52 MHz.
+The search ranks the codes by the level of the calibration tone at `out`,
+which is what the detector reads. The tone enters at the M1 gate and the bank
+hangs on `out` alone, so this ranks the codes as the tank's impedance at
+2.44 GHz does. It is not the gain from the RF pin: the pin's voltage moves
+with the code by about 0.1 dB a code, because `out` reaches the gate back
+through the cascode, so the tone favours the higher code of a pair by 0.1 to
+0.15 dB against the gain. The search can keep the code with the most tone
+and every code whose tone lies within a dead zone of it: the offset row's
+3.5 mV, twice the settle row's 1 mV and the A-B ripple that the holds keep
+at their hold instants, over the detector's slope at the tone. The tank's
+loaded Q, Q_T, is 6.9 to 8.0 at the chosen codes (a design calculation on
+the model's fitted tank parameters), with Ld of 0.96 nH at a Q of 10 setting
+about three quarters of the tank's loss, and the code step near the chosen
+codes is 28 to 52 MHz.
 
-| Figure | tt | ss_hot | ff_cold | ss_cold |
-|---|---|---|---|---|
-| Detector slope at the tone (mV/dB) | 71.2 | 71.2 | 77.9 | 64.2 |
-| A-B ripple at the hold instants (mV) | 1.02 | 2.83 | 3.31 | 1.50 |
-| Dead zone (dB) | 0.092 | 0.117 | 0.113 | 0.109 |
-| Latchable codes | 6 | 2 | 12, 13 | 12, 13 |
-| Their gain peaks (GHz) | 2.444 | 2.420 | 2.457, 2.428 | 2.461, 2.433 |
+| Figure | tt | ss_hot | ff_cold | ss_cold | ss_hot, inductors at 1.03 of nominal |
+|---|---|---|---|---|---|
+| Detector slope at the tone (mV/dB) | 73.0 | 73.5 | 79.2 | 64.9 | 67.4 |
+| A-B ripple at the hold instants (mV) | 1.09 | 2.74 | 2.78 | 1.78 | 1.79 |
+| Dead zone (dB) | 0.090 | 0.112 | 0.105 | 0.112 | 0.108 |
+| Codes the search can keep | 6, 7 | 2 | 12, 13 | 12, 13 | 3, 4 |
+| Their gain peaks (GHz) | 2.444, 2.410 | 2.420 | 2.457, 2.428 | 2.461, 2.433 | 2.441, 2.399 |
+| Code kept by the calibration transient | 6 | 2 | 12 | 12 | 3 |
 
-These are from `whole` in the sign-off run above, on the extracted core.
-Over the specification's spread about nominal (inductance and cap_cmim each
-0.90 to 1.10), the model's calibrations at the sample's offset and at plus
-and minus 3.5 mV with either sign of the ripple keep every peak inside 2.404
-to 2.478 GHz, and the calibration record (`doc/calibration_record.md`, the
-model's figures) finds no miss in its 4,000 runs inside that spread with
-offsets of up to 6 mV. Inside 2.41 to 2.47 GHz the 4-bit step cannot hold
-them all: at ss_hot's fast-passive end two codes 39 MHz apart come within
-0.06 dB, and the lower one peaks at 2.478 GHz.
+These are from `whole` in the sign-off run above, on the extracted core. The
+last column is the crossing of codes 3 and 4, where code 4 has 0.023 dB more
+tone than code 3 and peaks 1.25 MHz below the band. Over the whole spread
+about nominal the band does not hold yet: `make peak-spread`
+(`doc/peak_spread.md`, AC runs of the extracted core with the inductors and
+cap_cmim in steps of 0.005 from 0.90 to 1.10 of nominal) finds a code that
+the search can keep peaking below 2.40 GHz at 284 of 6,724 points, all with
+cap_cmim at 0.96 of nominal or more, down to 2.385 GHz at ff_cold, and none
+above 2.4725 GHz. The model's calibrations over the same spread in steps of
+0.05, at the sample's offset and at plus and minus 3.5 mV with either sign
+of the ripple, keep every peak inside 2.404 to 2.478 GHz (the model's
+figures, `doc/calibration_record.md` for more cases).
 
 ## Input pad and device descriptions
 
@@ -194,10 +206,10 @@ terminated in 50 ohm, over the last comparison of the calibration
 
 | Corner | Tone at the pin (mV peak) | Power into 50 ohm (dBm) | Tone at `out` (mV peak) |
 |---|---|---|---|
-| tt | 21.8 | -23.2 | 160 |
-| ss_hot | 23.1 | -22.7 | 161 |
-| ff_cold | 20.1 | -23.9 | 160 |
-| ss_cold | 20.5 | -23.8 | 145 |
+| tt | 21.8 | -23.2 | 163 |
+| ss_hot | 23.1 | -22.7 | 165 |
+| ff_cold | 20.2 | -23.9 | 162 |
+| ss_cold | 20.5 | -23.8 | 146 |
 
 The receiver must tolerate this, or the antenna path must be isolated during
 calibration. The tone is switched off at `done`, and the logic's own clock
@@ -210,7 +222,7 @@ The real-number model (`model/naptune_model.sv`, described in the README)
 is fitted at each corner from the core and offset benches and the chain deck
 of the detector and sampler, and compared with the whole circuit's code sweep
 at 2.44 GHz and with the chain deck's held levels. The figures below are the
-model's, from the model bench in the sign-off run of 0294284 with the
+model's, from the model bench in the sign-off run of 4e027ee with the
 extracted core. Its calibrations run the inductance and cap_cmim each at
 0.90 to 1.10 of nominal in steps of 0.05, with cap_cmim moving the input
 stage and the calibration tone as well as the tank, at the sample's offset
@@ -282,5 +294,9 @@ calibration. The calibration plot averages the detector over 2 ns.
   own values over the spread.
 - IIP3 is simulated at typical only, on the schematic and on the extracted
   core.
+- Over the whole spread of the inductors and cap_cmim, the codes the search
+  can keep come from AC runs (`make peak-spread`), with the A-B ripple taken
+  from the model's parameters, not from a calibration transient at each
+  point.
 - Calibration restarts only through reset. A supply or temperature change
   after calibration is not tracked.

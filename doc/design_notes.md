@@ -1255,4 +1255,6 @@ about half a code. The calibration transient now steps at an eightieth of
 the period, and attempt 3 then kept the best code at every corner. The
 built circuit keeps the same codes with the finer step. This is also the
 likely cause of the 41.1 um attempt that kept a code outside the dead zone
-(above), which was not run again. `whole` takes about twice as long.
+(above), which was not run again. A `whole` run now takes 12.2 to 14.2
+minutes with eight runs at once, against 6.1 (sign-off runs of 4e027ee and
+0294284).
