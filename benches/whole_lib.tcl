@@ -182,19 +182,26 @@ proc whole::spiceinit {folder} {
     set env(SPICE_USERINIT_DIR) $folder
 }
 
-# Write a deck into a run folder and run it there. Returns the log; a
-# non-zero exit of ngspice is an error.
+# Write a deck into a run folder and run it there. Returns the log: the
+# deck's output ($name.log), then ngspice's messages ($name.err). The two are
+# kept apart because ngspice writes its notes (gmin stepping among them)
+# unbuffered to stderr, and in one file they land inside the deck's lines
+# wherever its buffered output happens to be flushed. A non-zero exit of
+# ngspice is an error.
 proc whole::run {folder name text} {
     set channel [open [file join $folder $name.sp] w]
     puts $channel $text
     close $channel
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b $name.sp > $name.log 2>@1} message]
+    set status [catch {exec ngspice -b $name.sp > $name.log 2> $name.err} message]
     cd $here
-    set channel [open [file join $folder $name.log]]
-    set log [read $channel]
-    close $channel
+    set log ""
+    foreach suffix {log err} {
+        set channel [open [file join $folder $name.$suffix]]
+        append log [read $channel] \n
+        close $channel
+    }
     if {$status} {
         error "ngspice failed on $name.sp: $message"
     }

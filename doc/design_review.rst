@@ -489,3 +489,10 @@ the README gives the sign-off run behind each figure.
      - Three attempts recorded, none kept.
      - Rows search_peak_low_crossing and search_peak_high_crossing, make
        peak-spread.
+   * - M-8
+     - On another machine the match test failed: ngspice's unbuffered gmin
+       notes on stderr landed inside a buffered sweep line of the same log.
+     - minor
+     - Benches and the test runner keep ngspice's stdout and stderr in
+       separate files and read the deck's lines from stdout.
+     - ``tests/match_test.tcl`` and every bench run through ``whole::run``.

@@ -12,10 +12,22 @@ file mkdir $work
 set passed 0
 set failed 0
 
+# A test's tally is the last line of its standard output. Its stderr (an
+# error's trace, ngspice's unbuffered notes) goes to a file of its own and is
+# printed after it, so that it can never land inside a line of the output.
 proc run_test {name command} {
-    global passed failed
-    set status [catch {exec {*}$command 2>@1} output]
+    global passed failed work
+    set errors [file join $work stderr.txt]
+    set status [catch {exec {*}$command 2> $errors} output]
+    set channel [open $errors]
+    set messages [string trim [read $channel]]
+    close $channel
+    # exec adds this line to the output of a child that exits non-zero
+    regsub {\nchild process exited abnormally$} $output {} output
     puts $output
+    if {$messages ne ""} {
+        puts $messages
+    }
     if {[regexp -line {^(\d+) passed, (\d+) failed$} [lindex [split [string trim $output] \n] end] -> good bad]} {
         incr passed $good
         incr failed $bad

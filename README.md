@@ -135,9 +135,8 @@ with their attempts (design notes, section Peak placement).
 
 Over the whole spread on transistors the band does not hold yet. `make
 peak-spread` (`doc/peak_spread.md`, extracted core, AC runs of the whole
-circuit without the sampler's and comparator's transients) steps the on-chip
-inductors and every cap_cmim from 0.90 to 1.10 of nominal in steps of 0.005
-at the four corners and ranks the codes by the tone at `out` with a dead
+circuit, not calibration transients) steps the on-chip inductors and every
+cap_cmim from 0.90 to 1.10 of nominal in steps of 0.005 at the four corners and ranks the codes by the tone at `out` with a dead
 zone from the offset row, the settle row, the chain deck's A-B ripple and
 the detector's slope at each point's tone. At 284 of its 6,724 points a code
 that the search can keep peaks below 2.40 GHz (tt 62, ss_hot 55, ff_cold
