@@ -191,29 +191,33 @@ inductance at 0.85 or 1.15 of nominal keeps a code peaking at up to
 
 CI time is budgeted per bench in runs and minutes, one ngspice thread a run,
 as the Verification section of the architecture sets it. `bash .ci/run` on a
-fresh clone of 4e027ee with an empty HOME, on this machine's 8 cores, passed
+fresh clone of 0be01e0 with an empty HOME, on this machine's 8 cores, passed
 its tests (630 of 630), ended SIGNOFF PASS on `signoff/lna_core.toml` and
 SIGNOFF OPEN on `signoff/naptune.toml` (52 of 57 rows met, the other five
-pending, all three planted faults caught), and took 28 min 19 s (1699 s),
+pending, all three planted faults caught), and took 24 min 29 s (1469 s),
 against the 30 minutes that CI aims at. The naptune sign-off's rows took
-1568 s and its faults 126 s. The minutes a run below are from that sign-off,
-with up to eight runs at once, read from each run folder's first and last
-file (for `whole`, from its transient deck's file), beside those of the
-clean-clone run of 0294284, which took 12 min 54 s (774 s).
+1330 s and its faults 134 s. The same run on a fresh clone of 4e027ee took
+28 min 19 s (1699 s), with rows 1568 s and faults 126 s. The minutes a run
+below are from the sign-off of 4e027ee, with up to eight runs at once, read
+from each run folder's first and last file (for `whole`, from its transient
+deck's file), beside those of the clean-clone run of 0294284, which took
+12 min 54 s (774 s).
 
 Most of the difference is `whole`. Its calibration transient now steps at an
 eightieth of the carrier period instead of a fortieth, because the coarser
 step moved the tank's response by about half a code (design notes, section
 Ranking by the calibration tone), and a fifth run holds the crossing rows at
-ss_hot. Its runs took 12.2 to 14.2 minutes, and in the run of 4e027ee the
-crossing run started only when the four corners' runs ended, which alone
-added about 13 minutes; the crossing rows now come first among the
-project's own rows, so that it starts beside them. The benches whose decks
-did not change (`settle`, `offsets`, `iip3`, `bank`) took 1.3 to 1.6 times
-as long a run as in the run of 0294284, so part of the rest is the machine.
-On a machine with 2 cores the 158 CPU-minutes come to about 80 minutes, and
-the tests add a few, inside the 120 at which a submission stops landing, but
-that was not run.
+ss_hot. Its runs took 12.2 to 14.2 minutes in the run of 4e027ee, where the
+crossing run started only when the four corners' runs ended. With the
+crossing rows first among the project's own rows, in the run of 0be01e0 it
+started 8.5 minutes after the four corners' runs and took 13.7 minutes, and
+the corners' runs took 14.8 to 15.7 minutes; it ends the rows. The benches
+whose decks did not change (`settle`, `offsets`, `iip3`, `bank`) took 1.3 to
+1.6 times as long a run in the run of 4e027ee as in the run of 0294284, so
+part of the rest is the machine. On a machine with 2 cores the 158
+CPU-minutes of the run of 4e027ee come to about 80 minutes, and the tests
+add a few, inside the 120 at which a submission stops landing, but that was
+not run.
 
 | Bench | Runs a sign-off | Budget, minutes a run | Measured, minutes a run (0294284, 4e027ee) | CPU-minutes measured (0294284, 4e027ee) |
 |---|---|---|---|---|
