@@ -57,7 +57,8 @@ xmix out vmix 0 mixer_pair
 + v(xdut.xsamp.hold_a) v(xdut.xsamp.hold_b)
 * Gear at a fortieth of the carrier period moved the tank's response by
 * about half a code, so the search ranked neighbouring codes the wrong way
-* round; an eightieth keeps the tone's ratio of two codes within 0.02 dB.
+* round. At an eightieth the ratio of two codes' tones at out is within
+* 0.02 dB of that at a hundredth (design runs at typical).
 .tran 20p 1.5u 0 5.1p
 
 .control

@@ -210,14 +210,14 @@ Ranking by the calibration tone), and a fifth run holds the crossing rows at
 ss_hot. Its runs took 12.2 to 14.2 minutes in the run of 4e027ee, where the
 crossing run started only when the four corners' runs ended. With the
 crossing rows first among the project's own rows, in the run of 0be01e0 it
-started 8.5 minutes after the four corners' runs and took 13.7 minutes, and
-the corners' runs took 14.8 to 15.7 minutes; it ends the rows. The benches
-whose decks did not change (`settle`, `offsets`, `iip3`, `bank`) took 1.3 to
-1.6 times as long a run in the run of 4e027ee as in the run of 0294284, so
-part of the rest is the machine. On a machine with 2 cores the 158
-CPU-minutes of the run of 4e027ee come to about 80 minutes, and the tests
-add a few, inside the 120 at which a submission stops landing, but that was
-not run.
+started 8.5 minutes after the four corners' runs began and took 13.7
+minutes, and the corners' runs took 14.8 to 15.7 minutes; it ends the
+rows. The benches whose decks did not change (`settle`, `offsets`, `iip3`,
+`bank`) took 1.3 to 1.6 times as long a run in the run of 4e027ee as in the
+run of 0294284, so part of the rest is the machine. On a machine with 2
+cores the 158 CPU-minutes of the run of 4e027ee come to about 80 minutes,
+and the tests add a few, inside the 120 at which a submission stops
+landing, but that was not run.
 
 | Bench | Runs a sign-off | Budget, minutes a run | Measured, minutes a run (0294284, 4e027ee) | CPU-minutes measured (0294284, 4e027ee) |
 |---|---|---|---|---|

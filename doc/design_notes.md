@@ -1258,3 +1258,21 @@ likely cause of the 41.1 um attempt that kept a code outside the dead zone
 (above), which was not run again. A `whole` run now takes 12.2 to 14.2
 minutes with eight runs at once, against 6.1 (sign-off runs of 4e027ee and
 0294284).
+
+## Kit and tools, fourth round
+
+**ngspice's notes inside a sweep line.** CI on ec333a7 failed on another
+machine (exit 2 after 1353 s): the match test refused the tuned stand-in's
+log at spread 0.9, where a line read `12 -5.98Note: Starting dynamic gmin
+stepping`. ngspice writes its notes to stderr at once
+and the deck's lines to stdout in buffered blocks, so with both in one file
+a note lands wherever a block ends; here it never split a line that a bench
+reads. Benches (`whole::run`) and the test runner now keep the two streams
+in separate files and read the deck's lines from stdout. The clean-clone run
+of 0be01e0 then passed its tests (630 of 630).
+
+**Row order does not set when a run starts.** Moving the crossing rows first
+among the project's own did not start their `whole` run beside the four
+corners': in the clean-clone run of 0be01e0 it started 8.5 minutes after
+theirs began, as the last of that bench's runs, and ended the rows at 1330 s.
+
