@@ -191,13 +191,15 @@ inductance at 0.85 or 1.15 of nominal keeps a code peaking at up to
 
 CI time is budgeted per bench in runs and minutes, one ngspice thread a run,
 as the Verification section of the architecture sets it. `bash .ci/run` on a
-fresh clone of 0be01e0 with an empty HOME, on this machine's 8 cores, passed
-its tests (630 of 630), ended SIGNOFF PASS on `signoff/lna_core.toml` and
-SIGNOFF OPEN on `signoff/naptune.toml` (52 of 57 rows met, the other five
-pending, all three planted faults caught), and took 24 min 29 s (1469 s),
-against the 30 minutes that CI aims at. The naptune sign-off's rows took
-1330 s and its faults 134 s. The same run on a fresh clone of 4e027ee took
-28 min 19 s (1699 s), with rows 1568 s and faults 126 s. The minutes a run
+fresh clone of 7dae31c beside the locked limits, with an empty HOME, on this
+machine's 8 cores, passed its tests (630 of 630), ended SIGNOFF PASS on
+`signoff/lna_core.toml` and SIGNOFF OPEN on `signoff/naptune.toml` (52 of 57
+rows met, the other five pending, the lock check and all three planted
+faults passed), and took 23 min 36 s (1416 s), against the 30 minutes that
+CI aims at. The naptune sign-off's rows took 1276 s and its faults 132 s.
+The run of 0be01e0 took 24 min 29 s (1469 s), rows 1330 s and faults
+134 s, and the run of 4e027ee 28 min 19 s (1699 s), rows 1568 s and faults
+126 s. The minutes a run
 below are from the sign-off of 4e027ee, with up to eight runs at once, read
 from each run folder's first and last file (for `whole`, from its transient
 deck's file), beside those of the clean-clone run of 0294284, which took
@@ -209,9 +211,9 @@ step moved the tank's response by about half a code (design notes, section
 Ranking by the calibration tone), and a fifth run holds the crossing rows at
 ss_hot. Its runs took 12.2 to 14.2 minutes in the run of 4e027ee, where the
 crossing run started only when the four corners' runs ended. With the
-crossing rows first among the project's own rows, in the run of 0be01e0 it
-started 8.5 minutes after the four corners' runs began and took 13.7
-minutes, and the corners' runs took 14.8 to 15.7 minutes; it ends the
+crossing rows first among the project's own rows, in the run of 7dae31c it
+started 8.4 minutes after the four corners' runs began and took 12.9
+minutes, and the corners' runs took 14.6 to 15.0 minutes; it ends the
 rows. The benches whose decks did not change (`settle`, `offsets`, `iip3`,
 `bank`) took 1.3 to 1.6 times as long a run in the run of 4e027ee as in the
 run of 0294284, so part of the rest is the machine. On a machine with 2
