@@ -17,7 +17,11 @@
 * start values, both set again in the control block
 .param code=6 lg=5.7n pin_dbm=-30
 .param tone_amp={sqrt(8*50*1e-3*10**(pin_dbm/10))}
-.option method=gear reltol=1e-4
+* reltol 1e-6: ngspice takes a node's tolerance relative to its value, here
+* the tank's 1.2 V at out. At 1e-4 that allowed errors of the order of the
+* products: the cubic stand-in with 1.2 V on out read 0.1 dB off at
+* -40 dBm, with products of 0.3 mV where the circuit's are microvolts.
+.option method=gear reltol=1e-6
 
 vdd vdd 0 {vdd}
 vmix vmix 0 {vdd}
@@ -92,13 +96,18 @@ foreach level -40 -35 -30
   end
 
   * Fourier components over one whole beat period (100 ns) after 50 ns of
-  * settling. The parts are removed once read, so a failed meas at the next
-  * tone leaves no value behind.
+  * settling, of v(out) less its mean over that window: on the uneven time
+  * steps the sums leak part of the tank's 1.2 V DC into every bin, and the
+  * product bins hold only microvolts. The parts are removed once read, so
+  * a failed meas at the next tone leaves no value behind.
+  meas tran out_mean avg v(out) from=50n to=150n
+  let out_ac = v(out) - out_mean
+  unlet out_mean
   let amplitude = vector(4) * 0
   let tone = 0
   foreach freq 2.39e9 2.40e9 2.41e9 2.42e9
-    let wave_sin = v(out) * sin(2*pi*$freq*time)
-    let wave_cos = v(out) * cos(2*pi*$freq*time)
+    let wave_sin = out_ac * sin(2*pi*$freq*time)
+    let wave_cos = out_ac * cos(2*pi*$freq*time)
     meas tran part_sin integ wave_sin from=50n to=150n
     meas tran part_cos integ wave_cos from=50n to=150n
     let amplitude[tone] = sqrt(part_sin^2 + part_cos^2) / 50n

@@ -496,3 +496,9 @@ the README gives the sign-off run behind each figure.
      - Benches and the test runner keep ngspice's stdout and stderr in
        separate files and read the deck's lines from stdout.
      - ``tests/match_test.tcl`` and every bench run through ``whole::run``.
+   * - M-9
+     - The IP3 deck read its floor, -6.16 dBm: its sums leaked the 1.2 V at
+       ``out`` into the product bins, and reltol 1e-4 erred as much.
+     - minor
+     - The window's mean removed first; reltol 1e-6.
+     - ``tests/whole_test.tcl`` (the tolerance only), row iip3.

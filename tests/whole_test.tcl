@@ -226,7 +226,8 @@ check::near "stand-in's A-B ripple" [whole::ripple_ab $holds $instants $period] 
 # a circuit without the hold nodes voids the transient
 check::fails "transient without holds" {whole::results [passive_tran passive_no_holds passive_naptune_tran.spice] {code}}
 
-# the IP3 deck on stand-ins with a known cubic term
+# the IP3 deck on stand-ins with a known cubic term, whose out carries 1.2 V
+# of DC as the tank's does: the readings must be those of the cubic alone
 proc iip3_run {name stand_in} {
     set folder [file join $check::work $name]
     file mkdir $folder

@@ -1,7 +1,8 @@
 * Stand-in for naptune with a known third-order term, for the IP3 measurement
 * The gate node is matched (50 ohm), so it carries half the source EMF, and
-* out = 10 (g x + a x^3) with g = 1 - 0.005 (c - 11)^2 at bank code c. Code 11
-* has the most gain, and there a = 1333.33 puts the input IP3 amplitude at
+* out = 1.2 V + 10 (g x + a x^3), the 1.2 V standing for the tank's DC, with
+* g = 1 - 0.005 (c - 11)^2 at bank code c. Code 11 has the most gain, and
+* there a = 1333.33 puts the input IP3 amplitude at
 * x = sqrt(4 / 3a) = 31.6 mV, an EMF of 63.2 mV or -20 dBm available. With two
 * tones the cubic term also lifts each fundamental by (9/4) a x^3, so at P dBm
 * a tone, where x^2 = 1e-3 * 10^((P + 20)/10), the reading is
@@ -12,5 +13,5 @@
 .subckt naptune rf_g out cal_in ibias code3 code2 code1 code0 track_a track_b swap strobe decide vdd vss
 rmatch rf_g vss 50
 bcode code vss v = (8*v(code3) + 4*v(code2) + 2*v(code1) + v(code0)) / v(vdd)
-bcubic out vss v = 10 * ((1 - 0.005*(v(code) - 11)*(v(code) - 11)) * v(rf_g) + 1333.33 * v(rf_g) * v(rf_g) * v(rf_g))
+bcubic out vss v = 1.2 + 10 * ((1 - 0.005*(v(code) - 11)*(v(code) - 11)) * v(rf_g) + 1333.33 * v(rf_g) * v(rf_g) * v(rf_g))
 .ends naptune
