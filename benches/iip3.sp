@@ -18,10 +18,14 @@
 .param code=6 lg=5.7n pin_dbm=-30
 .param tone_amp={sqrt(8*50*1e-3*10**(pin_dbm/10))}
 * reltol 1e-6: ngspice takes a node's tolerance relative to its value, here
-* the tank's 1.2 V at out. At 1e-4 that allowed errors of the order of the
-* products: the cubic stand-in with 1.2 V on out read 0.1 dB off at
-* -40 dBm, with products of 0.3 mV where the circuit's are microvolts.
-.option method=gear reltol=1e-6
+* the tank's 1.2 V at out, and at 1e-4 that allowed errors of the order of the
+* products: the cubic stand-in with 1.2 V on out read 0.1 dB off at -40 dBm.
+* trtol 1e4: the truncation-error control never cuts the 10 ps step, so the
+* steps stay even and the sums see no leak from them. At 1e-6 with the
+* default trtol the control cut the steps to about 3 ps, unevenly, and on
+* the extracted core the product bins read 30 to 40 uV at every level. With
+* even steps of 5 ps in place of 10 the intercepts read 0.12 dB higher.
+.option method=gear reltol=1e-6 trtol=1e4
 
 vdd vdd 0 {vdd}
 vmix vmix 0 {vdd}
@@ -96,10 +100,10 @@ foreach level -40 -35 -30
   end
 
   * Fourier components over one whole beat period (100 ns) after 50 ns of
-  * settling, of v(out) less its mean over that window: on the uneven time
-  * steps the sums leak part of the tank's 1.2 V DC into every bin, and the
-  * product bins hold only microvolts. The parts are removed once read, so
-  * a failed meas at the next tone leaves no value behind.
+  * settling, of v(out) less its mean over that window: wherever the steps
+  * are uneven the sums leak part of the tank's 1.2 V into every bin, and
+  * the product bins hold only microvolts. The parts are removed once read,
+  * so a failed meas at the next tone leaves no value behind.
   meas tran out_mean avg v(out) from=50n to=150n
   let out_ac = v(out) - out_mean
   unlet out_mean

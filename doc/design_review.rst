@@ -498,7 +498,7 @@ the README gives the sign-off run behind each figure.
      - ``tests/match_test.tcl`` and every bench run through ``whole::run``.
    * - M-9
      - The IP3 deck read its floor, -6.16 dBm: its sums leaked the 1.2 V at
-       ``out`` into the product bins, and reltol 1e-4 erred as much.
+       ``out`` into the product bins; reltol 1e-4 erred as much.
      - minor
-     - The window's mean removed first; reltol 1e-6.
-     - ``tests/whole_test.tcl`` (the tolerance only), row iip3.
+     - Mean removed; reltol 1e-6; trtol 1e4 keeps steps even.
+     - ``tests/whole_test.tcl`` (tolerance only), row iip3.
