@@ -100,7 +100,7 @@ their best figures, so the naptune configuration ends SIGNOFF OPEN, and
 | A-B ripple kept at the hold instants, chain deck (ripple_ab_mv) | model | | 3.10 | 2.30 | 6.99 | 1.08 |
 | Detector swing at 150 mV input (detector_swing, own row) | detector | 250 mV min | 345 | 314 | 379 | 356 |
 | Detector settling to 2 % (detector_settle, own row) | detector | 60 ns max | 34.0 | 41.0 | 28.7 | 29.9 |
-| Input IP3, worst of -40, -35 and -30 dBm a tone, stretch (iip3) | iip3 | -10 dBm min, tt | -6.16 | | | |
+| Input IP3, worst of -40, -35 and -30 dBm a tone, stretch (iip3; clean-clone run of e3f1fd2) | iip3 | -10 dBm min, tt | -0.76 | | | |
 | Failed checks of the logic bench (logic_bench) | logic | 0 max | 0 | | | |
 | Unknown outputs after reset (logic_reset) | logic | 0 max | 0 | | | |
 
@@ -172,8 +172,10 @@ step (28 to 52 MHz) whenever two descriptions keep different codes: at the
 cold corners (b) keeps code 13 where (a) keeps 12, the two within 0.02 dB.
 
 The stretch rows are stated on the schematic. On the extracted core at
-typical `iip3` keeps code 6 and reads -6.16 dBm at worst of the three tone
-levels, 3.8 dB inside the stretch limit. `make iip3` and `make nf-schematic`
+typical `iip3` keeps code 6 and reads -0.76 dBm at worst of the three tone
+levels (at -40 dBm a tone; -0.41 and +0.26 dBm at -35 and -30), 9.2 dB
+inside the stretch limit, and the third-order products rise 2.78 dB per dB
+(the clean-clone CI run of e3f1fd2). `make iip3` and `make nf-schematic`
 on the schematic were not run again for this circuit. Their last figures
 (-3.81 dBm on the sources of cb0b1ac and 1.15 dB on those of f16306f) belong
 to earlier input networks.
@@ -191,16 +193,17 @@ inductance at 0.85 or 1.15 of nominal keeps a code peaking at up to
 
 CI time is budgeted per bench in runs and minutes, one ngspice thread a run,
 as the Verification section of the architecture sets it. `bash .ci/run` on a
-fresh clone of 7dae31c beside the locked limits, with an empty HOME, on this
+fresh clone of e3f1fd2 beside the locked limits, with an empty HOME, on this
 machine's 8 cores, passed its tests (630 of 630), ended SIGNOFF PASS on
 `signoff/lna_core.toml` and SIGNOFF OPEN on `signoff/naptune.toml` (52 of 57
 rows met, the other five pending, the lock check and all three planted
-faults passed), and took 23 min 36 s (1416 s), against the 30 minutes that
-CI aims at. The naptune sign-off's rows took 1276 s and its faults 132 s.
-The run of 0be01e0 took 24 min 29 s (1469 s), rows 1330 s and faults
-134 s, and the run of 4e027ee 28 min 19 s (1699 s), rows 1568 s and faults
-126 s. The minutes a run
-below are from the sign-off of 4e027ee, with up to eight runs at once, read
+faults passed), and took 24 min 11 s (1451 s), against the 30 minutes that
+CI aims at. The naptune sign-off's rows took 1309 s and its faults 137 s;
+its `iip3` run took 5.1 minutes. The run of 7dae31c took 23 min 36 s
+(1416 s), rows 1276 s and faults 132 s, the run of 0be01e0 24 min 29 s
+(1469 s), rows 1330 s and faults 134 s, and the run of 4e027ee 28 min 19 s
+(1699 s), rows 1568 s and faults 126 s. The minutes a run below are from
+the sign-off of 4e027ee, with up to eight runs at once, read
 from each run folder's first and last file (for `whole`, from its transient
 deck's file), beside those of the clean-clone run of 0294284, which took
 12 min 54 s (774 s).

@@ -95,7 +95,7 @@ schematics.
 | Noise figure at 2.44 GHz | 1.00 | 1.45 | 1.93 | dB | `whole`, `.noise`, extracted |
 | Rollett K, least from 0.5 to 8 GHz at codes 0, chosen and 15 | 10.4 | 11.6 | 13.8 | | `whole`, extracted |
 | abs(Delta), greatest from 0.5 to 8 GHz at the same codes | 0.983 | 0.985 | 0.988 | | `whole`, extracted |
-| Input IP3, worst of three levels, 2.40 and 2.41 GHz tones | | -6.16 | | dBm | `iip3`, extracted |
+| Input IP3, worst of three levels, 2.40 and 2.41 GHz tones | | -0.76 | | dBm | `iip3`, extracted, clean-clone CI run of e3f1fd2; third-order products rise 2.78 dB per dB |
 | Supply power while amplifying, mixer excluded | 4.48 | 5.65 | 6.71 | mW | `whole`, extracted |
 | Core current before enable | 4.10 | 4.67 | 5.01 | mA | `whole`, extracted |
 | Calibration time from enable | 0.965 | 0.965 | 0.965 | us | `whole`, extracted with the logic |
