@@ -17,14 +17,11 @@
 * start values, both set again in the control block
 .param code=6 lg=5.7n pin_dbm=-30
 .param tone_amp={sqrt(8*50*1e-3*10**(pin_dbm/10))}
-* reltol 1e-6: ngspice takes a node's tolerance relative to its value, here
-* the tank's 1.2 V at out, and at 1e-4 that allowed errors of the order of the
-* products: the cubic stand-in with 1.2 V on out read 0.1 dB off at -40 dBm.
-* trtol 1e4: the truncation-error control never cuts the 10 ps step, so the
-* steps stay even and the sums see no leak from them. At 1e-6 with the
-* default trtol the control cut the steps to about 3 ps, unevenly, and on
-* the extracted core the product bins read 30 to 40 uV at every level. With
-* even steps of 5 ps in place of 10 the intercepts read 0.12 dB higher.
+* reltol 1e-6 holds the solver's error on out, whose tolerance scales with
+* the tank's 1.2 V, below the products; trtol 1e4 keeps the truncation-error
+* control from cutting the 10 ps step, so the steps stay even and the sums
+* leak no tone into the product bins (design notes, section Kit and tools,
+* fourth round).
 .option method=gear reltol=1e-6 trtol=1e4
 
 vdd vdd 0 {vdd}
@@ -91,6 +88,12 @@ foreach level -40 -35 -30
   tran 10p 150n 0 10p
   if vecmax(time) lt 149.9n
     echo "Error: the run at $level dBm stopped early"
+    quit 1
+  end
+  * even 10 ps steps give 15000 points and a few of the start; more means
+  * that steps were cut, and the sums would read a floor
+  if length(time) gt 15100
+    echo "Error: the run at $level dBm cut its 10 ps steps"
     quit 1
   end
   let level_read = v(level)[0]

@@ -500,5 +500,5 @@ the README gives the sign-off run behind each figure.
      - The IP3 deck read its floor, -6.16 dBm: its sums leaked the 1.2 V at
        ``out`` into the product bins; reltol 1e-4 erred as much.
      - minor
-     - Mean removed; reltol 1e-6; trtol 1e4 keeps steps even.
-     - ``tests/whole_test.tcl`` (tolerance only), row iip3.
+     - Mean removed; reltol 1e-6; even steps (trtol 1e4).
+     - ``tests/whole_test.tcl`` (tolerance, even steps), row iip3.

@@ -272,6 +272,7 @@ check::near "worst intercept, last level" [dict get $figures iip3_dbm] -21.549 0
 
 # a run without a result, and a result that is missing or garbled
 check::fails "no path to out" {iip3_run open open_naptune.spice}
+check::fails "uneven steps" {iip3_run uneven cubic_uneven_naptune.spice}
 check::fails "IP3 stand-in missing" {iip3_run missing no_such_file.spice}
 check::fails "intercept missing" {iip3_figures [regsub -line {^iip3_dbm = .*$} $log {}]}
 check::fails "intercept garbled" {iip3_figures [regsub -line {^iip3_dbm = .*$} $log {iip3_dbm = -1g.87}]}

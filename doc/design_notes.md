@@ -1276,3 +1276,19 @@ among the project's own did not start their `whole` run beside the four
 corners': in the clean-clone run of 0be01e0 it started 8.5 minutes after
 theirs began, as the last of that bench's runs, and ended the rows at 1330 s.
 
+**The IP3 deck read a floor.** With the cubic stand-ins given the tank's
+1.2 V on `out`, the deck read them 0.1 dB off at -40 dBm at reltol 1e-4
+(the tests' stand-in runs; 0.014 dB at 1e-5, 0.001 dB at 1e-6): ngspice
+takes a node's tolerance relative to its value, here 120 uV on `out`,
+against products of 0.3 mV on the stand-in and microvolts in the circuit.
+At reltol 1e-6 the clean-clone CI run of 01e776b read -10.45, -4.58 and
++3.30 dBm at -40, -35 and -30 dBm a tone on the extracted core at typical,
+a product slope of 0.22 dB per dB: the truncation-error control, whose
+tolerance also scales with reltol, cut the 10 ps step to about 3 ps,
+unevenly (46,858 to 53,850 points in 150 ns), the sums leaked the tones into
+the product bins (28 to 39 uV at every level), and the run took close to
+its 30-minute time-out. With trtol 1e4 the steps stay at an even 10 ps
+(15,008 points), and the deck refuses a run of more than 15,100 points. The
+clean-clone CI run of e3f1fd2 read -0.76, -0.41 and +0.26 dBm, slope 2.78
+dB per dB, in 5.1 minutes; a `signoff sim` of the same deck at even 5 ps
+steps read each intercept 0.12 dB higher.
