@@ -136,9 +136,10 @@ with their attempts (design notes, section Peak placement).
 Over the whole spread on transistors the band does not hold yet. `make
 peak-spread` (`doc/peak_spread.md`, extracted core, AC runs of the whole
 circuit, not calibration transients) steps the on-chip inductors and every
-cap_cmim from 0.90 to 1.10 of nominal in steps of 0.005 at the four corners and ranks the codes by the tone at `out` with a dead
-zone from the offset row, the settle row, the chain deck's A-B ripple and
-the detector's slope at each point's tone. At 284 of its 6,724 points a code
+cap_cmim from 0.90 to 1.10 of nominal in steps of 0.005 at the four corners
+and ranks the codes by the tone at `out` with a dead zone from the offset
+row, the settle row, the chain deck's A-B ripple and the detector's slope at
+each point's tone. At 284 of its 6,724 points a code
 that the search can keep peaks below 2.40 GHz (tt 62, ss_hot 55, ff_cold
 167, ss_cold none), every one with cap_cmim at 0.96 of nominal or more, down
 to 2.385 GHz at ff_cold, and no kept code peaks above 2.4725 GHz. This
@@ -175,8 +176,9 @@ The stretch rows are stated on the schematic. On the extracted core at
 typical `iip3` keeps code 6 and reads -0.76 dBm at worst of the three tone
 levels (at -40 dBm a tone; -0.41 and +0.26 dBm at -35 and -30), 9.2 dB
 inside the stretch limit, and the third-order products rise 2.78 dB per dB
-(the clean-clone CI run of e3f1fd2). `make iip3` and `make nf-schematic`
-on the schematic were not run again for this circuit. Their last figures
+(the clean-clone CI runs of e3f1fd2 and 6d507a5, the same figures). `make
+iip3` and `make nf-schematic` on the schematic were not run again for this
+circuit. Their last figures
 (-3.81 dBm on the sources of cb0b1ac and 1.15 dB on those of f16306f) belong
 to earlier input networks.
 
@@ -193,13 +195,14 @@ inductance at 0.85 or 1.15 of nominal keeps a code peaking at up to
 
 CI time is budgeted per bench in runs and minutes, one ngspice thread a run,
 as the Verification section of the architecture sets it. `bash .ci/run` on a
-fresh clone of e3f1fd2 beside the locked limits, with an empty HOME, on this
-machine's 8 cores, passed its tests (630 of 630), ended SIGNOFF PASS on
+fresh clone of 6d507a5 beside the locked limits, with an empty HOME, on this
+machine's 8 cores, passed its tests (631 of 631), ended SIGNOFF PASS on
 `signoff/lna_core.toml` and SIGNOFF OPEN on `signoff/naptune.toml` (52 of 57
 rows met, the other five pending, the lock check and all three planted
-faults passed), and took 24 min 11 s (1451 s), against the 30 minutes that
-CI aims at. The naptune sign-off's rows took 1309 s and its faults 137 s;
-its `iip3` run took 5.1 minutes. The run of 7dae31c took 23 min 36 s
+faults passed), and took 22 min 9 s (1329 s), against the 30 minutes that
+CI aims at. The naptune sign-off's rows took 1199 s and its faults 123 s;
+its `iip3` run took 4.8 minutes. The run of e3f1fd2 took 24 min 11 s
+(1451 s), rows 1309 s and faults 137 s, the run of 7dae31c 23 min 36 s
 (1416 s), rows 1276 s and faults 132 s, the run of 0be01e0 24 min 29 s
 (1469 s), rows 1330 s and faults 134 s, and the run of 4e027ee 28 min 19 s
 (1699 s), rows 1568 s and faults 126 s. The minutes a run below are from
